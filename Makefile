@@ -1,0 +1,43 @@
+# ============================================================================
+# Makefile   Konvel build, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+
+.PHONY: all stimulus test signoff check pattern bench clean
+
+all: stimulus
+
+# Generated pattern stimulus
+stimulus: benches/pattern_stimulus.sp
+
+benches/pattern_stimulus.sp: benches/pattern.toml konvel/pattern.py
+	$(PYTHON) -m konvel.pattern $< $@
+
+# Unit tests of the measurements and the pattern
+test: stimulus
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off of every configuration
+signoff: stimulus
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  test -f build/signoff/$$name/report.json || { echo "no report for $$config"; status=1; }; \
+	done; exit $$status
+
+check: test signoff
+
+# One bench at one corner while designing, e.g. make bench BENCH=pattern CORNER=tt
+bench: stimulus
+	$(SIGNOFF) sim signoff/konvel.toml $(BENCH) --corner $(CORNER)
+
+pattern:
+	$(MAKE) bench BENCH=pattern CORNER=$(CORNER)
+
+clean:
+	rm -rf build

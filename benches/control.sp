@@ -1,0 +1,164 @@
+* ============================================================================
+* control.sp   Control block testbench
+* ============================================================================
+
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Supplies and phases
+* ----------------------------------------------------------------------------
+Vdd     vdd          0     {vdd}
+Vss     vss          0     0
+Vphi1   phi1_ideal   0     PULSE(0 {vdd} 0n 1.5n 1.5n 2n 10n)
+Vphi2   phi2_ideal   0     PULSE(0 {vdd} 5n 1.5n 1.5n 2n 10n)
+Rphi1   phi1_ideal   phi1  5
+Rphi2   phi2_ideal   phi2  5
+
+* ----------------------------------------------------------------------------
+* Operations
+* ----------------------------------------------------------------------------
+* Cycles 0 to 9: idle, write, write, read, read, no-op (WE = 1), write, read,
+* no-op (WE = 0), idle.
+Vcs  cs_source  0  PWL(0n 0 10n 0 10.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 80n {vdd} 80.2n 0)
+Vwe  we_source  0  PWL(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0)
+Rcs  cs_source  cs  1k
+Rwe  we_source  we  1k
+
+* ----------------------------------------------------------------------------
+* Device under test and loads
+* ----------------------------------------------------------------------------
+Xdut  cs we phi1 phi2  wr rd pre pcb sae phi1b phi2b  vdd vss  control
+
+Cwr     wr     0  100f
+Crd     rd     0  5f
+Cpre    pre    0  80f
+Cpcb    pcb    0  200f
+Csae    sae    0  5f
+Cphi1b  phi1b  0  30f
+Cphi2b  phi2b  0  150f
+
+.ic v(xdut.cs_hold)=0  v(xdut.we_hold)=0  v(xdut.read_hold2)=0  v(xdut.read_bar3)={vdd}
+.ic v(xdut.flag)=0  v(xdut.flag_bar)={vdd}
+
+* ----------------------------------------------------------------------------
+* Sequence and checks
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(vdd) v(phi1) v(wr) v(rd) v(pre) v(pcb) v(sae) v(phi1b) v(phi2b)
+tran 10p 100n
+linearize
+
+* Waveforms sit on a 10 ps grid, so index = 100 x time in ns.
+compose chip_select  values 0 1 1 1 1 0 1 1 0 0
+compose write_enable values 0 1 1 0 0 1 1 0 0 0
+let cycles = length(chip_select)
+let supply = v(vdd)[0]
+let half = supply/2
+let high = 0.8*supply
+let low = 0.2*supply
+let wr = v(wr)
+let rd = v(rd)
+let pre = v(pre)
+let pcb = v(pcb)
+let sae = v(sae)
+let phi1 = v(phi1)
+let window_errors = 0
+let pcb_restore_ok = 1
+let sae_delay_ps = 0
+
+let k = 1
+while k lt cycles
+  let start = 1000*k
+  let wanted_wr = chip_select[k]*write_enable[k]
+  let wanted_rd = chip_select[k]*(1 - write_enable[k])
+  let wanted_sae = chip_select[k - 1]*(1 - write_enable[k - 1])
+  let wrong = 0
+
+  * WR and RD held from mid PHI1 flat top to the end of the cycle
+  if wanted_wr
+    let wrong = wrong + (vecmin(wr[start + 250, start + 1000]) lt high)
+  else
+    let wrong = wrong + (vecmax(wr[start + 250, start + 1000]) gt low)
+  end
+  if wanted_rd
+    let wrong = wrong + (vecmin(rd[start + 250, start + 1000]) lt high)
+  else
+    let wrong = wrong + (vecmax(rd[start + 250, start + 1000]) gt low)
+  end
+
+  * PRE asserted in the PHI1 flat top and released through PHI2
+  let wrong = wrong + (vecmax(pre[start + 150, start + 350]) gt low)
+  let wrong = wrong + (vecmin(pre[start + 500, start + 1000]) lt high)
+
+  * PCB asserted in the PHI2 flat top of a read only, after SAE has fallen
+  * PCB must be released before PHI1 of the next cycle reaches VDD/4
+  * (10.375 ns), below the threshold of the access devices.
+  if wanted_rd
+    let wrong = wrong + (vecmax(pcb[start + 700, start + 850]) gt low)
+    let wrong = wrong + (vecmin(pcb[start, start + 550]) lt high)
+    let above = pcb[start + 550, start + 900] gt half
+    let i = start + 550 + mean(above)*length(above)
+    let wrong = wrong + (sae[i] gt low)
+    if pcb[start + 1037] lt 0.9*supply
+      let pcb_restore_ok = 0
+    end
+  else
+    let wrong = wrong + (vecmin(pcb[start, start + 1000]) lt high)
+  end
+
+  * SAE from PHI1 falling to PHI2 rising, after a read only
+  * The squared phases lag by up to 0.5 ns at ss, so each check window
+  * leaves 0.9 ns for an edge.
+  if wanted_sae
+    let wrong = wrong + (vecmin(sae[start + 480, start + 560]) lt high)
+    let wrong = wrong + (vecmax(sae[start, start + 400]) gt low)
+    let wrong = wrong + (vecmax(sae[start + 660, start + 1000]) gt low)
+
+    let above = phi1[start + 350, start + 500] gt half
+    let i = start + 350 + mean(above)*length(above) - 1
+    let t_phase = i + (phi1[i] - half)/(phi1[i] - phi1[i + 1])
+    let below = sae[start + 400, start + 560] lt half
+    let i = start + 400 + mean(below)*length(below) - 1
+    let t_sense = i + (half - sae[i])/(sae[i + 1] - sae[i])
+    let delay_ps = 10*(t_sense - t_phase)
+    if delay_ps gt sae_delay_ps
+      let sae_delay_ps = delay_ps
+    end
+  else
+    let wrong = wrong + (vecmax(sae[start, start + 1000]) gt low)
+  end
+
+  if wrong gt 0
+    let window_errors = window_errors + 1
+  end
+  let k = k + 1
+end
+
+* Squared phase edges, 10 to 90 percent, in cycle 2
+foreach node phi1b phi2b
+  let wave = v({$node})
+  let edge = 0
+  foreach centre 75 425 575 925
+    let lo = 2000 + $centre - 20
+    let hi = 2000 + $centre + 100
+    let near = wave[lo, hi] gt 0.1*supply
+    let far = wave[lo, hi] gt 0.9*supply
+    let count = abs(mean(near) - mean(far))*length(near)
+    if count gt edge
+      let edge = count
+    end
+  end
+  let edge_{$node} = 10*edge
+end
+let phib_edge_ps = edge_phi2b
+let phi1b_edge_ps = edge_phi1b
+
+echo "window_errors = $&window_errors"
+echo "sae_delay_ps = $&sae_delay_ps"
+echo "phib_edge_ps = $&phib_edge_ps"
+echo "phi1b_edge_ps = $&phi1b_edge_ps"
+echo "pcb_restore_ok = $&pcb_restore_ok"
+.endc
+
+.end

@@ -1,0 +1,85 @@
+* ============================================================================
+* konvel_initial.sp  Initial state of the macro's latches and cells
+* ============================================================================
+
+* ngspice holds these nodes while it finds the DC point and then lets them go,
+* so every latch starts from a defined state without uic.
+
+* Driver latches start unselected and the cells at 0, so the DC point is defined.
+.ic v(xmacro.xword0.q)=0 v(xmacro.xword0.qb)={vdd}
+.ic v(xmacro.xword1.q)=0 v(xmacro.xword1.qb)={vdd}
+.ic v(xmacro.xword4.q)=0 v(xmacro.xword4.qb)={vdd}
+.ic v(xmacro.xword15.q)=0 v(xmacro.xword15.qb)={vdd}
+.ic v(xmacro.xword16.q)=0 v(xmacro.xword16.qb)={vdd}
+.ic v(xmacro.xword21.q)=0 v(xmacro.xword21.qb)={vdd}
+.ic v(xmacro.xword22.q)=0 v(xmacro.xword22.qb)={vdd}
+.ic v(xmacro.xword25.q)=0 v(xmacro.xword25.qb)={vdd}
+.ic v(xmacro.xword37.q)=0 v(xmacro.xword37.qb)={vdd}
+.ic v(xmacro.xword42.q)=0 v(xmacro.xword42.qb)={vdd}
+.ic v(xmacro.xword43.q)=0 v(xmacro.xword43.qb)={vdd}
+.ic v(xmacro.xword46.q)=0 v(xmacro.xword46.qb)={vdd}
+.ic v(xmacro.xword51.q)=0 v(xmacro.xword51.qb)={vdd}
+.ic v(xmacro.xword58.q)=0 v(xmacro.xword58.qb)={vdd}
+.ic v(xmacro.xword60.q)=0 v(xmacro.xword60.qb)={vdd}
+.ic v(xmacro.xword63.q)=0 v(xmacro.xword63.qb)={vdd}
+.ic v(xmacro.xword_load.q)=0 v(xmacro.xword_load.qb)={vdd}
+.ic v(xmacro.xaddress_a0.q)=0 v(xmacro.xaddress_a0.qb)={vdd}
+.ic v(xmacro.xaddress_a1.q)=0 v(xmacro.xaddress_a1.qb)={vdd}
+.ic v(xmacro.xaddress_a2.q)=0 v(xmacro.xaddress_a2.qb)={vdd}
+.ic v(xmacro.xaddress_a3.q)=0 v(xmacro.xaddress_a3.qb)={vdd}
+.ic v(xmacro.xaddress_b0.q)=0 v(xmacro.xaddress_b0.qb)={vdd}
+.ic v(xmacro.xaddress_b1.q)=0 v(xmacro.xaddress_b1.qb)={vdd}
+.ic v(xmacro.xaddress_b2.q)=0 v(xmacro.xaddress_b2.qb)={vdd}
+.ic v(xmacro.xaddress_b3.q)=0 v(xmacro.xaddress_b3.qb)={vdd}
+.ic v(xmacro.xaddress_c0.q)=0 v(xmacro.xaddress_c0.qb)={vdd}
+.ic v(xmacro.xaddress_c1.q)=0 v(xmacro.xaddress_c1.qb)={vdd}
+.ic v(xmacro.xaddress_c2.q)=0 v(xmacro.xaddress_c2.qb)={vdd}
+.ic v(xmacro.xaddress_c3.q)=0 v(xmacro.xaddress_c3.qb)={vdd}
+.ic v(xmacro.xcolumn.xdriver.dq)=0 v(xmacro.xcolumn.xdriver.dqb)={vdd} v(xmacro.xcolumn.xdriver.wq)=0 v(xmacro.xcolumn.xdriver.wqb)={vdd}
+.ic v(xmacro.xdriver_other.dq)=0 v(xmacro.xdriver_other.dqb)={vdd} v(xmacro.xdriver_other.wq)=0 v(xmacro.xdriver_other.wqb)={vdd}
+.ic v(xmacro.xcolumn.xcell0.Q)=0 v(xmacro.xcolumn.xcell0.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell1.Q)=0 v(xmacro.xcolumn.xcell1.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell4.Q)=0 v(xmacro.xcolumn.xcell4.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell15.Q)=0 v(xmacro.xcolumn.xcell15.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell16.Q)=0 v(xmacro.xcolumn.xcell16.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell21.Q)=0 v(xmacro.xcolumn.xcell21.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell22.Q)=0 v(xmacro.xcolumn.xcell22.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell25.Q)=0 v(xmacro.xcolumn.xcell25.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell37.Q)=0 v(xmacro.xcolumn.xcell37.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell42.Q)=0 v(xmacro.xcolumn.xcell42.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell43.Q)=0 v(xmacro.xcolumn.xcell43.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell46.Q)=0 v(xmacro.xcolumn.xcell46.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell51.Q)=0 v(xmacro.xcolumn.xcell51.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell58.Q)=0 v(xmacro.xcolumn.xcell58.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell60.Q)=0 v(xmacro.xcolumn.xcell60.QB)={vdd}
+.ic v(xmacro.xcolumn.xcell63.Q)=0 v(xmacro.xcolumn.xcell63.QB)={vdd}
+.ic v(xmacro.xcells_zero.Q)=0 v(xmacro.xcells_zero.QB)={vdd}
+.ic v(xmacro.xcells_one.Q)={vdd} v(xmacro.xcells_one.QB)=0
+.ic v(xmacro.xcells_other_0.Q)=0 v(xmacro.xcells_other_0.QB)={vdd}
+.ic v(xmacro.xcells_other_1.Q)={vdd} v(xmacro.xcells_other_1.QB)=0
+
+* Control latches start with no operation pending
+.ic v(xmacro.xcontrol.cs_hold)=0 v(xmacro.xcontrol.we_hold)=0
+.ic v(xmacro.xcontrol.read_hold2)=0 v(xmacro.xcontrol.read_bar3)={vdd}
+.ic v(xmacro.xcontrol.flag)=0 v(xmacro.xcontrol.flag_bar)={vdd}
+
+* Row decoders precharged
+.ic v(xmacro.xdecoder0.dyn)={vdd} v(xmacro.sel0)=0
+.ic v(xmacro.xdecoder1.dyn)={vdd} v(xmacro.sel1)=0
+.ic v(xmacro.xdecoder4.dyn)={vdd} v(xmacro.sel4)=0
+.ic v(xmacro.xdecoder15.dyn)={vdd} v(xmacro.sel15)=0
+.ic v(xmacro.xdecoder16.dyn)={vdd} v(xmacro.sel16)=0
+.ic v(xmacro.xdecoder21.dyn)={vdd} v(xmacro.sel21)=0
+.ic v(xmacro.xdecoder22.dyn)={vdd} v(xmacro.sel22)=0
+.ic v(xmacro.xdecoder25.dyn)={vdd} v(xmacro.sel25)=0
+.ic v(xmacro.xdecoder37.dyn)={vdd} v(xmacro.sel37)=0
+.ic v(xmacro.xdecoder42.dyn)={vdd} v(xmacro.sel42)=0
+.ic v(xmacro.xdecoder43.dyn)={vdd} v(xmacro.sel43)=0
+.ic v(xmacro.xdecoder46.dyn)={vdd} v(xmacro.sel46)=0
+.ic v(xmacro.xdecoder51.dyn)={vdd} v(xmacro.sel51)=0
+.ic v(xmacro.xdecoder58.dyn)={vdd} v(xmacro.sel58)=0
+.ic v(xmacro.xdecoder60.dyn)={vdd} v(xmacro.sel60)=0
+.ic v(xmacro.xdecoder63.dyn)={vdd} v(xmacro.sel63)=0
+
+* Sense-amplifier output latch
+.ic v(q)=0 v(xmacro.xcolumn.xsense.qb)={vdd}

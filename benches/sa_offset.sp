@@ -1,0 +1,64 @@
+sa_offset: StrongARM input offset by binary search
+* ============================================================================
+* sa_offset.sp   Sense-amplifier input offset search
+* ============================================================================
+
+.param vd = 0
+.param vcm = {vdd - 0.05}
+
+* ----------------------------------------------------------------------------
+* Supplies and stimulus
+* ----------------------------------------------------------------------------
+
+VDD   vdd   0  {vdd}
+VINP  inp   0  {vcm + vd/2}
+VINN  inn   0  {vcm - vd/2}
+RINP  inp   bl   1k
+RINN  inn   blb  1k
+VSAE  sae_s 0  PULSE(0 {vdd} 1n 100p 100p 2.5n 10n)
+RSAE  sae_s sae  200
+
+* ----------------------------------------------------------------------------
+* Device under test and output load
+* ----------------------------------------------------------------------------
+
+XDUT  bl blb sae q vdd 0 sense_amp
+CQ    q   0   5f
+XBN   qbuf q  0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBP   qbuf q  vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ic v(q)=0 v(xdut.qb)={vdd}
+.option method=gear reltol=1e-4
+.save v(xdut.outp) v(xdut.outn)
+
+* ----------------------------------------------------------------------------
+* Bounded binary search
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+let low  = -0.1
+let high = 0.1
+let step = 0
+
+* Q goes high (OUTN falls) when BL is above BLB by more than the offset
+while step < 12
+  let mid = (low + high)/2
+  alterparam vd = $&mid
+  reset
+  tran 10p 3n
+  let split = v(xdut.outp) - v(xdut.outn)
+  let decision = split[length(split) - 1]
+  if decision > 0
+    let high = mid
+  else
+    let low = mid
+  end
+  let step = step + 1
+end
+
+let offset = 1000*(low + high)/2
+echo "offset_mv = $&offset"
+.endc
+
+.end

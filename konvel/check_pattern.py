@@ -1,0 +1,96 @@
+# ============================================================================
+# check_pattern.py   Figures of the pattern bench from its waveforms
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import figures, pattern, waveform
+
+NS = 1e-9
+
+
+def predecoded_columns(definition):
+    return sorted({line.lower() for row in definition.rows for line in pattern.predecoded_lines(row)})
+
+
+def columns_needed(definition):
+    return ["vdd", "q", "bl", "blb", *[f"wl{row}" for row in definition.rows], *predecoded_columns(definition)]
+
+
+def evaluate(definition, waves):
+    """Every figure of the pattern bench, as a dict."""
+    waves.require(columns_needed(definition))
+    iso = [name for name in waves.columns if name.startswith("iso")]
+    if not iso:
+        raise waveform.WaveformError(f"{waves.source}: no isolation-node column (iso...)")
+    period = definition.period_ns * NS
+    if waves.stop < definition.run_ns * NS * (1 - 1e-6):
+        raise waveform.WaveformError(f"{waves.source}: the run stops at {waves.stop / NS:g} ns, the pattern needs {definition.run_ns:g} ns")
+
+    def supply(time):
+        return figures.value_at(waves, "vdd", time)
+
+    # Read-back
+    errors = 0
+    for operation, expected in pattern.expected_reads(definition):
+        time = (operation.cycle + 1) * period + pattern.Q_SAMPLE * NS
+        errors += int((figures.value_at(waves, "q", time) > supply(time) / 2) != bool(expected))
+
+    # Swing and clamp in PHI1 of the next cycle
+    bl_high, wl_high, clamp, idle_pulses = [], [], [], 0
+    for operation in definition.operations:
+        start = (operation.cycle + 1) * period
+        stop = start + pattern.PHI1_END * NS
+        sample = start + pattern.PHI1_FALL_START * NS
+        amplitude = supply(sample)
+        selected = operation.row if operation.kind != "idle" else None
+        for row in definition.rows:
+            if row == selected:
+                wl_high.append(100 * figures.value_at(waves, f"wl{row}", sample) / amplitude)
+            else:
+                clamp.append(100 * figures.maximum(waves, f"wl{row}", start, stop) / amplitude)
+        if operation.kind == "write":
+            high, low = ("bl", "blb") if operation.data else ("blb", "bl")
+            bl_high.append(100 * figures.value_at(waves, high, sample) / amplitude)
+            clamp.append(100 * figures.maximum(waves, low, start, stop) / amplitude)
+        if operation.kind == "idle":
+            half = amplitude / 2
+            lines = [f"wl{row}" for row in definition.rows] + ["bl", "blb"]
+            idle_pulses += sum(figures.rise(waves, line, start, stop) > half for line in lines)
+            phi2 = operation.cycle * period + pattern.PHI2_RISE * NS
+            idle_pulses += sum(figures.rise(waves, line, phi2, phi2 + 5 * NS) > half
+                               for line in predecoded_columns(definition))
+
+    return {
+        "errors": errors,
+        "reads": len(pattern.expected_reads(definition)),
+        "bl_high_pct": min(bl_high),
+        "wl_high_pct": min(wl_high),
+        "clamp_pct": max(clamp),
+        "boot_max_v": max(float(waves[name].max()) for name in iso),
+        "idle_pulses": idle_pulses,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the pattern bench")
+    parser.add_argument("--definition", default="benches/pattern.toml")
+    parser.add_argument("--waves", default=None, help="wrdata table (default: pattern.dat in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    waves_path = args.waves or Path(os.environ.get("SIGNOFF_DIR", ".")) / "pattern.dat"
+    try:
+        definition = pattern.load(args.definition)
+        results = evaluate(definition, waveform.read(waves_path))
+    except (pattern.PatternError, waveform.WaveformError) as error:
+        print(f"check_pattern: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

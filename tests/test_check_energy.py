@@ -1,0 +1,79 @@
+# ============================================================================
+# test_check_energy.py   Write-energy figures on known currents
+# ============================================================================
+
+import numpy
+import pytest
+
+from konvel import check_energy, waveform
+
+NS = 1e-9
+
+
+def table(currents, stop_ns=140, step_ns=0.05, cycle_scale=None):
+    """Each source at its voltage drawing a constant current (A, delivered), scaled per cycle if asked."""
+    time = numpy.arange(0, stop_ns + step_ns / 2, step_ns) * NS
+    scale = numpy.ones(time.shape)
+    for cycle, factor in (cycle_scale or {}).items():
+        scale[(time >= cycle * 10 * NS) & (time < (cycle + 1) * 10 * NS)] = factor
+    columns = {}
+    for name in check_energy.SOURCES + check_energy.BRANCHES:
+        volts = 2.4 if name.startswith("vddh") else 1.2
+        columns[f"v_{name}"] = numpy.full(time.shape, volts)
+        columns[f"i_{name}"] = -currents.get(name, 0.0) * scale
+    return waveform.Waveforms(time, columns, "synthetic")
+
+
+def test_known_phase_and_supply_energy():
+    # 64 uA from VDD_COL at 1.2 V for 10 ns is 768 fJ, 12 fJ a column
+    result = check_energy.evaluate(table({"vdd_col": 64e-6}))
+    assert result["column_fj"] == pytest.approx(12.0, rel=1e-6)
+    assert result["vdd_fj"] == pytest.approx(12.0, rel=1e-6)
+    assert result["vddh_fj"] == pytest.approx(0.0, abs=1e-9)
+    assert result["column_fj"] / 2 != pytest.approx(12.0)
+
+
+def test_supplies_and_blocks_are_told_apart():
+    result = check_energy.evaluate(table({"vddh_row": 64e-6, "phi1": 128e-6, "phi1_col": 100e-6, "phi1_row": 28e-6}))
+    assert result["vddh_fj"] == pytest.approx(24.0, rel=1e-6)
+    assert result["phases_fj"] == pytest.approx(24.0, rel=1e-6)
+    assert result["column_fj"] == pytest.approx(48.0, rel=1e-6)
+    assert result["block_row_fj"] == pytest.approx(24.0 + 5.25, rel=1e-6)
+    assert result["block_column_fj"] == pytest.approx(18.75, rel=1e-6)
+    assert result["column_fj"] == pytest.approx(48.0, rel=1e-6)
+    assert result["source_resistance_fj"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_returned_energy_is_credited():
+    # a phase that gives back what it delivered nets zero
+    time = numpy.arange(0, 140.025, 0.05) * NS
+    current = numpy.where((time % (10 * NS)) < 5 * NS, -1e-4, 1e-4)
+    waves = table({})
+    waves.columns["i_phi1"] = current
+    assert check_energy.evaluate(waves)["phases_fj"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_after_idle_subtracts_the_idle_cycle():
+    waves = table({"vdd": 64e-6}, cycle_scale={8: 3.0, 9: 2.0, 12: 1.0, 10: 5.0, 11: 1.0})
+    result = check_energy.evaluate(waves)
+    assert result["idle_fj"] == pytest.approx(12.0, rel=1e-6)
+    # the step at each cycle edge costs one sample of the trapezoid rule
+    assert result["same_after_idle_fj"] == pytest.approx(12.0 * 4, rel=1e-2)
+    assert result["changed_after_idle_fj"] == pytest.approx(12.0 * 5, rel=1e-2)
+
+
+def test_missing_source_fails():
+    waves = table({})
+    del waves.columns["i_vddh_addr"]
+    with pytest.raises(waveform.WaveformError, match="i_vddh_addr"):
+        check_energy.evaluate(waves)
+
+
+def test_short_run_fails():
+    with pytest.raises(waveform.WaveformError, match="outside"):
+        check_energy.evaluate(table({}, stop_ns=100))
+
+
+def test_bad_file_fails(capsys):
+    assert check_energy.main(["--waves", "tests/cases/waves_garbled.dat"]) == 1
+    assert "check_energy:" in capsys.readouterr().err

@@ -1,0 +1,142 @@
+# ============================================================================
+# test_check_pattern.py   Pattern figures on ideal and broken waveforms
+# ============================================================================
+
+import numpy
+import pytest
+
+from konvel import check_pattern, figures, pattern, waveform
+from synthetic import NS, VDD, macro, trapezoid
+
+CASES = "tests/cases"
+
+
+@pytest.fixture(scope="module")
+def definition():
+    return pattern.load("benches/pattern.toml")
+
+
+@pytest.fixture()
+def waves(definition):
+    return macro(definition)
+
+
+def writes(definition):
+    return [operation for operation in definition.operations if operation.kind == "write"]
+
+
+def test_ideal_macro(definition, waves):
+    result = check_pattern.evaluate(definition, waves)
+    assert result["errors"] == 0
+    assert result["reads"] == 48
+    assert result["bl_high_pct"] == pytest.approx(100, abs=0.1)
+    assert result["wl_high_pct"] == pytest.approx(100, abs=0.1)
+    assert result["clamp_pct"] == pytest.approx(0, abs=0.1)
+    assert result["boot_max_v"] == pytest.approx(1.5)
+    assert result["idle_pulses"] == 0
+
+
+def test_wrong_read_counts_once(definition, waves):
+    operation, expected = pattern.expected_reads(definition)[5]
+    time = waves.time / NS
+    start = (operation.cycle + 1) * definition.period_ns + 4.25
+    inside = (time >= start) & (time < start + definition.period_ns)
+    waves.columns["q"][inside] = VDD * (1 - expected)
+    assert check_pattern.evaluate(definition, waves)["errors"] == 1
+
+
+def test_half_swing_reads_as_fifty_percent(definition, waves):
+    operation = writes(definition)[3]
+    rail = "bl" if operation.data else "blb"
+    waves.columns[rail] -= 0.5 * VDD * trapezoid(waves.time, (operation.cycle + 1) * definition.period_ns)
+    result = check_pattern.evaluate(definition, waves)
+    assert result["bl_high_pct"] == pytest.approx(50, abs=0.5)
+    assert result["clamp_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_swapped_rails_fail_swing_and_clamp(definition, waves):
+    operation = writes(definition)[7]
+    start = (operation.cycle + 1) * definition.period_ns
+    pulse = VDD * trapezoid(waves.time, start)
+    high, low = ("bl", "blb") if operation.data else ("blb", "bl")
+    waves.columns[high] -= pulse
+    waves.columns[low] += pulse
+    result = check_pattern.evaluate(definition, waves)
+    assert result["bl_high_pct"] == pytest.approx(0, abs=0.5)
+    assert result["clamp_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_clamp_worst_is_taken_in_either_order(definition):
+    first, second = definition.rows[2], definition.rows[9]
+    results = []
+    for small, large in ((first, second), (second, first)):
+        waves = macro(definition)
+        waves.columns[f"wl{small}"] += 0.05 * VDD * trapezoid(waves.time, 20.0)
+        waves.columns[f"wl{large}"] += 0.08 * VDD * trapezoid(waves.time, 30.0)
+        results.append(check_pattern.evaluate(definition, waves)["clamp_pct"])
+    assert results == pytest.approx([8, 8], abs=0.1)
+
+
+def test_bootstrap_peak_over_all_nodes_in_either_order(definition):
+    for first, second in ((2.9, 3.4), (3.4, 2.9)):
+        waves = macro(definition)
+        waves.columns["iso_bl"][100] = first
+        waves.columns["iso_wl0"] = numpy.full(waves.time.shape, 1.0)
+        waves.columns["iso_wl0"][200] = second
+        assert check_pattern.evaluate(definition, waves)["boot_max_v"] == pytest.approx(3.4)
+
+
+def test_pulse_in_idle_cycle_is_counted(definition, waves):
+    idle = next(operation for operation in definition.operations if operation.kind == "idle")
+    waves.columns["wl0"] += VDD * trapezoid(waves.time, (idle.cycle + 1) * definition.period_ns)
+    waves.columns["pa0"] += VDD * trapezoid(waves.time, idle.cycle * definition.period_ns + 5.0)
+    assert check_pattern.evaluate(definition, waves)["idle_pulses"] == 2
+
+
+def test_short_run_fails(definition, waves):
+    keep = waves.time < 1000 * NS
+    short = waveform.Waveforms(waves.time[keep], {name: values[keep] for name, values in waves.columns.items()})
+    with pytest.raises(waveform.WaveformError, match="stops at"):
+        check_pattern.evaluate(definition, short)
+
+
+def test_missing_column_fails(definition, waves):
+    del waves.columns["wl63"]
+    with pytest.raises(waveform.WaveformError, match="wl63"):
+        check_pattern.evaluate(definition, waves)
+
+
+def test_round_trip_through_file(definition, tmp_path, capsys):
+    waves = macro(definition, step_ns=0.1)
+    names = list(waves.columns)
+    table = numpy.column_stack([waves.time, *[waves.columns[name] for name in names]])
+    path = tmp_path / "pattern.dat"
+    numpy.savetxt(path, table, header=" ".join(["time", *names]), comments="")
+    assert check_pattern.main(["--waves", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out and "idle_pulses = 0" in out
+
+
+@pytest.mark.parametrize("case", ["missing.dat", "waves_garbled.dat", "waves_short_line.dat"])
+def test_bad_waveform_files_fail(case, capsys):
+    assert check_pattern.main(["--waves", f"{CASES}/{case}"]) == 1
+    assert "check_pattern:" in capsys.readouterr().err
+
+
+def test_energy_of_known_source():
+    time = numpy.linspace(0, 10 * NS, 1001)
+    volts = numpy.full(time.shape, 1.2)
+    amps = numpy.full(time.shape, -1e-3)
+    waves = waveform.Waveforms(time, {"v": volts, "i": amps})
+    assert figures.delivered_energy(waves, "v", "i", 0, 10 * NS) == pytest.approx(12e-12)
+    waves = waveform.Waveforms(time, {"v": volts, "i": -amps})
+    assert figures.delivered_energy(waves, "v", "i", 0, 10 * NS) == pytest.approx(-12e-12)
+
+
+def test_window_outside_run_fails():
+    time = numpy.linspace(0, 10 * NS, 11)
+    waves = waveform.Waveforms(time, {"v": time})
+    with pytest.raises(waveform.WaveformError, match="outside"):
+        figures.maximum(waves, "v", 5 * NS, 12 * NS)
+    assert figures.maximum(waves, "v", 2.5 * NS, 7.5 * NS) == pytest.approx(7.5 * NS)
+    assert figures.rise(waves, "v", 2.5 * NS, 7.5 * NS) == pytest.approx(5 * NS)
