@@ -1,4 +1,4 @@
-* addr_driver bench: selected, unselected, selected
+addr_driver bench: selected, unselected, selected
 * ============================================================================
 * addr_driver.sp   Address-line driver selection and bootstrap
 * ============================================================================

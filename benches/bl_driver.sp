@@ -1,4 +1,4 @@
-* bl_driver bench: write, read and no-op sequence with energy
+bl_driver bench: write, read and no-op sequence with energy
 * ============================================================================
 * bl_driver.sp   Bit-line driver rail selection, clamp and energy
 * ============================================================================

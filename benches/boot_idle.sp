@@ -1,4 +1,4 @@
-* boot_idle bench: selected word-line driver idle for 1 us, then one pulse
+boot_idle bench: selected word-line driver idle for 1 us, then one pulse
 * ============================================================================
 * boot_idle.sp   Isolation-node level after an idle period
 * ============================================================================

@@ -1,3 +1,4 @@
+control: phase squaring, op latch and read/write windows
 * ============================================================================
 * control.sp   Control block testbench
 * ============================================================================

@@ -1,3 +1,4 @@
+decoder: predecoder and row decoder selection
 * ============================================================================
 * decoder.sp   Predecoder and row decoder testbench
 * ============================================================================

@@ -4,7 +4,8 @@ Konvel read-back pattern on the critical column
 * ============================================================================
 *
 * 1,038 MOS over 118 cycles. CPU time at tt: 23.4 minutes on one core
-* (signoff sim, schematic). The plan allows 1,000 MOS and 25 minutes.
+* (signoff sim, schematic), against 1,000 MOS and 25 minutes in Konvel
+* Architecture, section 8.
 
 .include circuits/bitline_wire.spice
 .include circuits/wordline_load.spice
@@ -47,7 +48,7 @@ Cq q 0 5f
 * ----------------------------------------------------------------------------
 
 .option method=gear
-.tran 50p 1185n
+.tran 50p 1185n 0 100p
 
 .control
 set num_threads=1

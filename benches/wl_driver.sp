@@ -1,4 +1,4 @@
-* wl_driver bench: selected, unselected, selected
+wl_driver bench: selected, unselected, selected
 * ============================================================================
 * wl_driver.sp   Word-line driver selection and bootstrap
 * ============================================================================

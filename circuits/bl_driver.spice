@@ -40,16 +40,16 @@ XMWKD wkp   PHI2    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * Level-shifting latches into VDDH
 * ----------------------------------------------------------------------------
 * data, one toggle per data change
-XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=1u    l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; VDD gate drive must beat PMOS
-XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=1u    l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; VDD gate drive must beat PMOS
-XMPA  lsb   ls      VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, toggles at ss
-XMPB  ls    lsb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, toggles at ss
+XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=2u    l=0.45u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; only VDD of gate drive, must beat the PMOS at ss
+XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=2u    l=0.45u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; only VDD of gate drive, must beat the PMOS at ss
+XMPA  lsb   ls      VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L, so the NMOS wins from a 1.08 V gate at ss
+XMPB  ls    lsb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L, so the NMOS wins from a 1.08 V gate at ss
 
 * write state, drives both M2 gates
-XMLC  wsb   wq      VSS   VSS  sg13_hv_nmos w=1u    l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; VDD gate drive must beat PMOS
-XMLD  ws    wqb     VSS   VSS  sg13_hv_nmos w=1u    l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; VDD gate drive must beat PMOS
-XMPC  wsb   ws      VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, toggles at ss
-XMPD  ws    wsb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, toggles at ss
+XMLC  wsb   wq      VSS   VSS  sg13_hv_nmos w=2u    l=0.45u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; only VDD of gate drive, must beat the PMOS at ss
+XMLD  ws    wqb     VSS   VSS  sg13_hv_nmos w=2u    l=0.45u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; only VDD of gate drive, must beat the PMOS at ss
+XMPC  wsb   ws      VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L, so the NMOS wins from a 1.08 V gate at ss
+XMPD  ws    wsb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L, so the NMOS wins from a 1.08 V gate at ss
 
 * ----------------------------------------------------------------------------
 * Clamp select

@@ -51,12 +51,12 @@ XMwefp  we_hold     we_bar      VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u  
 * ============================================================================
 
 * WR = CS and WE
-XMwrn1  wr_bar      cs_hold     wr_mid      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2-high stack
-XMwrn2  wr_mid      we_hold     VSS         VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2-high stack
-XMwrp1  wr_bar      cs_hold     VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; one of two in parallel
-XMwrp2  wr_bar      we_hold     VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; one of two in parallel
-XMwron  WR          wr_bar      VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; 64 bl_driver inputs and wire
-XMwrop  WR          wr_bar      VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
+XMwrn1  wr_bar      cs_hold     wr_mid      VSS  sg13_lv_nmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; 2-high stack
+XMwrn2  wr_mid      we_hold     VSS         VSS  sg13_lv_nmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; 2-high stack
+XMwrp1  wr_bar      cs_hold     VDD         VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; one of two in parallel
+XMwrp2  wr_bar      we_hold     VDD         VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; one of two in parallel
+XMwron  WR          wr_bar      VSS         VSS  sg13_lv_nmos  w=6u     l=0.13u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; 64 bl_driver latches share their charge with WR
+XMwrop  WR          wr_bar      VDD         VDD  sg13_lv_pmos  w=12u    l=0.13u  as=4.08p   ad=4.08p   ps=24.68u  pd=24.68u  ; 2x NMOS for rise = fall
 
 * RD = CS and not WE
 XMrdn1  rd_bar      cs_hold     rd_mid      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2-high stack
