@@ -140,3 +140,12 @@ def test_window_outside_run_fails():
         figures.maximum(waves, "v", 5 * NS, 12 * NS)
     assert figures.maximum(waves, "v", 2.5 * NS, 7.5 * NS) == pytest.approx(7.5 * NS)
     assert figures.rise(waves, "v", 2.5 * NS, 7.5 * NS) == pytest.approx(5 * NS)
+
+
+def test_pattern_deck_writes_every_column_the_check_reads(definition):
+    with open("benches/pattern.sp") as stream:
+        text = stream.read().replace("\n+", " ")
+    written = next(line for line in text.splitlines() if line.startswith("wrdata pattern.dat")).split()[2:]
+    assert set(check_pattern.columns_needed(definition)) <= set(written)
+    assert any(name.startswith("iso") for name in written)
+    assert f".tran 50p {definition.run_ns:g}n" in text
