@@ -3,9 +3,11 @@ Konvel read-back pattern on the critical column
 * pattern.sp          Read-back pattern at transistor level
 * ============================================================================
 *
-* 1,038 MOS over 118 cycles. CPU time at tt: 23.4 minutes on one core
-* (signoff sim, schematic), against 1,000 MOS and 25 minutes in Konvel
-* Architecture, section 8.
+* 1,038 MOS over 118 cycles, against 1,000 MOS and 25 minutes a corner in
+* Konvel Architecture, section 8. Wall time of one core per corner in the
+* sign-off run of .ci/run, all corners side by side on 8 cores (schematic):
+* tt 20.6, ss 25.1, ff 21.1, sf 20.5, fs 21.7 minutes. The internal step is
+* capped at 100 ps, which took a third off the ss run.
 
 .include circuits/bitline_wire.spice
 .include circuits/wordline_load.spice

@@ -27,9 +27,40 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. Each figure names the run that made it and whether it is schematic, extracted or model. No block is drawn yet, so no figure is extracted; the specification's extracted rows are judged on the schematic in the meantime and stay open until the slice is drawn.
+The table below gives the state of every row of the specification and of the project's own rows. All figures below come from the sign-off run of signoff/konvel.toml made by .ci/run on a clean clone (SIGNOFF OPEN, 25 minutes on 8 cores). Every figure is schematic: no block is drawn yet, so the rows that the specification asks after extraction are held on the schematic until the column slice is drawn.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Kind | State |
+|-----|-------|-------|-------|------|-------|
+| pattern_typical, read-back errors | 0 | 0 | tt | schematic | met |
+| pattern, read-back errors | 0 | 0 | all five corners | schematic | met |
+| bitline_swing | at least 95% | 99.81% | ss | schematic | met, extraction open |
+| clamped_rail | at most 10% | 3.13% | ff | schematic | met, extraction open |
+| bootstrap_peak | at most 3.3 V | 2.84 V | ff | schematic | met, extraction open |
+| column_write_energy | at most 100 fJ | 108.8 fJ | tt | schematic | not met, pending |
+| energy_ratio | at most 0.8 | none | | model | model not built, pending |
+| model_agreement | at most 10% | none | | model | model not built, pending |
+| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met, extraction open |
+| bitline_differential, 30 samples | at least 120 mV | 967 mV | ss | schematic | met, extraction open |
+| energy_ratio_stretch | at most 0.55 | none | | model | stretch, model not built |
+| array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
+| idle_cycles_quiet (own) | 0 lines | 0 | all five corners | schematic | met |
+| driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
+| bootstrap_after_idle (own) | at most 3.3 V | 2.85 V | ff | schematic | met |
+| decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met |
+| control_windows (own) | 0 errors | 0 | all five corners | schematic | met |
+| cell_write (own) | 1 | 1 | all five corners | schematic | met |
+
+The pattern bench prints these figures at each corner in the same run.
+
+| Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles |
+|--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|
+| tt, 1.20 V, 27 C | 0 | 99.996 | 99.997 | 2.63 | 2.62 | 0 |
+| ss, 1.08 V, 0 C | 0 | 99.815 | 99.983 | 2.39 | 2.37 | 0 |
+| ff, 1.32 V, 85 C | 0 | 99.954 | 99.976 | 3.13 | 2.84 | 0 |
+| sf, 1.08 V, 0 C | 0 | 99.991 | 99.990 | 2.79 | 2.41 | 0 |
+| fs, 1.32 V, 85 C | 0 | 99.970 | 99.983 | 2.64 | 2.84 | 0 |
+
+The write_energy bench at tt in the same run splits the 108.8 fJ per written column as follows: phases 14.7 fJ (1.8 fJ of it in the 5 ohm source resistance), VDD 30.6 fJ and VDDH 63.5 fJ, or by block, column 90.5 fJ, address path and control 13.8 fJ, rows 2.4 fJ and latch clocks 0.3 fJ. A write after a CS = 0 cycle costs 175 fJ per column with its data unchanged and 226 fJ with it changed, and an idle cycle 9.1 fJ. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
 ## 3 Use
 
