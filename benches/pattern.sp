@@ -7,7 +7,7 @@ Konvel read-back pattern on the critical column
 * Konvel Architecture, section 8. Wall time of one core per corner in the
 * sign-off run of .ci/run, all corners side by side on 8 cores (schematic):
 * tt 20.6, ss 25.1, ff 21.1, sf 20.5, fs 21.7 minutes. The internal step is
-* capped at 100 ps, which took a third off the ss run.
+* capped at 100 ps, which took more than a quarter off the ss run.
 
 .include circuits/bitline_wire.spice
 .include circuits/wordline_load.spice
