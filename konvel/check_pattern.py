@@ -34,8 +34,9 @@ def evaluate(definition, waves):
         return figures.value_at(waves, "vdd", time)
 
     # Read-back
+    reads = pattern.expected_reads(definition)
     errors = 0
-    for operation, expected in pattern.expected_reads(definition):
+    for operation, expected in reads:
         time = (operation.cycle + 1) * period + pattern.Q_SAMPLE * NS
         errors += int((figures.value_at(waves, "q", time) > supply(time) / 2) != bool(expected))
 
@@ -61,12 +62,13 @@ def evaluate(definition, waves):
             lines = [f"wl{row}" for row in definition.rows] + ["bl", "blb"]
             idle_pulses += sum(figures.rise(waves, line, start, stop) > half for line in lines)
             phi2 = operation.cycle * period + pattern.PHI2_RISE * NS
-            idle_pulses += sum(figures.rise(waves, line, phi2, phi2 + 5 * NS) > half
+            phi2_stop = operation.cycle * period + pattern.PHI2_END * NS
+            idle_pulses += sum(figures.rise(waves, line, phi2, phi2_stop) > half
                                for line in predecoded_columns(definition))
 
     return {
         "errors": errors,
-        "reads": len(pattern.expected_reads(definition)),
+        "reads": len(reads),
         "bl_high_pct": min(bl_high),
         "wl_high_pct": min(wl_high),
         "clamp_pct": max(clamp),
