@@ -14,11 +14,9 @@ PINS = ("A0", "A1", "A2", "A3", "A4", "A5", "CS", "WE", "D")
 PART_KINDS = ("idle", "checkerboard", "checkerboard_inverse", "walking_one")
 
 # Phase windows, in ns from the start of a cycle
-PHI1_RISE = 0.0
 PHI1_FALL_START = 3.5
 PHI1_END = 5.0
 PHI2_RISE = 5.0
-PHI2_FALL_START = 8.5
 PHI2_END = 10.0
 Q_SAMPLE = 9.0
 
