@@ -5,6 +5,8 @@ addr_driver bench: selected, unselected, selected
 
 .option method=gear reltol=1e-4
 
+.include circuits/addr_driver.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and phases
 * ----------------------------------------------------------------------------
@@ -36,18 +38,18 @@ CW1   line1 0      10f
 CW2   line2 0      10f
 XG    0 line2 0 0  sg13_lv_nmos w=0.6u l=0.13u m=16 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-.ic v(xdut.q)={vdd} v(xdut.qb)=0
+.ic v(xdut.xdriver.q)={vdd} v(xdut.xdriver.qb)=0
 
 .tran 20p 30n
-.save v(vdd) v(line0) v(line2) v(xdut.iso)
+.save v(vdd) v(line0) v(line2) v(xdut.xdriver.iso)
 
 .control
 set num_threads=1
 run
 let amp = v(vdd)[0]
-meas tran iso_dc_v    find v(xdut.iso) at=0
-meas tran iso_init_v  find v(xdut.iso) at=24.99n
-meas tran boot_max_v  max  v(xdut.iso)
+meas tran iso_dc_v    find v(xdut.xdriver.iso) at=0
+meas tran iso_init_v  find v(xdut.xdriver.iso) at=24.99n
+meas tran boot_max_v  max  v(xdut.xdriver.iso)
 meas tran line_first  find v(line2) at=8.5n
 meas tran line_third  find v(line2) at=28.5n
 meas tran clamp_near  max  v(line0) from=15n to=20n

@@ -22,13 +22,15 @@ RP2B  p2bs  phi2b  200
 * ----------------------------------------------------------------------------
 * Operations
 * ----------------------------------------------------------------------------
-* cycle   0   1   2     3   4     5   6   7   8
-* op      W1  W0  read  W0  no-op W0  W0  W1  no-op
-VD    ds    0  PWL(0 {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd}
-+                  50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 80n {vdd} 80.2n 0)
+* D changes in the read and no-op cycles too, and must not reach the latch.
+* cycle   0   1   2   3     4   5      6      7   8      9   10  11
+* op      W1  W0  W0  read  W0  no-op  no-op  W0  no-op  W1  W0  no-op
+* D       1   0   0   1     0   1      0      0   1      1   0   1
+VD    ds    0  PWL(0 {vdd} 10n {vdd} 10.2n 0 30n 0 30.2n {vdd} 40n {vdd} 40.2n 0 50n 0 50.2n {vdd}
++                  60n {vdd} 60.2n 0 80n 0 80.2n {vdd} 100n {vdd} 100.2n 0 110n 0 110.2n {vdd})
 RD    ds    d   1k
-VWR   wrs   0  PWL(0 {vdd} 20n {vdd} 20.2n 0 30n 0 30.2n {vdd} 40n {vdd} 40.2n 0 50n 0 50.2n {vdd}
-+                  80n {vdd} 80.2n 0)
+VWR   wrs   0  PWL(0 {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd}
++                  80n {vdd} 80.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0)
 RWR   wrs   wr  1k
 
 * ----------------------------------------------------------------------------
@@ -58,10 +60,11 @@ CBBC  blb4  0     27f
 
 .ic v(xdut.dq)=0 v(xdut.dqb)={vdd} v(xdut.wq)=0 v(xdut.wqb)={vdd}
 
-.tran 20p 90n
+.tran 20p 126n
 .save v(vdd) v(vddh) v(p1s) v(p2s) v(bl0) v(bl4) v(blb0) v(blb4)
 +     v(xdut.iso_bl) v(xdut.iso_blb) v(xdut.clamp_bl) v(xdut.clamp_blb)
-+     vp1#branch vp2#branch vdd#branch vddh#branch
++     v(xdut.ls) v(xdut.lsb) v(xdut.ws) v(xdut.wsb)
++     v(p2bs) vp1#branch vp2#branch vp2b#branch vdd#branch vddh#branch
 
 .control
 set num_threads=1
@@ -69,15 +72,15 @@ run
 let amp = v(vdd)[0]
 
 * expected rail per operation
-compose data  values 1 0 1 0 1 0 0 1
-compose write values 1 1 0 1 0 1 1 1
+compose data  values 1 0 0 1 0 1 0 0 1 1 0 1
+compose write values 1 1 1 0 1 0 0 1 0 1 1 0
 
 * rail check in PHI1 of the next cycle
 let r1_errors = 0
 let bl_high = amp
 let clamp_high = 0
 let k = 0
-while k < 8
+while k < 12
   let t_top = (10 * (k + 1) + 3.5) * 1e-9
   let t_start = (10 * (k + 1)) * 1e-9
   let t_end = (10 * (k + 1) + 5) * 1e-9
@@ -114,27 +117,96 @@ while k < 8
   let k = k + 1
 end
 
-* energy from the ideal sources, PHI2(k) through PHI1(k+1)
-let power = -(v(p1s) * i(vp1) + v(p2s) * i(vp2) + v(vdd) * i(vdd) + v(vddh) * i(vddh))
-meas tran e_changed    integ power from=15n to=25n
-meas tran e_after_idle integ power from=55n to=65n
-meas tran e_same       integ power from=65n to=75n
+* Both shifters must have toggled by the end of the PHI2 flat top (8.5 ns).
+let shift_late = 0
+let high = v(vddh)[0]
+let k = 0
+while k < 12
+  let t_flat = (10 * k + 8.5) * 1e-9
+  meas tran ls_flat  find v(xdut.ls)  at=$&t_flat
+  meas tran lsb_flat find v(xdut.lsb) at=$&t_flat
+  meas tran ws_flat  find v(xdut.ws)  at=$&t_flat
+  meas tran wsb_flat find v(xdut.wsb) at=$&t_flat
+  if write[k] > 0.5
+    if ws_flat < 0.9 * high | wsb_flat > 0.1 * high
+      let shift_late = shift_late + 1
+    end
+    if data[k] > 0.5
+      let wrong_level = (ls_flat lt 0.9 * high) | (lsb_flat gt 0.1 * high)
+    else
+      let wrong_level = (lsb_flat lt 0.9 * high) | (ls_flat gt 0.1 * high)
+    end
+    if wrong_level > 0.5
+      let shift_late = shift_late + 1
+    end
+  else
+    if ws_flat > 0.1 * high | wsb_flat < 0.9 * high
+      let shift_late = shift_late + 1
+    end
+  end
+  let k = k + 1
+end
+
+* energy by supply from the ideal sources, PHI2(k) through PHI1(k+1)
+let p_phase = -(v(p1s) * i(vp1) + v(p2s) * i(vp2))
+let p_vdd   = -v(vdd) * i(vdd)
+let p_vddh  = -v(vddh) * i(vddh)
+let p_phi2b = -v(p2bs) * i(vp2b)
+compose cycles values 1 2 3 5 6 7 9
+set kinds = ( changed same read idle_entry idle after_idle_same after_idle_changed )
+let phase_fj = vector(7)
+let vdd_fj   = vector(7)
+let vddh_fj  = vector(7)
+let phi2b_fj = vector(7)
+let k = 0
+foreach kind $kinds
+  let t_from = (10 * cycles[k] + 5) * 1e-9
+  let t_to = t_from + 10e-9
+  meas tran e_phase integ p_phase from=$&t_from to=$&t_to
+  meas tran e_vdd   integ p_vdd   from=$&t_from to=$&t_to
+  meas tran e_vddh  integ p_vddh  from=$&t_from to=$&t_to
+  meas tran e_phi2b integ p_phi2b from=$&t_from to=$&t_to
+  let phase_fj[k] = e_phase * 1e15
+  let vdd_fj[k]   = e_vdd * 1e15
+  let vddh_fj[k]  = e_vddh * 1e15
+  let phi2b_fj[k] = e_phi2b * 1e15
+  let total = phase_fj[k] + vdd_fj[k] + vddh_fj[k] + phi2b_fj[k]
+  let supply_phase = phase_fj[k]
+  let supply_vdd = vdd_fj[k]
+  let supply_vddh = vddh_fj[k]
+  let supply_phi2b = phi2b_fj[k]
+  echo "{$kind}_fj = $&total"
+  echo "{$kind}_phase_fj = $&supply_phase"
+  echo "{$kind}_vdd_fj = $&supply_vdd"
+  echo "{$kind}_vddh_fj = $&supply_vddh"
+  echo "{$kind}_phi2b_fj = $&supply_phi2b"
+  let k = k + 1
+end
+
+* Each shifter toggle from the VDDH differences between kinds of cycle: a
+* changed write after a no-op differs from an unchanged one by the data toggle
+* alone, and a changed write from an unchanged one by that toggle and the new
+* rail's isolation-node charge.
+let data_toggle_fj = vddh_fj[6] - vddh_fj[5]
+let iso_charge_fj = vddh_fj[0] - vddh_fj[1] - data_toggle_fj
+let state_rise_fj = vddh_fj[5] - vddh_fj[1] - iso_charge_fj
+let state_fall_fj = vddh_fj[3] - vddh_fj[4]
+echo "data_toggle_fj = $&data_toggle_fj"
+echo "iso_charge_fj = $&iso_charge_fj"
+echo "state_rise_fj = $&state_rise_fj"
+echo "state_fall_fj = $&state_fall_fj"
+
 meas tran boot_bl      max v(xdut.iso_bl)
 meas tran boot_blb     max v(xdut.iso_blb)
 
 let bl_high_pct = 100 * bl_high / amp
 let clamp_pct = 100 * clamp_high / amp
 let boot_max_v = max(boot_bl, boot_blb)
-let e_changed_fj = e_changed * 1e15
-let e_same_fj = e_same * 1e15
-let e_after_idle_fj = e_after_idle * 1e15
 echo "r1_errors = $&r1_errors"
+echo "shift_late = $&shift_late"
 echo "bl_high_pct = $&bl_high_pct"
 echo "clamp_pct = $&clamp_pct"
 echo "boot_max_v = $&boot_max_v"
-echo "e_changed_fj = $&e_changed_fj"
-echo "e_same_fj = $&e_same_fj"
-echo "e_after_idle_fj = $&e_after_idle_fj"
 .endc
 
 .end

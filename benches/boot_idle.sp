@@ -5,6 +5,8 @@ boot_idle bench: selected word-line driver idle for 1 us, then one pulse
 
 .option method=gear reltol=1e-4
 
+.include circuits/wl_driver.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and phases
 * ----------------------------------------------------------------------------
@@ -52,19 +54,19 @@ XA6 0 wl6 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1
 XA7 0 wl7 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XA8 0 wl8 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
-.ic v(xdut.q)={vdd} v(xdut.qb)=0
+.ic v(xdut.xdriver.q)={vdd} v(xdut.xdriver.qb)=0
 
 * The step is capped only near the pulse, so the idle microsecond costs few points.
 .tran 1n 1.006u
-.save v(vdd) v(wl8) v(xdut.iso)
+.save v(vdd) v(wl8) v(xdut.xdriver.iso)
 
 .control
 set num_threads=1
 run
 let amp = v(vdd)[0]
-meas tran iso_dc_v   find v(xdut.iso) at=0
-meas tran iso_idle_v find v(xdut.iso) at=1u
-meas tran iso_peak_v max  v(xdut.iso) from=1u to=1.006u
+meas tran iso_dc_v   find v(xdut.xdriver.iso) at=0
+meas tran iso_idle_v find v(xdut.xdriver.iso) at=1u
+meas tran iso_peak_v max  v(xdut.xdriver.iso) from=1u to=1.006u
 meas tran wl_top     find v(wl8) at=1.0035u
 let line_high_pct = 100 * wl_top / amp
 echo "iso_idle_v = $&iso_idle_v"

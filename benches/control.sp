@@ -30,13 +30,15 @@ Rwe  we_source  we  1k
 * ----------------------------------------------------------------------------
 Xdut  cs we phi1 phi2  wr rd pre pcb sae phi1b phi2b  vdd vss  control
 
+* PHI2B carries the input-gate PMOS and keeper cuts of 64 bl_driver and the
+* input-gate PMOS of 64 wl_driver, PHI1B those of 12 addr_driver.
 Cwr     wr     0  100f
 Crd     rd     0  5f
 Cpre    pre    0  80f
 Cpcb    pcb    0  200f
 Csae    sae    0  5f
-Cphi1b  phi1b  0  30f
-Cphi2b  phi2b  0  150f
+Cphi1b  phi1b  0  10f
+Cphi2b  phi2b  0  75f
 
 .ic v(xdut.cs_hold)=0  v(xdut.we_hold)=0  v(xdut.read_hold2)=0  v(xdut.read_bar3)={vdd}
 .ic v(xdut.flag)=0  v(xdut.flag_bar)={vdd}
@@ -47,6 +49,7 @@ Cphi2b  phi2b  0  150f
 .control
 set num_threads=1
 save v(vdd) v(phi1) v(wr) v(rd) v(pre) v(pcb) v(sae) v(phi1b) v(phi2b)
+save v(phi1_ideal) v(phi2_ideal) i(vdd) i(vphi1) i(vphi2)
 tran 10p 100n
 linearize
 
@@ -92,17 +95,17 @@ while k lt cycles
   let wrong = wrong + (vecmax(pre[start + 150, start + 350]) gt low)
   let wrong = wrong + (vecmin(pre[start + 500, start + 1000]) lt high)
 
-  * PCB asserted in the PHI2 flat top of a read only, after SAE has fallen
-  * PCB must be released before PHI1 of the next cycle reaches VDD/4
-  * (10.375 ns), below the threshold of the access devices.
+  * PCB asserted in the PHI2 flat top of a read only, after SAE has fallen,
+  * and released (0.9 VDD) before PHI1 of the next cycle rises at 10.0 ns
   if wanted_rd
     let wrong = wrong + (vecmax(pcb[start + 700, start + 850]) gt low)
     let wrong = wrong + (vecmin(pcb[start, start + 550]) lt high)
     let above = pcb[start + 550, start + 900] gt half
     let i = start + 550 + mean(above)*length(above)
     let wrong = wrong + (sae[i] gt low)
-    if pcb[start + 1037] lt 0.9*supply
+    if pcb[start + 1000] lt 0.9*supply
       let pcb_restore_ok = 0
+      let wrong = wrong + 1
     end
   else
     let wrong = wrong + (vecmin(pcb[start, start + 1000]) lt high)
@@ -155,11 +158,33 @@ end
 let phib_edge_ps = edge_phi2b
 let phi1b_edge_ps = edge_phi1b
 
+* Energy of one cycle from VDD and from the ideal phase sources: a write
+* after an idle cycle (1), a read after a write (3) and an idle cycle after a
+* no-op (9).
+let p_vdd = -v(vdd)*i(vdd)
+let p_phase = -(v(phi1_ideal)*i(vphi1) + v(phi2_ideal)*i(vphi2))
+let e_vdd = integ(p_vdd)
+let e_phase = integ(p_phase)
+let write_vdd_fj = (e_vdd[2000] - e_vdd[1000])*1e15
+let write_phase_fj = (e_phase[2000] - e_phase[1000])*1e15
+let read_vdd_fj = (e_vdd[4000] - e_vdd[3000])*1e15
+let read_phase_fj = (e_phase[4000] - e_phase[3000])*1e15
+let idle_vdd_fj = (e_vdd[10000] - e_vdd[9000])*1e15
+let idle_phase_fj = (e_phase[10000] - e_phase[9000])*1e15
+let idle_fj = idle_vdd_fj + idle_phase_fj
+
 echo "window_errors = $&window_errors"
 echo "sae_delay_ps = $&sae_delay_ps"
 echo "phib_edge_ps = $&phib_edge_ps"
 echo "phi1b_edge_ps = $&phi1b_edge_ps"
 echo "pcb_restore_ok = $&pcb_restore_ok"
+echo "write_vdd_fj = $&write_vdd_fj"
+echo "write_phase_fj = $&write_phase_fj"
+echo "read_vdd_fj = $&read_vdd_fj"
+echo "read_phase_fj = $&read_phase_fj"
+echo "idle_vdd_fj = $&idle_vdd_fj"
+echo "idle_phase_fj = $&idle_phase_fj"
+echo "idle_fj = $&idle_fj"
 .endc
 
 .end

@@ -6,35 +6,35 @@
 * so every latch starts from a defined state without uic.
 
 * Driver latches start unselected and the cells at 0, so the DC point is defined.
-.ic v(xmacro.xword0.q)=0 v(xmacro.xword0.qb)={vdd}
-.ic v(xmacro.xword1.q)=0 v(xmacro.xword1.qb)={vdd}
-.ic v(xmacro.xword4.q)=0 v(xmacro.xword4.qb)={vdd}
-.ic v(xmacro.xword15.q)=0 v(xmacro.xword15.qb)={vdd}
-.ic v(xmacro.xword16.q)=0 v(xmacro.xword16.qb)={vdd}
-.ic v(xmacro.xword21.q)=0 v(xmacro.xword21.qb)={vdd}
-.ic v(xmacro.xword22.q)=0 v(xmacro.xword22.qb)={vdd}
-.ic v(xmacro.xword25.q)=0 v(xmacro.xword25.qb)={vdd}
-.ic v(xmacro.xword37.q)=0 v(xmacro.xword37.qb)={vdd}
-.ic v(xmacro.xword42.q)=0 v(xmacro.xword42.qb)={vdd}
-.ic v(xmacro.xword43.q)=0 v(xmacro.xword43.qb)={vdd}
-.ic v(xmacro.xword46.q)=0 v(xmacro.xword46.qb)={vdd}
-.ic v(xmacro.xword51.q)=0 v(xmacro.xword51.qb)={vdd}
-.ic v(xmacro.xword58.q)=0 v(xmacro.xword58.qb)={vdd}
-.ic v(xmacro.xword60.q)=0 v(xmacro.xword60.qb)={vdd}
-.ic v(xmacro.xword63.q)=0 v(xmacro.xword63.qb)={vdd}
-.ic v(xmacro.xword_load.q)=0 v(xmacro.xword_load.qb)={vdd}
-.ic v(xmacro.xaddress_a0.q)=0 v(xmacro.xaddress_a0.qb)={vdd}
-.ic v(xmacro.xaddress_a1.q)=0 v(xmacro.xaddress_a1.qb)={vdd}
-.ic v(xmacro.xaddress_a2.q)=0 v(xmacro.xaddress_a2.qb)={vdd}
-.ic v(xmacro.xaddress_a3.q)=0 v(xmacro.xaddress_a3.qb)={vdd}
-.ic v(xmacro.xaddress_b0.q)=0 v(xmacro.xaddress_b0.qb)={vdd}
-.ic v(xmacro.xaddress_b1.q)=0 v(xmacro.xaddress_b1.qb)={vdd}
-.ic v(xmacro.xaddress_b2.q)=0 v(xmacro.xaddress_b2.qb)={vdd}
-.ic v(xmacro.xaddress_b3.q)=0 v(xmacro.xaddress_b3.qb)={vdd}
-.ic v(xmacro.xaddress_c0.q)=0 v(xmacro.xaddress_c0.qb)={vdd}
-.ic v(xmacro.xaddress_c1.q)=0 v(xmacro.xaddress_c1.qb)={vdd}
-.ic v(xmacro.xaddress_c2.q)=0 v(xmacro.xaddress_c2.qb)={vdd}
-.ic v(xmacro.xaddress_c3.q)=0 v(xmacro.xaddress_c3.qb)={vdd}
+.ic v(xmacro.xword0.xdriver.q)=0 v(xmacro.xword0.xdriver.qb)={vdd}
+.ic v(xmacro.xword1.xdriver.q)=0 v(xmacro.xword1.xdriver.qb)={vdd}
+.ic v(xmacro.xword4.xdriver.q)=0 v(xmacro.xword4.xdriver.qb)={vdd}
+.ic v(xmacro.xword15.xdriver.q)=0 v(xmacro.xword15.xdriver.qb)={vdd}
+.ic v(xmacro.xword16.xdriver.q)=0 v(xmacro.xword16.xdriver.qb)={vdd}
+.ic v(xmacro.xword21.xdriver.q)=0 v(xmacro.xword21.xdriver.qb)={vdd}
+.ic v(xmacro.xword22.xdriver.q)=0 v(xmacro.xword22.xdriver.qb)={vdd}
+.ic v(xmacro.xword25.xdriver.q)=0 v(xmacro.xword25.xdriver.qb)={vdd}
+.ic v(xmacro.xword37.xdriver.q)=0 v(xmacro.xword37.xdriver.qb)={vdd}
+.ic v(xmacro.xword42.xdriver.q)=0 v(xmacro.xword42.xdriver.qb)={vdd}
+.ic v(xmacro.xword43.xdriver.q)=0 v(xmacro.xword43.xdriver.qb)={vdd}
+.ic v(xmacro.xword46.xdriver.q)=0 v(xmacro.xword46.xdriver.qb)={vdd}
+.ic v(xmacro.xword51.xdriver.q)=0 v(xmacro.xword51.xdriver.qb)={vdd}
+.ic v(xmacro.xword58.xdriver.q)=0 v(xmacro.xword58.xdriver.qb)={vdd}
+.ic v(xmacro.xword60.xdriver.q)=0 v(xmacro.xword60.xdriver.qb)={vdd}
+.ic v(xmacro.xword63.xdriver.q)=0 v(xmacro.xword63.xdriver.qb)={vdd}
+.ic v(xmacro.xword_load.xdriver.q)=0 v(xmacro.xword_load.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_a0.xdriver.q)=0 v(xmacro.xaddress_a0.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_a1.xdriver.q)=0 v(xmacro.xaddress_a1.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_a2.xdriver.q)=0 v(xmacro.xaddress_a2.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_a3.xdriver.q)=0 v(xmacro.xaddress_a3.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_b0.xdriver.q)=0 v(xmacro.xaddress_b0.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_b1.xdriver.q)=0 v(xmacro.xaddress_b1.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_b2.xdriver.q)=0 v(xmacro.xaddress_b2.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_b3.xdriver.q)=0 v(xmacro.xaddress_b3.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_c0.xdriver.q)=0 v(xmacro.xaddress_c0.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_c1.xdriver.q)=0 v(xmacro.xaddress_c1.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_c2.xdriver.q)=0 v(xmacro.xaddress_c2.xdriver.qb)={vdd}
+.ic v(xmacro.xaddress_c3.xdriver.q)=0 v(xmacro.xaddress_c3.xdriver.qb)={vdd}
 .ic v(xmacro.xcolumn.xdriver.dq)=0 v(xmacro.xcolumn.xdriver.dqb)={vdd} v(xmacro.xcolumn.xdriver.wq)=0 v(xmacro.xcolumn.xdriver.wqb)={vdd}
 .ic v(xmacro.xdriver_other.dq)=0 v(xmacro.xdriver_other.dqb)={vdd} v(xmacro.xdriver_other.wq)=0 v(xmacro.xdriver_other.wqb)={vdd}
 .ic v(xmacro.xcolumn.xcell0.Q)=0 v(xmacro.xcolumn.xcell0.QB)={vdd}

@@ -1,6 +1,6 @@
-leakage: standby current of the array per bit
+leakage: array leakage per bit and macro standby current
 * ============================================================================
-* leakage.sp   Array standby leakage per bit
+* leakage.sp   Array leakage per bit and macro standby current
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -26,8 +26,50 @@ XC3   bl blb 0 vdd 0 bitcell
 .ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)={vdd} v(xc1.qb)=0
 .ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd}
 
+* ----------------------------------------------------------------------------
+* Macro in standby
+* ----------------------------------------------------------------------------
+
+.include circuits/bitline_wire.spice
+.include circuits/wordline_load.spice
+.include circuits/predecoded_wire.spice
+.include circuits/decoder_load.spice
+.include circuits/column_slice.spice
+.include circuits/wl_driver.spice
+.include circuits/addr_driver.spice
+.include circuits/konvel.spice
+
+* A write to row 0 (cycle 1) and a CS = 0 cycle (2), then the phases stop low
+* at 30 ns. They restart with PHI1 at 60 ns for one more write, and stop again
+* at 70 ns with the drivers armed.
+VPHI1 phi1_source 0 PWL(0 0 1.5n {vdd} 3.5n {vdd} 5n 0 10n 0 11.5n {vdd} 13.5n {vdd} 15n 0
++                       20n 0 21.5n {vdd} 23.5n {vdd} 25n 0 60n 0 61.5n {vdd} 63.5n {vdd} 65n 0)
+RPHI1 phi1_source phi1 5
+VPHI2 phi2_source 0 PWL(0 0 5n 0 6.5n {vdd} 8.5n {vdd} 10n 0 15n 0 16.5n {vdd} 18.5n {vdd} 20n 0
++                       25n 0 26.5n {vdd} 28.5n {vdd} 30n 0 65n 0 66.5n {vdd} 68.5n {vdd} 70n 0)
+RPHI2 phi2_source phi2 5
+
+VMACRO  vdd_macro  0 {vdd}
+VMACROH vddh_macro 0 {vddh}
+
+VCS cs_source 0 PWL(0 0 10n 0 10.2n {vdd} 20n {vdd} 20.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0)
+RCS cs_source cs 1k
+VPIN pin_source 0 {vdd}
+RWE pin_source we 1k
+RD  pin_source d 1k
+RDO pin_source d_other 15.87
+VADDRESS address_source 0 0
+RADDRESS address_source a_low 1k
+
+xmacro a_low a_low a_low a_low a_low a_low cs we d d_other q
++ phi1 phi2 phi1 phi1 phi2 phi1 phi2
++ vdd_macro vdd_macro vdd_macro vdd_macro vddh_macro vddh_macro vddh_macro 0 konvel
+Cq q 0 5f
+
+.include benches/konvel_initial.sp
+
 .option method=gear reltol=1e-4
-.save i(vcell) i(vbl)
+.save v(vdd_macro) v(vddh_macro) i(vcell) i(vbl) i(vmacro) i(vmacroh) v(xmacro.xcolumn.xdriver.iso_bl) v(xmacro.xcolumn.xdriver.iso_blb)
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -37,11 +79,33 @@ XC3   bl blb 0 vdd 0 bitcell
 * an operating point alone can leave a cell metastable.
 .control
 set num_threads=1
-tran 10p 5n
+tran 100p 100n
 meas tran cell_current avg i(vcell) from=3n to=5n
 meas tran line_current avg i(vbl) from=3n to=5n
 let per_bit = -1e12*(cell_current + line_current)/4
 echo "pa_per_bit = $&per_bit"
+
+* Macro standby current, phases stopped after a CS = 0 cycle and after a write
+meas tran idle_vdd    avg i(vmacro)  from=45n to=60n
+meas tran idle_vddh   avg i(vmacroh) from=45n to=60n
+meas tran armed_vdd   avg i(vmacro)  from=85n to=100n
+meas tran armed_vddh  avg i(vmacroh) from=85n to=100n
+meas tran iso_idle_bl  find v(xmacro.xcolumn.xdriver.iso_bl)  at=60n
+meas tran iso_idle_blb find v(xmacro.xcolumn.xdriver.iso_blb) at=60n
+let standby_vdd_na = -1e9*idle_vdd
+let standby_vddh_na = -1e9*idle_vddh
+let armed_vdd_na = -1e9*armed_vdd
+let armed_vddh_na = -1e9*armed_vddh
+let standby_uw = 1e6*(standby_vdd_na*1e-9*v(vdd_macro)[0] + standby_vddh_na*1e-9*v(vddh_macro)[0])
+let armed_uw = 1e6*(armed_vdd_na*1e-9*v(vdd_macro)[0] + armed_vddh_na*1e-9*v(vddh_macro)[0])
+let iso_standby_v = max(iso_idle_bl, iso_idle_blb)
+echo "standby_vdd_na = $&standby_vdd_na"
+echo "standby_vddh_na = $&standby_vddh_na"
+echo "standby_uw = $&standby_uw"
+echo "armed_vdd_na = $&armed_vdd_na"
+echo "armed_vddh_na = $&armed_vddh_na"
+echo "armed_uw = $&armed_uw"
+echo "iso_standby_v = $&iso_standby_v"
 .endc
 
 .end

@@ -5,6 +5,8 @@ wl_driver bench: selected, unselected, selected
 
 .option method=gear reltol=1e-4
 
+.include circuits/wl_driver.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and phases
 * ----------------------------------------------------------------------------
@@ -56,18 +58,18 @@ XA6 0 wl6 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1
 XA7 0 wl7 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XA8 0 wl8 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
-.ic v(xdut.q)={vdd} v(xdut.qb)=0
+.ic v(xdut.xdriver.q)={vdd} v(xdut.xdriver.qb)=0
 
 .tran 20p 40n
-.save v(vdd) v(wl0) v(wl8) v(xdut.iso)
+.save v(vdd) v(wl0) v(wl8) v(xdut.xdriver.iso)
 
 .control
 set num_threads=1
 run
 let amp = v(vdd)[0]
-meas tran iso_dc_v   find v(xdut.iso) at=0
-meas tran iso_init_v find v(xdut.iso) at=9.99n
-meas tran boot_max_v max  v(xdut.iso)
+meas tran iso_dc_v   find v(xdut.xdriver.iso) at=0
+meas tran iso_init_v find v(xdut.xdriver.iso) at=9.99n
+meas tran boot_max_v max  v(xdut.xdriver.iso)
 meas tran wl_first   find v(wl8) at=3.5n
 meas tran wl_second  find v(wl8) at=13.5n
 meas tran wl_third   find v(wl8) at=33.5n

@@ -8,6 +8,8 @@ Konvel write energy per column from the ideal sources
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
 .include circuits/column_slice.spice
+.include circuits/wl_driver.spice
+.include circuits/addr_driver.spice
 .include circuits/konvel.spice
 
 * ----------------------------------------------------------------------------
@@ -21,15 +23,18 @@ Vphi2 phi2_source 0 PULSE(0 {vdd} 5n 1.5n 1.5n 2n 10n)
 Rphi2 phi2_source phi2 5
 
 * Zero-volt sources split each phase by the blocks it feeds.
-Vphi1_col  phi1 phi1_col  0
-Vphi1_row  phi1 phi1_row  0
-Vphi1_ctl  phi1 phi1_ctl  0
-Vphi2_addr phi2 phi2_addr 0
-Vphi2_ctl  phi2 phi2_ctl  0
+Vphi1_col   phi1 phi1_col   0
+Vphi1_row   phi1 phi1_row   0
+Vphi1_latch phi1 phi1_latch 0
+Vphi1_ctl   phi1 phi1_ctl   0
+Vphi2_addr  phi2 phi2_addr  0
+Vphi2_latch phi2 phi2_latch 0
+Vphi2_ctl   phi2 phi2_ctl   0
 
 Vvdd       vdd       0 {vdd}
 Vvdd_col   vdd_col   0 {vdd}
 Vvdd_row   vdd_row   0 {vdd}
+Vvdd_ctl   vdd_ctl   0 {vdd}
 Vvddh_col  vddh_col  0 {vddh}
 Vvddh_row  vddh_row  0 {vddh}
 Vvddh_addr vddh_addr 0 {vddh}
@@ -64,8 +69,8 @@ Raddress address_source a_high 1k
 * ----------------------------------------------------------------------------
 
 xmacro a0 a_high a_high a_high a_high a_high cs we d d_other q
-+ phi1_ctl phi2_ctl phi1_col phi1_row phi2_addr
-+ vdd vdd_col vdd_row vddh_col vddh_row vddh_addr 0 konvel
++ phi1_latch phi2_latch phi1_col phi1_row phi2_addr phi1_ctl phi2_ctl
++ vdd vdd_col vdd_row vdd_ctl vddh_col vddh_row vddh_addr 0 konvel
 Cq q 0 5f
 
 .include benches/konvel_initial.sp
@@ -76,9 +81,9 @@ Cq q 0 5f
 .control
 set num_threads=1
 save v(phi1_source) i(vphi1) v(phi2_source) i(vphi2) v(phi1) v(phi2)
-save i(vphi1_col) i(vphi1_row) i(vphi1_ctl) i(vphi2_addr) i(vphi2_ctl)
-save i(vvdd) i(vvdd_col) i(vvdd_row) i(vvddh_col) i(vvddh_row) i(vvddh_addr)
-save v(vdd) v(vdd_col) v(vdd_row) v(vddh_col) v(vddh_row) v(vddh_addr)
+save i(vphi1_col) i(vphi1_row) i(vphi1_latch) i(vphi1_ctl) i(vphi2_addr) i(vphi2_latch) i(vphi2_ctl)
+save i(vvdd) i(vvdd_col) i(vvdd_row) i(vvdd_ctl) i(vvddh_col) i(vvddh_row) i(vvddh_addr)
+save v(vdd) v(vdd_col) v(vdd_row) v(vdd_ctl) v(vddh_col) v(vddh_row) v(vddh_addr)
 run
 set wr_singlescale
 set wr_vecnames
@@ -92,10 +97,14 @@ let v_phi1_col = v(phi1)
 let i_phi1_col = -i(vphi1_col)
 let v_phi1_row = v(phi1)
 let i_phi1_row = -i(vphi1_row)
+let v_phi1_latch = v(phi1)
+let i_phi1_latch = -i(vphi1_latch)
 let v_phi1_ctl = v(phi1)
 let i_phi1_ctl = -i(vphi1_ctl)
 let v_phi2_addr = v(phi2)
 let i_phi2_addr = -i(vphi2_addr)
+let v_phi2_latch = v(phi2)
+let i_phi2_latch = -i(vphi2_latch)
 let v_phi2_ctl = v(phi2)
 let i_phi2_ctl = -i(vphi2_ctl)
 let v_vdd = v(vdd)
@@ -104,6 +113,8 @@ let v_vdd_col = v(vdd_col)
 let i_vdd_col = i(vvdd_col)
 let v_vdd_row = v(vdd_row)
 let i_vdd_row = i(vvdd_row)
+let v_vdd_ctl = v(vdd_ctl)
+let i_vdd_ctl = i(vvdd_ctl)
 let v_vddh_col = v(vddh_col)
 let i_vddh_col = i(vvddh_col)
 let v_vddh_row = v(vddh_row)
@@ -111,8 +122,9 @@ let i_vddh_row = i(vvddh_row)
 let v_vddh_addr = v(vddh_addr)
 let i_vddh_addr = i(vvddh_addr)
 wrdata energy.dat v_phi1 i_phi1 v_phi2 i_phi2 v_phi1_col i_phi1_col v_phi1_row i_phi1_row
-+ v_phi1_ctl i_phi1_ctl v_phi2_addr i_phi2_addr v_phi2_ctl i_phi2_ctl v_vdd i_vdd
-+ v_vdd_col i_vdd_col v_vdd_row i_vdd_row v_vddh_col i_vddh_col v_vddh_row i_vddh_row
-+ v_vddh_addr i_vddh_addr
++ v_phi1_latch i_phi1_latch v_phi1_ctl i_phi1_ctl v_phi2_addr i_phi2_addr
++ v_phi2_latch i_phi2_latch v_phi2_ctl i_phi2_ctl v_vdd i_vdd
++ v_vdd_col i_vdd_col v_vdd_row i_vdd_row v_vdd_ctl i_vdd_ctl
++ v_vddh_col i_vddh_col v_vddh_row i_vddh_row v_vddh_addr i_vddh_addr
 .endc
 .end

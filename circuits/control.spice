@@ -8,23 +8,27 @@
 * Phase squaring
 * ============================================================================
 
+* Each phase is squared by three inverters. The first conducts through while
+* the 1.5 ns ramp crosses its threshold, so it is the narrowest that still
+* closes the windows at ss, and the output stages are sized for their loads.
+
 * PHI1 to PHI1B and PRE
-XMq1n1  phi1_bar1   PHI1        VSS         VSS  sg13_lv_nmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; sharpens the slow phase ramp
-XMq1p1  phi1_bar1   PHI1        VDD         VDD  sg13_lv_pmos  w=4u     l=0.13u  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; 2x NMOS puts the trip near VDD/2
-XMq1n2  phi1_true   phi1_bar1   VSS         VSS  sg13_lv_nmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; drives PHI1B and PRE stages
-XMq1p2  phi1_true   phi1_bar1   VDD         VDD  sg13_lv_pmos  w=6u     l=0.13u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; 2x NMOS for rise = fall
-XMq1n3  PHI1B       phi1_true   VSS         VSS  sg13_lv_nmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 30 fF in 200 ps at ss
-XMq1p3  PHI1B       phi1_true   VDD         VDD  sg13_lv_pmos  w=4u     l=0.13u  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; 2x NMOS for rise = fall
-XMpren  PRE         phi1_true   VSS         VSS  sg13_lv_nmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 80 fF of precharge gates
-XMprep  PRE         phi1_true   VDD         VDD  sg13_lv_pmos  w=6u     l=0.13u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; 2x NMOS for rise = fall
+XMq1n1  phi1_bar1   PHI1        VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; narrowest that meets ss
+XMq1p1  phi1_bar1   PHI1        VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS puts the trip near VDD/2
+XMq1n2  phi1_true   phi1_bar1   VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; drives PHI1B, PRE and SAE stages
+XMq1p2  phi1_true   phi1_bar1   VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
+XMq1n3  PHI1B       phi1_true   VSS         VSS  sg13_lv_nmos  w=0.5u   l=0.13u  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; 10 fF of input-gate PMOS
+XMq1p3  PHI1B       phi1_true   VDD         VDD  sg13_lv_pmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; 2x NMOS for rise = fall
+XMpren  PRE         phi1_true   VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; 80 fF of precharge gates
+XMprep  PRE         phi1_true   VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
 
 * PHI2 to PHI2B
-XMq2n1  phi2_bar1   PHI2        VSS         VSS  sg13_lv_nmos  w=2.5u   l=0.13u  as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   ; sharpens the slow phase ramp
-XMq2p1  phi2_bar1   PHI2        VDD         VDD  sg13_lv_pmos  w=5u     l=0.13u  as=1.7p    ad=1.7p    ps=10.68u  pd=10.68u  ; 2x NMOS puts the trip near VDD/2
-XMq2n2  phi2_true   phi2_bar1   VSS         VSS  sg13_lv_nmos  w=4u     l=0.13u  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; drives the PHI2B stage
-XMq2p2  phi2_true   phi2_bar1   VDD         VDD  sg13_lv_pmos  w=8u     l=0.13u  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u  ; 2x NMOS for rise = fall
-XMq2n3  PHI2B       phi2_true   VSS         VSS  sg13_lv_nmos  w=6u     l=0.13u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; 150 fF in 200 ps at ss
-XMq2p3  PHI2B       phi2_true   VDD         VDD  sg13_lv_pmos  w=12u    l=0.13u  as=4.08p   ad=4.08p   ps=24.68u  pd=24.68u  ; 2x NMOS for rise = fall
+XMq2n1  phi2_bar1   PHI2        VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; narrowest that meets ss
+XMq2p1  phi2_bar1   PHI2        VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS puts the trip near VDD/2
+XMq2n2  phi2_true   phi2_bar1   VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; drives the PHI2B stage
+XMq2p2  phi2_true   phi2_bar1   VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
+XMq2n3  PHI2B       phi2_true   VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; 75 fF of input-gate PMOS and keepers
+XMq2p3  PHI2B       phi2_true   VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
 
 * ============================================================================
 * Op latch, open while PHI1 is high
@@ -70,10 +74,18 @@ XMrdop  RD          rd_bar      VDD         VDD  sg13_lv_pmos  w=0.8u   l=0.13u 
 * Bit-line precharge
 * ============================================================================
 
+* PCB follows PHI2 through its own first stage, whose strong PMOS puts the
+* trip well above VDD/2. PHI2 falls through it early, so PCB is released
+* before PHI1 of the next cycle rises.
+XMpkan  pcb_phase_b PHI2        VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak NMOS puts the trip high
+XMpkap  pcb_phase_b PHI2        VDD         VDD  sg13_lv_pmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; strong PMOS puts the trip high
+XMpkbn  pcb_phase   pcb_phase_b VSS         VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; drives the PCB NAND
+XMpkbp  pcb_phase   pcb_phase_b VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2x NMOS for rise = fall
+
 XMpcn1  pcb_bar     RD          pcb_mid     VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; 2-high stack, slow assert
-XMpcn2  pcb_mid     phi2_true   VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; 2-high stack, slow assert
+XMpcn2  pcb_mid     pcb_phase   VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; 2-high stack, slow assert
 XMpcp1  pcb_bar     RD          VDD         VDD  sg13_lv_pmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; fast release of PCB
-XMpcp2  pcb_bar     phi2_true   VDD         VDD  sg13_lv_pmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; fast release of PCB
+XMpcp2  pcb_bar     pcb_phase   VDD         VDD  sg13_lv_pmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; fast release of PCB
 XMpbn1  pcb_buf     pcb_bar     VSS         VSS  sg13_lv_nmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; fast release of PCB
 XMpbp1  pcb_buf     pcb_bar     VDD         VDD  sg13_lv_pmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; slow assert of PCB
 XMpbn2  PCB         pcb_buf     VSS         VSS  sg13_lv_nmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; slow assert leaves SAE time to fall

@@ -3,14 +3,14 @@
 * ============================================================================
 
 .subckt konvel A0 A1 A2 A3 A4 A5 CS WE D D_OTHER Q
-+ PHI1 PHI2 PHI1_COL PHI1_ROW PHI2_ADDR
-+ VDD VDD_COL VDD_ROW VDDH_COL VDDH_ROW VDDH_ADDR VSS
++ PHI1 PHI2 PHI1_COL PHI1_ROW PHI2_ADDR PHI1_CTL PHI2_CTL
++ VDD VDD_COL VDD_ROW VDD_CTL VDDH_COL VDDH_ROW VDDH_ADDR VSS
 
 * ----------------------------------------------------------------------------
 * Control and address path
 * ----------------------------------------------------------------------------
 
-xcontrol CS WE PHI1 PHI2 wr rd pre pcb sae phi1b phi2b VDD VSS control
+xcontrol CS WE PHI1_CTL PHI2_CTL wr rd pre pcb sae phi1b phi2b VDD_CTL VSS control
 
 * predecoders
 xpredecoder_a A0 A1 CS qa0 qa1 qa2 qa3 VDD VSS predecoder

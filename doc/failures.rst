@@ -33,6 +33,67 @@ is now in the design. Figures are from schematic runs of the named bench.
    cycle. The shifter is back at 1 um NMOS and 0.3 um PMOS, which toggles at
    every corner run.
 
+1.4 Level shifter over its toggle budget
+   bl_driver, bench bl_driver at tt: each cross-coupled shifter (2 um
+   thick-oxide NMOS against 0.3/1 um PMOS) was replaced by a 0.3 um NMOS
+   against a 0.3/1 um PMOS gated by the same input in series with a
+   0.3/0.4 um cross-coupled PMOS. A changed write fell from 101.8 to 71.4 fJ,
+   but the data toggle still cost 14.3 fJ and the write-state toggles 14.9
+   and 13.0 fJ, against 12 fJ. Runs of the shifter alone put the floor at
+   about 11 fJ with no fight at all, from four thick-oxide devices at the
+   PCell minimum of 0.30 um and the drain of M2. Devices of 0.15 and 0.22 um
+   gave 9 to 11 fJ but are below that minimum. Not fixed.
+
+1.5 Shorter series PMOS in the shifter
+   bl_driver, bench bl_driver at tt: with the series PMOS at 0.3/0.5 um in
+   place of 0.3/1 um, VDD fell by 1.0 fJ a changed write but VDDH rose by
+   2.4 fJ (data toggle 16.0 fJ). The 1 um length is kept.
+
+1.6 Input-latch keepers left uncut
+   bl_driver, bench bl_driver at all five corners: with the PHI2B-gated
+   keeper cut removed, to take 33 fF off PHI2B, the 0.15 um input PMOS could
+   no longer flip the data latch (r1_errors = 2). With the keeper NMOS at
+   0.15/2 um the latch flipped, but a changed write took 14.4 fJ from VDD
+   against 10.9 fJ. The cut devices are back.
+
+1.7 Weaker keepers with the cut kept
+   bl_driver, bench bl_driver at tt: keepers of 0.15/2 um in place of
+   0.15/0.5 um raised the VDD energy of a changed write from 10.9 to 15.4 fJ
+   through their gate capacitance on the latch nodes. Reverted.
+
+1.8 Narrower M3
+   bl_driver, bench bl_driver at tt: M3 at 1.2 um in place of 1.5 um saved
+   2.1 fJ of isolation-node charge but added 5.7 fJ of phase energy to every
+   write. Reverted.
+
+1.9 Bleeder below the PCell minimum
+   bl_driver and the word-line driver: the thick-oxide bleeder device of
+   0.22/2 um is narrower than the kit's 0.30 um minimum. At 0.3/2.7 um (the
+   same W/L) the isolation-node charge of a changed write rose from 18.1 to
+   19.9 fJ (bench bl_driver at tt) through the larger gate. At 0.3/2 um it
+   costs 19.2 fJ and bleeds about 40 nA at tt, and that size is kept.
+
+1.10 Word-line isolation node short at ss
+   boot_driver, bench wl_driver at ss: with the leaner shifter and a 0.15 um
+   input PMOS the isolation node reached only 1.18 V by 9.99 ns and the third
+   pulse 1.070 V (99.1% of the phase). The first cut's slower shifter never
+   emptied the node in the bench's 1.8 ns deselect window, so its node started
+   that pulse full (1.45 V). With the input PMOS at 0.3 um the node reaches
+   1.28 V and the pulse 99.98%. A 1 um shifter NMOS with 0.6 um PMOS added
+   0.02 V and a 0.6 um M2 0.04 V, because M2 charges the node in its
+   subthreshold tail, so neither is kept.
+
+1.11 Write after a CS = 0 cycle over its limit
+   konvel, bench write_energy at tt: a changed write between two CS = 0
+   cycles costs 124.2 fJ per column against the 100 fJ of the row
+   write_after_idle (226 fJ in the first cut), and a changed write after a
+   write costs 69.7 fJ. The difference is the two write-state toggles
+   (26.4 fJ of VDDH), the WR pins of the 64 drivers and the WR driver
+   (14.6 fJ from the control's VDD), and the write-state latch with its
+   thick-oxide gates (10.8 fJ from VDD). Not fixed. A write state made once
+   in control and shared by the 64 columns would remove the write-state latch
+   and shifter of every column, but it changes the ports of bl_driver.
+
 2 Read Path
 -----------
 
@@ -67,6 +128,36 @@ is now in the design. Figures are from schematic runs of the named bench.
    PHI2B 0.57 ns behind the VDD/2 crossing, so PCB was released after 10.1 ns
    and SAE ran past 6.3 ns. The first two stages are wider, and SAE ends on
    the first PHI2 stage. The lag is now 0.3 ns at tt and 0.49 ns at ss.
+
+3.3 Long first squaring stage
+   control, bench control at tt: a first stage of 0.15/0.45 um at a length
+   of 0.4 um put PHI1B 0.5 to 0.64 ns behind PHI1 at VDD/2, SAE 0.63 ns after
+   it, and gave 3 window errors.
+
+3.4 Minimum first squaring stage
+   control, bench control at ss: a first stage of 0.15/0.4 um at minimum
+   length cut an idle cycle to 346 fJ at tt, but PHI1B lagged the first cut
+   by 0.26 ns at ss, PRE fell only at 11.45 ns and rose at 14.99 ns, and all
+   9 cycles had window errors.
+
+3.5 Phase squaring on two skewed paths
+   control, bench control at tt and ss: separate wide and narrow paths
+   driving the PMOS and NMOS of the output stages removed their crowbar
+   current, but an idle cycle still cost 369 to 377 fJ at tt, because the
+   PRE, PHI1B and PHI2B loads take 237 fJ of it, and all 9 cycles failed at
+   ss.
+
+3.6 Five-stage squaring chain
+   control, bench control at ss: a chain growing from a minimum first stage
+   cost 339 fJ an idle cycle at tt, but its first stage tripped only at
+   0.72 V on the rising phase at ss and all 9 cycles failed.
+
+3.7 PCB released after 10.0 ns
+   control, bench control at ss with PCB judged at 10.0 ns: with the squaring
+   stages at 1/2 um and 1.5/3 um, PCB reached 0.9 VDD after 10.0 ns (3 window
+   errors). PCB now follows PHI2 through its own first stage of 0.15/0.8 um,
+   whose trip well above VDD/2 releases it earlier, and the runs at all five
+   corners meet 10.0 ns.
 
 4 Macro
 -------

@@ -15,17 +15,20 @@ COLUMNS = 64
 PERIOD_NS = 10.0
 
 # Ideal sources of the bench; each has columns v_NAME and i_NAME (into the + terminal)
-SOURCES = ("phi1", "phi2", "vdd", "vdd_col", "vdd_row", "vddh_col", "vddh_row", "vddh_addr")
+SOURCES = ("phi1", "phi2", "vdd", "vdd_col", "vdd_row", "vdd_ctl", "vddh_col", "vddh_row", "vddh_addr")
 PHASES = ("phi1", "phi2")
 
 # Phase branches behind the 5 ohm source resistance, measured by zero-volt sources
-BRANCHES = ("phi1_col", "phi1_row", "phi1_ctl", "phi2_addr", "phi2_ctl")
+BRANCHES = ("phi1_col", "phi1_row", "phi1_latch", "phi1_ctl", "phi2_addr", "phi2_latch", "phi2_ctl")
 
+# Every DC source and every phase branch belongs to exactly one block, so the
+# blocks and the source resistance add up to column_fj.
 BLOCKS = {
     "column": ("phi1_col", "vdd_col", "vddh_col"),
     "row": ("phi1_row", "vdd_row", "vddh_row"),
-    "address": ("phi2_addr", "vdd", "vddh_addr"),
-    "latch_clocks": ("phi1_ctl", "phi2_ctl"),
+    "address": ("phi1_latch", "phi2_addr", "vdd", "vddh_addr"),
+    "latch_clocks": ("phi2_latch",),
+    "control": ("phi1_ctl", "phi2_ctl", "vdd_ctl"),
 }
 
 # Cycles of benches/write_energy.sp: a steady write with its data changed, then writes after idle cycles
@@ -44,7 +47,16 @@ def cycle_energy(waves, cycle):
     return sum(energy(waves, name, cycle) for name in SOURCES)
 
 
+def check_partition(blocks=None):
+    blocks = BLOCKS if blocks is None else blocks
+    members = [name for names in blocks.values() for name in names]
+    expected = [name for name in SOURCES if name not in PHASES] + list(BRANCHES)
+    if sorted(members) != sorted(expected):
+        raise ValueError(f"blocks {sorted(members)} do not partition {sorted(expected)}")
+
+
 def evaluate(waves):
+    check_partition()
     waves.require([f"{kind}_{name}" for name in SOURCES + BRANCHES for kind in ("v", "i")])
     per_column = 1 / (COLUMNS * FJ)
 
@@ -61,6 +73,8 @@ def evaluate(waves):
     # By block
     for block, names in BLOCKS.items():
         results[f"block_{block}_fj"] = sum(steady[name] for name in names) * per_column
+    results["unassigned_fj"] = (results["column_fj"] - results["source_resistance_fj"]
+                                - sum(results[f"block_{block}_fj"] for block in BLOCKS))
 
     # Writes after a CS = 0 cycle
     idle = cycle_energy(waves, IDLE_CYCLE)

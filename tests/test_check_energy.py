@@ -44,6 +44,31 @@ def test_supplies_and_blocks_are_told_apart():
     assert result["source_resistance_fj"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_blocks_and_source_resistance_add_up_to_the_column():
+    # a different current in every source and branch, phases above their branches
+    currents = {name: (index + 1) * 7e-6 for index, name in enumerate(check_energy.SOURCES + check_energy.BRANCHES)}
+    currents["phi1"] = 400e-6
+    currents["phi2"] = 300e-6
+    result = check_energy.evaluate(table(currents))
+    blocks = sum(result[f"block_{block}_fj"] for block in check_energy.BLOCKS)
+    assert blocks + result["source_resistance_fj"] == pytest.approx(result["column_fj"], rel=1e-9)
+    assert result["unassigned_fj"] == pytest.approx(0.0, abs=1e-9)
+    # the control alone, its three sources at 1.2 V for 10 ns
+    control = (currents["phi1_ctl"] + currents["phi2_ctl"] + currents["vdd_ctl"]) * 1.2 * 10 * NS / (64 * 1e-15)
+    assert result["block_control_fj"] == pytest.approx(control, rel=1e-6)
+    assert result["block_control_fj"] > 0
+
+
+def test_partition_that_drops_or_repeats_a_source_fails():
+    dropped = dict(check_energy.BLOCKS, control=("phi1_ctl", "phi2_ctl"))
+    with pytest.raises(ValueError, match="partition"):
+        check_energy.check_partition(dropped)
+    repeated = dict(check_energy.BLOCKS, latch_clocks=("phi2_latch", "vdd_ctl"))
+    with pytest.raises(ValueError, match="partition"):
+        check_energy.check_partition(repeated)
+    check_energy.check_partition()
+
+
 def test_returned_energy_is_credited():
     # a phase that gives back what it delivered nets zero
     time = numpy.arange(0, 140.025, 0.05) * NS
@@ -72,6 +97,12 @@ def test_missing_source_fails():
 def test_short_run_fails():
     with pytest.raises(waveform.WaveformError, match="outside"):
         check_energy.evaluate(table({}, stop_ns=100))
+
+
+def test_table_without_the_control_supply_fails(capsys):
+    # written before the control had its own VDD and phase branches
+    assert check_energy.main(["--waves", "tests/cases/energy_before_control_split.dat"]) == 1
+    assert "vdd_ctl" in capsys.readouterr().err
 
 
 def test_bad_file_fails(capsys):
