@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus test signoff check pattern bench clean
+.PHONY: all stimulus layout test signoff check pattern bench crossings clean
 
-all: stimulus
+all: stimulus layout
 
 # Generated pattern stimulus
 stimulus: benches/pattern_stimulus.sp
@@ -17,12 +17,19 @@ stimulus: benches/pattern_stimulus.sp
 benches/pattern_stimulus.sp: benches/pattern.toml konvel/pattern.py
 	$(PYTHON) -m konvel.pattern $< $@
 
+# Drawn column slice, written into build/ and never committed
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.py circuits/bitcell.spice circuits/precharge.spice \
+                               circuits/sense_amp.spice circuits/bl_driver.spice
+	$(PYTHON) layout/column_slice.py $@
+
 # Unit tests of the measurements and the pattern
 test: stimulus
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of every configuration
-signoff: stimulus
+signoff: stimulus layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,0 +1,182 @@
+slice_bitline: bit-line capacitance of the column slice in the read state
+* ============================================================================
+* slice_bitline.sp   Bit-line capacitance of the slice and of the column
+* ============================================================================
+
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Supplies and held inputs
+* ----------------------------------------------------------------------------
+
+VDD   vdd   0  {vdd}
+VDDH  vddh  0  {vddh}
+
+* One PHI2 pulse latches the read state, WR low, then the phases stop low.
+* Both isolation nodes are empty and the clamps are off, so the lines float
+* as in a read.
+RPHI1 phi1   0      5
+VPHI2 phi2_s 0      PWL(0 0 1n 0 2.5n {vdd} 4.5n {vdd} 6n 0)
+RPHI2 phi2_s phi2   5
+VP2B  p2b_s  0      PWL(0 {vdd} 1.7n {vdd} 1.8n 0 5.2n 0 5.3n {vdd})
+RP2B  p2b_s  phi2b  200
+RD    d      0      1k
+RWR   wr     0      1k
+RPCB  pcb    vdd    200
+RSAE  sae    0      200
+CQ    q      0      5f
+CQC   qc     0      5f
+
+* word lines held low by their drivers' clamps
+RW0   wl0   0  1k
+RW1   wl1   0  1k
+RW4   wl4   0  1k
+RW15  wl15  0  1k
+RW16  wl16  0  1k
+RW21  wl21  0  1k
+RW22  wl22  0  1k
+RW25  wl25  0  1k
+RW37  wl37  0  1k
+RW42  wl42  0  1k
+RW43  wl43  0  1k
+RW46  wl46  0  1k
+RW51  wl51  0  1k
+RW58  wl58  0  1k
+RW60  wl60  0  1k
+RW63  wl63  0  1k
+
+* ----------------------------------------------------------------------------
+* Slice alone and slice with the other 48 cells
+* ----------------------------------------------------------------------------
+* Each line is ramped from 0 to VDD in 1 ns while the other is held at 0, as
+* a write leaves them, and its charge gives its capacitance.
+
+VBL   bl_s   0  PWL(0 0 10n 0 11n {vdd} 20n {vdd} 21n 0)
+RBL   bl_s   bl    100
+VBLB  blb_s  0  PWL(0 0 30n 0 31n {vdd} 40n {vdd} 41n 0)
+RBLB  blb_s  blb   100
+VBLC  blc_s  0  PWL(0 0 10n 0 11n {vdd} 20n {vdd} 21n 0)
+RBLC  blc_s  blc   100
+VBLBC blbc_s 0  PWL(0 0 30n 0 31n {vdd} 40n {vdd} 41n 0)
+RBLBC blbc_s blbc  100
+
+XDUT  d wr phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
++     wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63 q bl blb vdd vddh 0 column_slice
+XCOL  d wr phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
++     wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63 qc blc blbc vdd vddh 0 column_slice
+
+* The other 48 cells are three times the load that extraction gives the 16
+* drawn cells, in four sections (Konvel Architecture, section 8): per 16 cells
+* 7.81 fF from BL and 7.46 fF from BLB to the fixed nets, 1.63 fF between the
+* lines, and access drains of ad = 0.1005p and pd = 1.34u. Only capacitance is
+* extracted, so each section's 16 ohm is the Metal4 line's sheet resistance.
+.subckt cells_other BL BLB VDD VSS
+R1   BL    bl1   16
+R2   bl1   bl2   16
+R3   bl2   bl3   16
+R4   bl3   bl4   16
+RB1  BLB   blb1  16
+RB2  blb1  blb2  16
+RB3  blb2  blb3  16
+RB4  blb3  blb4  16
+C1   bl1   VSS   5.86f
+C2   bl2   VSS   5.86f
+C3   bl3   VSS   5.86f
+C4   bl4   VSS   5.86f
+CB1  blb1  VSS   5.60f
+CB2  blb2  VSS   5.60f
+CB3  blb3  VSS   5.60f
+CB4  blb4  VSS   5.60f
+CC1  bl1   blb1  1.22f
+CC2  bl2   blb2  1.22f
+CC3  bl3   blb3  1.22f
+CC4  bl4   blb4  1.22f
+XZ1  bl1   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XO1  bl1   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XZ2  bl2   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XO2  bl2   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XZ3  bl3   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XO3  bl3   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XZ4  bl4   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XO4  bl4   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBZ1 blb1  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBO1 blb1  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBZ2 blb2  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBO2 blb2  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBZ3 blb3  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBO3 blb3  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBZ4 blb4  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+XBO4 blb4  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
+.ends cells_other
+
+XOTHER blc blbc vdd 0 cells_other
+
+.ic v(xdut.xcell0.q)=0  v(xdut.xcell0.qb)={vdd}  v(xdut.xcell1.q)={vdd}  v(xdut.xcell1.qb)=0
+.ic v(xdut.xcell4.q)=0  v(xdut.xcell4.qb)={vdd}  v(xdut.xcell15.q)={vdd} v(xdut.xcell15.qb)=0
+.ic v(xdut.xcell16.q)=0 v(xdut.xcell16.qb)={vdd} v(xdut.xcell21.q)={vdd} v(xdut.xcell21.qb)=0
+.ic v(xdut.xcell22.q)=0 v(xdut.xcell22.qb)={vdd} v(xdut.xcell25.q)={vdd} v(xdut.xcell25.qb)=0
+.ic v(xdut.xcell37.q)=0 v(xdut.xcell37.qb)={vdd} v(xdut.xcell42.q)={vdd} v(xdut.xcell42.qb)=0
+.ic v(xdut.xcell43.q)=0 v(xdut.xcell43.qb)={vdd} v(xdut.xcell46.q)={vdd} v(xdut.xcell46.qb)=0
+.ic v(xdut.xcell51.q)=0 v(xdut.xcell51.qb)={vdd} v(xdut.xcell58.q)={vdd} v(xdut.xcell58.qb)=0
+.ic v(xdut.xcell60.q)=0 v(xdut.xcell60.qb)={vdd} v(xdut.xcell63.q)={vdd} v(xdut.xcell63.qb)=0
+.ic v(xcol.xcell0.q)=0  v(xcol.xcell0.qb)={vdd}  v(xcol.xcell1.q)={vdd}  v(xcol.xcell1.qb)=0
+.ic v(xcol.xcell4.q)=0  v(xcol.xcell4.qb)={vdd}  v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell16.q)=0 v(xcol.xcell16.qb)={vdd} v(xcol.xcell21.q)={vdd} v(xcol.xcell21.qb)=0
+.ic v(xcol.xcell22.q)=0 v(xcol.xcell22.qb)={vdd} v(xcol.xcell25.q)={vdd} v(xcol.xcell25.qb)=0
+.ic v(xcol.xcell37.q)=0 v(xcol.xcell37.qb)={vdd} v(xcol.xcell42.q)={vdd} v(xcol.xcell42.qb)=0
+.ic v(xcol.xcell43.q)=0 v(xcol.xcell43.qb)={vdd} v(xcol.xcell46.q)={vdd} v(xcol.xcell46.qb)=0
+.ic v(xcol.xcell51.q)=0 v(xcol.xcell51.qb)={vdd} v(xcol.xcell58.q)={vdd} v(xcol.xcell58.qb)=0
+.ic v(xcol.xcell60.q)=0 v(xcol.xcell60.qb)={vdd} v(xcol.xcell63.q)={vdd} v(xcol.xcell63.qb)=0
+.ic v(q)=0 v(xdut.xsense.qb)={vdd} v(qc)=0 v(xcol.xsense.qb)={vdd}
+
+.tran 20p 45n
+.save v(vdd) v(bl) v(blb) v(blc) v(blbc) i(vbl) i(vblb) i(vblc) i(vblbc)
+
+.control
+set num_threads=1
+run
+let amp = v(vdd)[0]
+
+* charge from 1 ns before each ramp to 8 ns after it
+meas tran q_bl     integ i(vbl)   from=9n  to=19n
+meas tran q_blb    integ i(vblb)  from=29n to=39n
+meas tran q_blc    integ i(vblc)  from=9n  to=19n
+meas tran q_blbc   integ i(vblbc) from=29n to=39n
+meas tran bl_low   find v(bl)   at=9n
+meas tran bl_high  find v(bl)   at=19n
+meas tran blb_low  find v(blb)  at=29n
+meas tran blb_high find v(blb)  at=39n
+meas tran blc_low   find v(blc)  at=9n
+meas tran blc_high  find v(blc)  at=19n
+meas tran blbc_low  find v(blbc) at=29n
+meas tran blbc_high find v(blbc) at=39n
+
+let bl_cap_ff  = -1e15 * q_bl / (bl_high - bl_low)
+let blb_cap_ff = -1e15 * q_blb / (blb_high - blb_low)
+let bl_64_ff   = -1e15 * q_blc / (blc_high - blc_low)
+let blb_64_ff  = -1e15 * q_blbc / (blbc_high - blbc_low)
+let line_64_ff = bl_64_ff
+if blb_64_ff > line_64_ff
+  let line_64_ff = blb_64_ff
+end
+
+* every ramp must reach VDD for its charge to stand for the capacitance
+let swing_pct = 100 * (bl_high - bl_low) / amp
+if 100 * (blb_high - blb_low) / amp < swing_pct
+  let swing_pct = 100 * (blb_high - blb_low) / amp
+end
+if 100 * (blc_high - blc_low) / amp < swing_pct
+  let swing_pct = 100 * (blc_high - blc_low) / amp
+end
+if 100 * (blbc_high - blbc_low) / amp < swing_pct
+  let swing_pct = 100 * (blbc_high - blbc_low) / amp
+end
+echo "bl_cap_ff = $&bl_cap_ff"
+echo "blb_cap_ff = $&blb_cap_ff"
+echo "bl_64_ff = $&bl_64_ff"
+echo "blb_64_ff = $&blb_64_ff"
+echo "line_64_ff = $&line_64_ff"
+echo "swing_pct = $&swing_pct"
+.endc
+
+.end

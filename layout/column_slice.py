@@ -1,0 +1,726 @@
+# ============================================================================
+# column_slice.py   Column slice drawn from the kit's PCells
+# ============================================================================
+#
+# Usage: python3 layout/column_slice.py build/layout/column_slice.gds
+# The script starts KLayout on itself, because the kit's PCells load only
+# inside KLayout with its technology path set.
+
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+
+
+def fail(message):
+    print(f"column_slice: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ----------------------------------------------------------------------------
+# Launcher outside KLayout
+# ----------------------------------------------------------------------------
+
+def launch():
+    if len(sys.argv) != 2:
+        fail("usage: python3 layout/column_slice.py OUTPUT.gds")
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        fail("klayout is not on the PATH")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set")
+    tech = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout")
+    if not os.path.isdir(tech):
+        fail(f"the IHP SG13G2 kit is missing: no {tech}")
+    output = os.path.abspath(sys.argv[1])
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    if os.path.exists(output):
+        os.remove(output)
+    environment = dict(os.environ, KLAYOUT_PATH=tech)
+    result = subprocess.run([klayout, "-zz", "-r", os.path.abspath(__file__), "-rd", f"output={output}"],
+                            env=environment, cwd=ROOT)
+    if result.returncode != 0 or not os.path.exists(output):
+        fail(f"KLayout stopped (exit {result.returncode}) and wrote no {output}")
+    sys.exit(0)
+
+
+# ----------------------------------------------------------------------------
+# Netlist of one block
+# ----------------------------------------------------------------------------
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", text.strip().lower())
+    if not match:
+        fail(f"cannot read the size {text}")
+    value = float(match.group(1))
+    return value * 1e-3 if match.group(2) == "n" else value if match.group(2) == "u" else value * 1e6
+
+
+def read_block(name):
+    path = os.path.join(ROOT, "circuits", f"{name}.spice")
+    if not os.path.exists(path):
+        fail(f"no schematic {path}")
+    lines, inside, devices, ports = [], False, [], None
+    for raw in open(path):
+        line = raw.split(";")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            drain, gate, source, bulk, model = words[1:6]
+            if model not in MODELS:
+                fail(f"{name}: {words[0]} uses {model}, which has no PCell here")
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            devices.append(dict(name=words[0], kind=MODELS[model], d=drain, g=gate, s=source, b=bulk,
+                                w=microns(values["w"]), l=microns(values["l"]),
+                                ng=int(values.get("ng", "1")), m=int(values.get("m", "1"))))
+    if ports is None:
+        fail(f"{path} holds no subcircuit {name}")
+    return ports, devices
+
+
+# ----------------------------------------------------------------------------
+# Drawing inside KLayout
+# ----------------------------------------------------------------------------
+
+def draw(output):
+    import pya
+
+    library = pya.Library.library_by_name("SG13_dev")
+    if library is None:
+        fail("the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH must point at the kit's klayout folder)")
+    for pcell in MODELS.values():
+        if library.layout().pcell_declaration(pcell) is None:
+            fail(f"the kit has no PCell {pcell}")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    layers = {name: layout.layer(number, purpose) for name, (number, purpose) in dict(
+        activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), tgo=(44, 0),
+        m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0), m3=(30, 0), via3=(49, 0), m4=(50, 0),
+        via4=(66, 0), m5=(67, 0), m4_label=(50, 25), m5_label=(67, 25),
+        m1_label=(8, 25), m2_label=(10, 25), m3_label=(30, 25)).items()}
+
+    def box(cell, layer, x0, y0, x1, y1):
+        cell.shapes(layers[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def label(cell, layer, text, x, y):
+        cell.shapes(layers[layer + "_label"]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+    # ------------------------------------------------------------------------
+    # PCell variants and their pins
+    # ------------------------------------------------------------------------
+
+    variants = {}
+
+    def variant(kind, w, l, ng):
+        key = (kind, round(w, 3), round(l, 3), ng)
+        if key not in variants:
+            parameters = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}
+            index = layout.add_pcell_variant(library, library.layout().pcell_id(kind), parameters)
+            cell = layout.cell(index)
+            contacts = sorted({round(shape.bbox().center().x * layout.dbu, 3)
+                               for shape in cell.shapes(layout.layer(6, 0)).each()})
+            fingers = sorted({(shape.bbox().left * layout.dbu, shape.bbox().right * layout.dbu)
+                              for shape in cell.shapes(layout.layer(5, 0)).each()})
+            metal_top = max(shape.bbox().top for shape in cell.shapes(layout.layer(8, 0)).each()) * layout.dbu
+            active = pya.Box()
+            for shape in cell.shapes(layout.layer(1, 0)).each():
+                active += shape.bbox()
+            if len(contacts) != ng + 1 or len(fingers) != ng:
+                fail(f"the PCell {kind} w={w} l={l} ng={ng} drew {len(contacts)} contact columns "
+                     f"and {len(fingers)} gates")
+            variants[key] = dict(index=index, contacts=contacts, fingers=fingers, metal_top=metal_top,
+                                 width=active.width() * layout.dbu, height=active.height() * layout.dbu)
+        return variants[key]
+
+    # ------------------------------------------------------------------------
+    # Device with its gate contact and pin vias
+    # ------------------------------------------------------------------------
+
+    def device(cell, unit, x, y, flip=False, left=None, bare=()):
+        """One PCell with its activ corner at (x, y), with a gate contact below and a via on every
+        source and drain. Left is (net, x, gate x) of the neighbour's last column: a column that faces
+        it on the same net is bridged in Metal1, and so is a gate on that net where the gate pad
+        clears the neighbour's. Returns the pins as (net, x, y of the stub end, side), the size and
+        the last column. With no cell, draws nothing."""
+        shape = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])
+        if cell is not None:
+            cell.insert(pya.CellInstArray(shape["index"], pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
+        pins = []
+
+        # source and drain columns, alternating
+        top = max(shape["metal_top"], 0.30)
+        for column, cx in enumerate(shape["contacts"]):
+            net = (unit["s"], unit["d"])[(column + flip) % 2]
+            px = x + cx
+            if column == 0 and left is not None and left[0] == net:
+                if cell is not None:
+                    box(cell, "m1", left[1], y + 0.03, px, y + 0.28)
+                continue
+            if cell is not None:
+                box(cell, "m1", px - 0.155, y + top - 0.30, px + 0.155, y + top)
+                if net not in bare:
+                    box(cell, "via1", px - 0.095, y + top - 0.245, px + 0.095, y + top - 0.055)
+            pins.append((net, px, y + top - 0.295, "up"))
+
+        # gate strap below the activ, one contact
+        fingers = shape["fingers"]
+        middle = fingers[unit["ng"] // 2]
+        gx = round((x + (middle[0] + middle[1]) / 2) * 200) / 200
+        routed = left is not None and left[0] == unit["g"] and left[1] - 0.08 - (left[2] + 0.13) >= 0.18
+        if cell is not None:
+            box(cell, "poly", min(x + fingers[0][0], gx - 0.15), y - 0.60, max(x + fingers[-1][1], gx + 0.15), y - 0.07)
+            box(cell, "cont", gx - 0.08, y - 0.52, gx + 0.08, y - 0.36)
+            box(cell, "m1", gx - 0.13, y - 0.62, gx + 0.13, y - 0.26)
+            if routed:
+                box(cell, "m1", left[1] - 0.08, y - 0.62, left[1] + 0.08, y + 0.03)
+                box(cell, "m1", left[1] - 0.08, y - 0.62, gx, y - 0.26)
+            elif unit["g"] not in bare:
+                box(cell, "via1", gx - 0.095, y - 0.535, gx + 0.095, y - 0.345)
+        if not routed:
+            pins.append((unit["g"], gx, y - 0.295, "down"))
+        last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
+        return pins, shape["width"], max(shape["height"], 0.30), (last, x + shape["contacts"][-1], gx)
+
+    def tap(cell, net, kind, x, y):
+        """Own substrate or well tap, 0.36 um square, one contact."""
+        cx = x + 0.18
+        if cell is not None:
+            box(cell, "activ", x, y, x + 0.36, y + 0.36)
+            box(cell, "cont", x + 0.10, y + 0.10, x + 0.26, y + 0.26)
+            if kind == "p":
+                box(cell, "psd", x - 0.075, y - 0.075, x + 0.435, y + 0.435)
+            box(cell, "m1", cx - 0.155, y + 0.03, cx + 0.155, y + 0.33)
+            box(cell, "via1", cx - 0.095, y + 0.085, cx + 0.095, y + 0.275)
+        return [(net, cx, y + 0.035, "up")]
+
+    # ------------------------------------------------------------------------
+    # Block generator: rows of devices, nets on packed Metal3 tracks
+    # ------------------------------------------------------------------------
+    # Every row has a channel below for its gates and one above for its sources
+    # and drains, so stubs from the two sides never meet. A net in several
+    # channels is joined by a Metal4 riser near its pins, and a net with a bus
+    # runs its tracks to the bus.
+
+    PITCH = 0.42
+    GAP = 0.30
+
+    def row_pins(row, x, base, cell=None, bare=()):
+        well = "n" if row["kind"] in ("pmos", "pmosHV") else "p"
+        pins = tap(cell, row["bulk"], well, x, base)
+        x += 0.36 + GAP
+        tall = 0.36
+        left = None
+        for unit, flip in zip(row["units"], row.get("flips", [False] * len(row["units"]))):
+            unit_pins, width, height, left = device(cell, unit, x, base, flip, left, bare)
+            pins += unit_pins
+            tall = max(tall, height)
+            x += width + GAP
+        pins += tap(cell, row["bulk"], well, x, base)
+        return pins, x + 0.36, tall
+
+    def block(name, rows, device_x0, buses, ports, pitch=PITCH):
+        """Rows bottom first, each dict(kind, bulk, units, flips). Buses map a net to (x, layer) of its
+        vertical bus through the periphery. Returns the cell, its height and its channels."""
+        cell = layout.create_cell(name)
+
+        # channels from the pins' x alone
+        channels = []
+        for row in rows:
+            pins, right, tall = row_pins(row, device_x0, 0.0)
+            gate, drain = dict(nets={}, side="down"), dict(nets={}, side="up")
+            for net, px, py, side in pins:
+                (gate if side == "down" else drain)["nets"].setdefault(net, []).append(px)
+            channels += [gate, drain]
+            row.update(right=right, tall=tall)
+
+        # a net with one pin and no port needs no wire
+        pins = {}
+        for channel in channels:
+            for net, xs in channel["nets"].items():
+                pins[net] = pins.get(net, 0) + len(xs)
+        bare = {net for net in pins if pins[net] < 2 and net not in buses and net not in ports}
+        for channel in channels:
+            for net in bare & set(channel["nets"]):
+                del channel["nets"][net]
+
+        # risers near the median pin, clear of the buses and of each other
+        count = {}
+        for channel in channels:
+            for net in channel["nets"]:
+                count[net] = count.get(net, 0) + 1
+        risers, reaches = {}, {}
+        for net in sorted(count, key=lambda n: -count[n]):
+            if net in buses or count[net] < 2:
+                continue
+            present = [index for index, channel in enumerate(channels) if net in channel["nets"]]
+            low, high = min(present), max(present)
+            xs = sorted(px for channel in channels for px in channel["nets"].get(net, []))
+            for step in range(800):
+                x = round((xs[len(xs) // 2] + (step + 1) // 2 * 0.21 * (1 if step % 2 else -1)) * 200) / 200
+                if all(abs(x - bx) >= (0.60 if other in ("BL", "BLB") else 0.45) for other, (bx, _) in buses.items()) \
+                        and all(abs(x - risers[other]) >= (1.26 if min(high, reaches[other][1]) - max(low, reaches[other][0]) > 2 else 0.84)
+                                or high < reaches[other][0] or low > reaches[other][1]
+                                for other in risers):
+                    risers[net], reaches[net] = x, (low, high)
+                    break
+            else:
+                fail(f"{name}: no room for the riser of {net}")
+
+        # left-edge packing, several short nets to a track
+        for channel in channels:
+            ends, channel["tracks"] = [], {}
+            spans = {}
+            for net, xs in channel["nets"].items():
+                xs = xs + [x for x in (risers.get(net), buses.get(net, (None,))[0]) if x is not None]
+                x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+                spans[net] = (x0, max(x1, x0 + 0.80))
+            # bit lines first, each with an empty track on both sides along its span
+            index = 1
+            for net in ("BL", "BLB"):
+                if net in spans:
+                    ends += [-1e9] * (index + 2 - len(ends))
+                    for k in (index - 1, index, index + 1):
+                        ends[k] = max(ends[k], spans[net][1])
+                    channel["tracks"][net] = [index, *spans[net]]
+                    index += 2
+            for net in sorted(spans, key=lambda n: (spans[n][0], str(n))):
+                if net in channel["tracks"]:
+                    continue
+                x0, x1 = spans[net]
+                index = next((k for k, end in enumerate(ends) if end + 0.25 <= x0), len(ends))
+                if index == len(ends):
+                    ends.append(-1e9)
+                ends[index] = x1
+                channel["tracks"][net] = [index, x0, x1]
+            channel["count"] = len(ends)
+
+        # rows and channels bottom up
+        y, previous = 0.0, None
+        for index, row in enumerate(rows):
+            gate, drain = channels[2 * index], channels[2 * index + 1]
+            if previous is not None and (previous["kind"], previous["bulk"]) != (row["kind"], row["bulk"]):
+                y += 2.0 if row["kind"] in ("pmos", "pmosHV") and previous["kind"] in ("pmos", "pmosHV") else 1.0
+            previous = row
+            gate["y0"] = y + 0.10
+            base = gate["y0"] + 0.10 + pitch * (gate["count"] - 1) + 0.65
+            drain["y0"] = base + row["tall"] - 0.05
+            y = drain["y0"] + 0.10 + pitch * (drain["count"] - 1) + pitch - 0.10
+            row["base"] = base
+        height = y + 0.20
+
+        # devices, wells, implant and thick oxide
+        for index, row in enumerate(rows):
+            pins, right, tall = row_pins(row, device_x0, row["base"], cell, bare)
+            for net, px, py, side in pins:
+                channel = channels[2 * index + (side == "up")]
+                if net in channel["nets"]:
+                    channel.setdefault("stubs", {}).setdefault(net, []).append((px, py))
+            x0, y0, x1, y1 = device_x0, row["base"], right, row["base"] + tall
+            if row["kind"] in ("pmos", "pmosHV"):
+                well = 0.70 if row["kind"] == "pmosHV" else 0.62
+                box(cell, "nwell", x0 - well, y0 - well, x1 + well, y1 + well)
+                box(cell, "psd", x0 + 0.68, y0 - 0.70, x1 + 0.18, y1 + 0.45)
+            if row["kind"] in ("nmosHV", "pmosHV"):
+                margin = 0.93 if row["kind"] == "pmosHV" else 0.58
+                box(cell, "tgo", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+        # tracks, stubs, vias and risers
+        reach = {}
+        for channel in channels:
+            for net, track in channel["tracks"].items():
+                ty = round((channel["y0"] + 0.10 + pitch * track[0]) * 200) / 200
+                track[0] = ty
+                x0, x1 = track[1], track[2]
+                box(cell, "m3", x0, ty - 0.10, x1, ty + 0.10)
+                for px, py in channel["stubs"][net]:
+                    # wide only where the stub is too short for the area rule
+                    low, high = (py, ty + 0.145) if channel["side"] == "up" else (ty - 0.145, py)
+                    half = 0.15 if high - low < 0.75 else 0.10
+                    box(cell, "m2", px - half, low, px + half, high)
+                    box(cell, "via2", px - 0.095, ty - 0.095, px + 0.095, ty + 0.095)
+                for x in (risers.get(net), buses.get(net, (None,))[0]):
+                    if x is not None:
+                        box(cell, "via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+                if net in buses and buses[net][1] == "m5":
+                    x = buses[net][0]
+                    box(cell, "m4", x - 0.20, ty - 0.20, x + 0.20, ty + 0.20)
+                    box(cell, "via4", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+                if net in risers:
+                    reach.setdefault(net, []).append(ty)
+        for net, ys in reach.items():
+            box(cell, "m4", risers[net] - 0.10, min(ys) - 0.145, risers[net] + 0.10, max(max(ys) + 0.145, min(ys) + 0.60))
+        return cell, height, channels
+
+    # ------------------------------------------------------------------------
+    # Bitcell, 2.5 um by 3.0 um
+    # ------------------------------------------------------------------------
+    # Word line at the bottom edge, shared ntap and VDD at the top edge, so
+    # the column mirrors every other cell. Q is the left inverter's output.
+
+    WIDTH, HEIGHT = 2.50, 3.00
+    bitcell = layout.create_cell("bitcell")
+
+    def half(mirror):
+        def X(value):
+            return WIDTH - value if mirror else value
+
+        def rect(layer, x0, y0, x1, y1):
+            box(bitcell, layer, X(x0), y0, X(x1), y1)
+
+        def place(kind, w, l, x, y):
+            shape = variant(kind, w, l, 1)
+            if mirror:
+                transform = pya.Trans(pya.Trans.M90, pya.Point(round(X(x) * 1000), round(y * 1000)))
+            else:
+                transform = pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))
+            bitcell.insert(pya.CellInstArray(shape["index"], transform))
+
+        place("nmos", 0.15, 0.13, 0.10, 0.35)     # access
+        place("nmos", 0.30, 0.13, 0.05, 1.12)     # pull-down
+        place("pmos", 0.15, 0.20, 0.02, 2.24)     # pull-up
+
+        # storage node line
+        rect("m1", 0.63, 0.37, 0.94, 2.52)
+
+        # bit-line contact up to Metal4
+        rect("m1", 0.14, 0.35, 0.36, 0.81)
+        rect("via1", 0.155, 0.57, 0.345, 0.76)
+        rect("m2", 0.05, 0.565, 0.45, 0.925)
+        rect("via2", 0.155, 0.57, 0.345, 0.76)
+        rect("m3", 0.05, 0.565, 0.45, 0.925)
+        rect("via3", 0.155, 0.57, 0.345, 0.76)
+
+        # pull-down source to the VSS rail
+        rect("m1", 0.07, 1.12, 0.33, 1.48)
+        rect("via1", 0.105, 1.185, 0.295, 1.375)
+
+        # pull-up source to the ntap
+        rect("m1", 0.09, 2.26, 0.25, 3.00)
+
+        # gate of the inverter, joined through the gap
+        rect("poly", 0.39, 1.55, 0.52, 2.18)
+
+        # cross-coupling: the other inverter's node onto this gate
+        if not mirror:
+            rect("poly", 0.82, 1.56, 1.12, 1.86)
+            rect("poly", 0.82, 1.56, 2.11, 1.69)
+            rect("cont", 0.89, 1.63, 1.05, 1.79)
+            rect("m1", 0.63, 1.63, 1.10, 1.79)
+        else:
+            rect("poly", 0.82, 1.87, 1.12, 2.17)
+            rect("poly", 0.82, 2.04, 2.11, 2.17)
+            rect("cont", 0.89, 1.94, 1.05, 2.10)
+            rect("m1", 0.63, 1.94, 1.10, 2.10)
+
+        # bit line
+        rect("m4", 0.15, 0.0, 0.35, HEIGHT)
+
+    half(False)
+    half(True)
+
+    # word line: poly strap, contact and Metal2 rail
+    box(bitcell, "poly", 0.47, 0.09, 2.03, 0.27)
+    box(bitcell, "poly", 1.10, 0.09, 1.40, 0.39)
+    box(bitcell, "cont", 1.17, 0.16, 1.33, 0.32)
+    box(bitcell, "m1", 1.12, 0.10, 1.38, 0.46)
+    box(bitcell, "via1", 1.155, 0.155, 1.345, 0.345)
+    box(bitcell, "m2", 0.0, 0.105, WIDTH, 0.355)
+
+    # substrate tap between the pull-downs and the VSS rail
+    box(bitcell, "activ", 1.10, 1.06, 1.40, 1.48)
+    box(bitcell, "psd", 1.04, 0.93, 1.46, 1.53)
+    box(bitcell, "cont", 1.17, 1.19, 1.33, 1.35)
+    box(bitcell, "m1", 1.12, 1.06, 1.38, 1.425)
+    box(bitcell, "via1", 1.155, 1.185, 1.345, 1.375)
+    box(bitcell, "m2", 0.0, 1.18, WIDTH, 1.38)
+
+    # one implant over both pull-ups
+    box(bitcell, "psd", -0.11, 2.015, WIDTH + 0.11, 2.765)
+
+    # well tap on the top edge, shared with the mirrored neighbour
+    box(bitcell, "nwell", -0.29, 1.93, WIDTH + 0.29, HEIGHT)
+    box(bitcell, "activ", 0.0, HEIGHT - 0.15, WIDTH, HEIGHT)
+    for cx in (0.22, 0.72, 1.25, 1.78, 2.28):
+        box(bitcell, "cont", cx - 0.08, HEIGHT - 0.08, cx + 0.08, HEIGHT + 0.08)
+    box(bitcell, "m1", 0.0, HEIGHT - 0.13, WIDTH, HEIGHT)
+    box(bitcell, "via1", 1.455, HEIGHT - 0.095, 1.645, HEIGHT + 0.095)
+    box(bitcell, "m2", 0.0, HEIGHT - 0.10, WIDTH, HEIGHT + 0.10)
+
+    # ------------------------------------------------------------------------
+    # Periphery blocks
+    # ------------------------------------------------------------------------
+
+    device_x0 = 0.50
+    buses = {}
+
+    def place_buses(array_x):
+        # Supplies reach the cells' rails from the array edge, away from the bit lines.
+        buses.update({"BL": (array_x + 0.25, "m5"), "BLB": (array_x + 2.25, "m5"),
+                      "VSS": (array_x - 1.00, "m4"), "VDD": (array_x - 1.50, "m4")})
+
+    def rows_of(devices, row_width=16.0, order=("nmos", "nmosHV", "pmosHV", "pmos"), hints=()):
+        """Groups devices by kind and bulk into rows no wider than row_width, in the kinds' order.
+        Devices named in hints come first and in that order, the others in netlist order."""
+        groups = {}
+        rank = {name.upper(): index for index, name in enumerate(hints)}
+        devices = sorted(devices, key=lambda unit: rank.get(unit["name"].upper(), len(rank)))
+        for unit in devices:
+            for _ in range(unit["m"]):
+                groups.setdefault((unit["kind"], unit["b"]), []).append(unit)
+        rows = []
+        for (kind, bulk), units in sorted(groups.items(), key=lambda item: order.index(item[0][0])):
+            sizes = [variant(kind, unit["w"], unit["l"], unit["ng"])["width"] + GAP for unit in units]
+            share = sum(sizes) / -(-sum(sizes) // row_width)
+            row, width = [], 0.0
+            for unit, size in zip(units, sizes):
+                if row and width + size / 2 > share:
+                    rows.append(dict(kind=kind, bulk=bulk, units=row))
+                    row, width = [], 0.0
+                row.append(unit)
+                width += size
+            rows.append(dict(kind=kind, bulk=bulk, units=row))
+        return rows
+
+    def build(name, rows, ports, start=device_x0, pitch=PITCH):
+        return block(name, rows, start, buses, ports, pitch)
+
+    def arrange(rows, weights, seed=1):
+        """Reorders and flips the devices inside each row to shorten the weighted spans of the nets and
+        drop their pins, by annealing with a fixed seed."""
+        generator = random.Random(seed)
+        rows = [dict(row, units=list(row["units"]), flips=list(row.get("flips", [False] * len(row["units"]))))
+                for row in rows]
+
+        def cost():
+            # track lengths per channel to a riser at the median pin, plus the pins' stubs
+            places, total = {}, 0.0
+            for index, row in enumerate(rows):
+                for net, px, _, side in row_pins(row, 0.0, 0.0)[0]:
+                    weight = weights.get(net, 1.0)
+                    if weight:
+                        places.setdefault(net, []).append((2 * index + (side == "up"), px))
+                        total += 0.5 * weight
+            for net, pins in places.items():
+                xs = sorted(px for _, px in pins)
+                riser = xs[len(xs) // 2]
+                channels = {}
+                for channel, px in pins:
+                    channels.setdefault(channel, [riser]).append(px)
+                length = sum(max(xs) - min(xs) for xs in channels.values())
+                if len(channels) > 1:
+                    length += 1.5 * (max(channels) - min(channels))
+                total += weights.get(net, 1.0) * length
+            return total
+
+        def change(row, first, second, swap):
+            if swap:
+                for items in (row["units"], row["flips"]):
+                    items[first], items[second] = items[second], items[first]
+            else:
+                row["flips"][first] = not row["flips"][first]
+
+        current = cost()
+        steps = 15000
+        for step in range(steps):
+            temperature = 2.0 * (1 - step / steps) + 0.01
+            row = rows[generator.randrange(len(rows))]
+            if len(row["units"]) < 2 or row.get("fixed"):
+                continue
+            first, second = generator.sample(range(len(row["units"])), 2)
+            swap = generator.random() < 0.7
+            change(row, first, second, swap)
+            trial = cost()
+            if trial <= current or generator.random() < math.exp((current - trial) / temperature):
+                current = trial
+            else:
+                change(row, first, second, swap)
+        return rows
+
+    def centred(rows):
+        """Start of the rows that puts their bit-line pins under the bit-line buses."""
+        pins = [px for row in rows for net, px, _, _ in row_pins(row, 0.0, 0.0)[0] if net in ("BL", "BLB")]
+        return round(((buses["BL"][0] + buses["BLB"][0]) / 2 - sum(pins) / len(pins)) * 200) / 200
+
+    # sense amplifier: matched pairs by hand, common centroid with dummies
+    _, devices = read_block("sense_amp")
+    named = {unit["name"][1:].upper(): unit for unit in devices}
+
+    def units(a, b, dummy_net, pattern):
+        row = []
+        for letter in pattern:
+            source = {"A": named[a], "B": named[b]}.get(letter)
+            if source is None:
+                template = named[a]
+                row.append(dict(name="dummy", kind=template["kind"], d=dummy_net, g=dummy_net, s=dummy_net,
+                                b=template["b"], w=template["w"] / template["ng"], l=template["l"], ng=1, m=1))
+            else:
+                row.append(dict(source, w=source["w"] / source["ng"], ng=1, m=1))
+        return row
+
+    matched = {"MIN1", "MIN2", "MN1", "MN2", "MP1", "MP2"}
+    rest = [unit for unit in devices if unit["name"][1:].upper() not in matched]
+    # The other devices share the matched rows, which keeps the block short
+    # and with it the bit lines that pass it.
+    sense_rows = []
+    flips = [False, False, True, False, True, False]
+    for pairs, net in (((("MIN1", "MIN2"), ("MN1", "MN2")), "VSS"), (((("MP1", "MP2"),)), "VDD")):
+        kind = named[pairs[0][0]]["kind"]
+        others = [unit for unit in rest if unit["kind"] == kind]
+        for order, pattern in enumerate(("DABBAD", "DBAABD")):
+            row = dict(kind=kind, bulk=named[pairs[0][0]]["b"], units=[], flips=[])
+            for a, b in pairs:
+                row["units"] += units(a, b, net, pattern)
+                row["flips"] += flips
+            share = others[order::2]
+            row["units"] += share
+            row["flips"] += [False] * len(share)
+            sense_rows.append(row)
+    if any(unit["kind"] not in ("nmos", "pmos") for unit in rest):
+        fail("sense_amp: only thin-oxide devices are expected")
+
+    # The array sits over the input pair, so the bit lines drop straight onto its gates.
+    place_buses(0.0)
+    trial, _, trial_channels = build("sense_amp", sense_rows, ["SAE", "Q"])
+    inputs = [px for channel in trial_channels for net in ("BL", "BLB") for px in channel["nets"].get(net, [])]
+    layout.delete_cell(trial.cell_index())
+    array_x = round((sum(inputs) / len(inputs) - WIDTH / 2) * 200) / 200
+    place_buses(array_x)
+    sense, sense_height, sense_channels = build("sense_amp", sense_rows, ["SAE", "Q"])
+
+    _, devices = read_block("precharge")
+    precharge_rows = rows_of(devices)
+    precharge, precharge_height, precharge_channels = build("precharge", precharge_rows, ["PCB"],
+                                                            centred(precharge_rows))
+
+    blocks = [("precharge", precharge, precharge_height, precharge_channels, ["PCB"]),
+              ("sense_amp", sense, sense_height, sense_channels, ["SAE", "Q"])]
+    _, devices = read_block("bl_driver")
+    for unit in devices:
+        if "VDDH" in (unit["d"], unit["s"], unit["b"]) and unit["kind"] not in ("nmosHV", "pmosHV"):
+            fail(f"bl_driver: {unit['name']} is a thin-oxide device on VDDH")
+
+    # The thick-oxide rows sit next to each other, and each node of the VDDH
+    # side is kept to neighbouring devices, because every femtofarad there
+    # costs C VDDH^2 at each toggle. The switches sit under the bit lines.
+    hints = ("XMWRP XMDEP XMDGP XMDIP XMDKP XMDKD XMCB XMCA XMCE XMCF XMWGP XMWIP XMWKP XMWKD "
+             "XMSA XMPA XMPB XMSB XMSC XMPC XMPD XMSD "
+             "XM4A XM4B XMCC XMCD XMCG XMCH XBA2 XBA3 XBB2 XBB3").split()
+    driver_rows = rows_of(devices, row_width=26.0, order=("pmos", "nmos", "nmosHV", "pmosHV"), hints=hints)
+
+    # The isolation node of each rail is one Metal1 bridge and one gate link
+    # joined by a short track: pull-down to charging device, bleeder to the
+    # switch's gate. The write-state pull-downs sit between the two rails,
+    # next to both charging devices that ws drives. The flips put the shared
+    # columns face to face.
+    switches = "XBA1 XM3A XMRA XM2A XMLB XMLD XMLA XM2B XMRB XBB1 XM3B XMLC".split()
+    facing = {"XMLB", "XM2B", "XMRB", "XM3B"}
+    for row in driver_rows:
+        if row["kind"] == "nmosHV" and {unit["name"].upper() for unit in row["units"]} <= set(switches):
+            row["units"].sort(key=lambda unit: switches.index(unit["name"].upper()))
+            row["flips"] = [unit["name"].upper() in facing for unit in row["units"]]
+            row["fixed"] = True
+    high_side = "ls lsb ws wsb iso_bl iso_blb nla nlb nwa nwb".split()
+    latches = "dq dqb wq wqb".split()
+    weights = {"VDD": 0.0, "VSS": 0.0, "VDDH": 0.0, **{net: 2.0 for net in latches}, **{net: 4.0 for net in high_side}}
+    driver_rows = arrange(driver_rows, weights, seed=3)
+    driver_ports = "D WR PHI1 PHI2 PHI2B VDDH".split()
+    # Tracks at 1.5 times the pitch: the shifters are weak on purpose, and
+    # the coupling of packed tracks slowed the write-state latch past PHI2.
+    driver, driver_height, driver_channels = build("bl_driver", driver_rows, driver_ports, centred(driver_rows),
+                                                   pitch=0.63)
+    blocks.insert(0, ("bl_driver", driver, driver_height, driver_channels, driver_ports))
+
+    # ------------------------------------------------------------------------
+    # Top cell: periphery, then 16 cells along the bit lines
+    # ------------------------------------------------------------------------
+
+    top = layout.create_cell("column_slice")
+    y, lowest = 0.0, {}
+    for name, cell, height, channels, labelled in blocks:
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, y)))
+        for channel in channels:
+            for net, (ty, _, _) in channel["tracks"].items():
+                if net in buses:
+                    lowest[net] = min(lowest.get(net, y + ty), y + ty)
+        for net in labelled:
+            for channel in channels:
+                if net in channel.get("tracks", {}):
+                    ty, x0, x1 = channel["tracks"][net]
+                    label(top, "m3", net, x1 - 0.20, y + ty)
+                    break
+            else:
+                fail(f"{name}: port {net} has no track")
+        y += height + 0.60
+    periphery_top = y
+    array_y = periphery_top + 0.75
+    for net, (x, metal) in buses.items():
+        if net in ("BL", "BLB"):
+            box(top, metal, x - 0.10, lowest[net] - 0.145, x + 0.10, array_y + 0.30)
+            box(top, "via4", x - 0.095, array_y + 0.05, x + 0.095, array_y + 0.24)
+        else:
+            box(top, metal, x - 0.10, lowest[net] - 0.145, x + 0.10, periphery_top + 0.34)
+            box(top, "via3", x - 0.095, periphery_top + 0.10, x + 0.095, periphery_top + 0.29)
+            box(top, "m3", x - 0.10, periphery_top + 0.05, x + 0.10, periphery_top + 0.75)
+
+    rows = ["0", "1", "4", "15", "16", "21", "22", "25", "37", "42", "43", "46", "51", "58", "60", "63"]
+    for index, row in enumerate(rows):
+        if index % 2 == 0:
+            transform = pya.DTrans(array_x, array_y + index * HEIGHT)
+            rail = array_y + index * HEIGHT + 0.23
+        else:
+            transform = pya.DTrans(pya.DTrans.M0, pya.DVector(array_x, array_y + (index + 1) * HEIGHT))
+            rail = array_y + (index + 1) * HEIGHT - 0.23
+        top.insert(pya.DCellInstArray(bitcell.cell_index(), transform))
+        label(top, "m2", f"WL{row}", array_x + 0.60, rail)
+        supply = transform * pya.DBox(-1.20, 1.18, 0.0, 1.38)
+        box(top, "m2", supply.left, supply.bottom, supply.right, supply.top)
+        box(top, "via2", array_x - 1.095, supply.bottom + 0.005, array_x - 0.905, supply.top - 0.005)
+        if index % 2 == 0:
+            supply = transform * pya.DBox(-1.70, HEIGHT - 0.10, 0.0, HEIGHT + 0.10)
+            box(top, "m2", supply.left, supply.bottom, supply.right, supply.top)
+            box(top, "via2", array_x - 1.595, supply.bottom + 0.005, array_x - 1.405, supply.top - 0.005)
+    array_top = array_y + len(rows) * HEIGHT
+    for net in ("VSS", "VDD"):
+        x = buses[net][0]
+        box(top, "m3", x - 0.10, periphery_top + 0.05, x + 0.10, array_top)
+    label(top, "m4", "BL", buses["BL"][0], array_top - 1.0)
+    label(top, "m4", "BLB", buses["BLB"][0], array_top - 1.0)
+    label(top, "m3", "VSS", buses["VSS"][0], array_top - 1.0)
+    label(top, "m3", "VDD", buses["VDD"][0], array_top - 1.0)
+
+    layout.write(output)
+    print(f"column_slice: wrote {output}, {top.dbbox().width():.2f} um by {top.dbbox().height():.2f} um")
+
+
+if "output" in globals():
+    try:
+        draw(output)
+    except SystemExit:
+        raise
+    except Exception as error:
+        fail(f"drawing stopped: {error!r}")
+elif __name__ == "__main__":
+    launch()
