@@ -43,8 +43,18 @@ check: test signoff
 bench: stimulus
 	$(SIGNOFF) sim signoff/konvel.toml $(BENCH) --corner $(CORNER)
 
-pattern:
-	$(MAKE) bench BENCH=pattern CORNER=$(CORNER)
+# The pattern's parts run side by side, and their progress is followed in the command's log
+PATTERN_OUT = build/pattern/$(CORNER)
+
+pattern: stimulus
+	@rm -rf $(PATTERN_OUT); \
+	$(SIGNOFF) sim signoff/konvel.toml pattern --corner $(CORNER) --out $(PATTERN_OUT) & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(PATTERN_OUT)/spec/pattern/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^pattern:'; \
+	wait $$sim
+
+# Block benches at the crossed corners, run by hand outside CI
+crossings: stimulus
+	$(PYTHON) -m konvel.crossings
 
 clean:
 	rm -rf build

@@ -1,13 +1,13 @@
-Konvel read-back pattern on the critical column
+Konvel read-back pattern on the critical column, one part
 * ============================================================================
-* pattern.sp          Read-back pattern at transistor level
+* pattern.sp          Read-back pattern at transistor level, one part
 * ============================================================================
 *
-* 1,038 MOS over 118 cycles, against 1,000 MOS and 25 minutes a corner in
-* Konvel Architecture, section 8. Wall time of one core per corner in the
-* sign-off run of .ci/run, all corners side by side on 8 cores (schematic):
-* tt 20.6, ss 25.1, ff 21.1, sf 20.5, fs 21.7 minutes. The internal step is
-* capped at 100 ps, which took more than a quarter off the ss run.
+* Each part of the pattern runs this deck with its own section of
+* pattern_stimulus.sp (pins, initial cells, run length), which
+* konvel/pattern_run.py appends along with the models and cells. The three
+* parts run side by side. The deck holds 1,038 MOS against the 1,000 of
+* Konvel Architecture, section 8.
 
 .include circuits/bitline_wire.spice
 .include circuits/wordline_load.spice
@@ -29,8 +29,6 @@ Rphi2 phi2_source phi2 5
 Vvdd  vdd  0 {vdd}
 Vvddh vddh 0 {vddh}
 
-.include benches/pattern_stimulus.sp
-
 * The 63 other columns' data pins, in parallel
 Rd_other d_source d_other 15.87
 
@@ -39,8 +37,8 @@ Rd_other d_source d_other 15.87
 * ----------------------------------------------------------------------------
 
 xmacro a0 a1 a2 a3 a4 a5 cs we d d_other q
-+ phi1 phi2 phi1 phi1 phi2
-+ vdd vdd vdd vddh vddh vddh 0 konvel
++ phi1 phi2 phi1 phi1 phi2 phi1 phi2
++ vdd vdd vdd vdd vddh vddh vddh vddh 0 konvel
 Cq q 0 5f
 
 .include benches/konvel_initial.sp
@@ -50,7 +48,6 @@ Cq q 0 5f
 * ----------------------------------------------------------------------------
 
 .option method=gear
-.tran 50p 1185n 0 100p
 
 .control
 set num_threads=1
@@ -59,11 +56,11 @@ save v(xmacro.wl4) v(xmacro.wl15) v(xmacro.wl16) v(xmacro.wl21) v(xmacro.wl22) v
 save v(xmacro.wl37) v(xmacro.wl42) v(xmacro.wl43) v(xmacro.wl46) v(xmacro.wl51) v(xmacro.wl58)
 save v(xmacro.wl60) v(xmacro.wl63) v(xmacro.pa0) v(xmacro.pa1) v(xmacro.pa2) v(xmacro.pa3)
 save v(xmacro.pb0) v(xmacro.pb1) v(xmacro.pb2) v(xmacro.pb3) v(xmacro.pc0) v(xmacro.pc1)
-save v(xmacro.pc2) v(xmacro.pc3) v(xmacro.xword0.iso) v(xmacro.xword1.iso) v(xmacro.xword4.iso) v(xmacro.xword15.iso)
-save v(xmacro.xword16.iso) v(xmacro.xword21.iso) v(xmacro.xword22.iso) v(xmacro.xword25.iso) v(xmacro.xword37.iso) v(xmacro.xword42.iso)
-save v(xmacro.xword43.iso) v(xmacro.xword46.iso) v(xmacro.xword51.iso) v(xmacro.xword58.iso) v(xmacro.xword60.iso) v(xmacro.xword63.iso)
-save v(xmacro.xaddress_a0.iso) v(xmacro.xaddress_a1.iso) v(xmacro.xaddress_a2.iso) v(xmacro.xaddress_a3.iso) v(xmacro.xaddress_b0.iso) v(xmacro.xaddress_b1.iso)
-save v(xmacro.xaddress_b2.iso) v(xmacro.xaddress_b3.iso) v(xmacro.xaddress_c0.iso) v(xmacro.xaddress_c1.iso) v(xmacro.xaddress_c2.iso) v(xmacro.xaddress_c3.iso)
+save v(xmacro.pc2) v(xmacro.pc3) v(xmacro.xword0.xdriver.iso) v(xmacro.xword1.xdriver.iso) v(xmacro.xword4.xdriver.iso) v(xmacro.xword15.xdriver.iso)
+save v(xmacro.xword16.xdriver.iso) v(xmacro.xword21.xdriver.iso) v(xmacro.xword22.xdriver.iso) v(xmacro.xword25.xdriver.iso) v(xmacro.xword37.xdriver.iso) v(xmacro.xword42.xdriver.iso)
+save v(xmacro.xword43.xdriver.iso) v(xmacro.xword46.xdriver.iso) v(xmacro.xword51.xdriver.iso) v(xmacro.xword58.xdriver.iso) v(xmacro.xword60.xdriver.iso) v(xmacro.xword63.xdriver.iso)
+save v(xmacro.xaddress_a0.xdriver.iso) v(xmacro.xaddress_a1.xdriver.iso) v(xmacro.xaddress_a2.xdriver.iso) v(xmacro.xaddress_a3.xdriver.iso) v(xmacro.xaddress_b0.xdriver.iso) v(xmacro.xaddress_b1.xdriver.iso)
+save v(xmacro.xaddress_b2.xdriver.iso) v(xmacro.xaddress_b3.xdriver.iso) v(xmacro.xaddress_c0.xdriver.iso) v(xmacro.xaddress_c1.xdriver.iso) v(xmacro.xaddress_c2.xdriver.iso) v(xmacro.xaddress_c3.xdriver.iso)
 save v(xmacro.xcolumn.xdriver.iso_bl) v(xmacro.xcolumn.xdriver.iso_blb)
 run
 set wr_singlescale
@@ -100,34 +97,34 @@ let pc0 = v(xmacro.pc0)
 let pc1 = v(xmacro.pc1)
 let pc2 = v(xmacro.pc2)
 let pc3 = v(xmacro.pc3)
-let iso_wl0 = v(xmacro.xword0.iso)
-let iso_wl1 = v(xmacro.xword1.iso)
-let iso_wl4 = v(xmacro.xword4.iso)
-let iso_wl15 = v(xmacro.xword15.iso)
-let iso_wl16 = v(xmacro.xword16.iso)
-let iso_wl21 = v(xmacro.xword21.iso)
-let iso_wl22 = v(xmacro.xword22.iso)
-let iso_wl25 = v(xmacro.xword25.iso)
-let iso_wl37 = v(xmacro.xword37.iso)
-let iso_wl42 = v(xmacro.xword42.iso)
-let iso_wl43 = v(xmacro.xword43.iso)
-let iso_wl46 = v(xmacro.xword46.iso)
-let iso_wl51 = v(xmacro.xword51.iso)
-let iso_wl58 = v(xmacro.xword58.iso)
-let iso_wl60 = v(xmacro.xword60.iso)
-let iso_wl63 = v(xmacro.xword63.iso)
-let iso_a0 = v(xmacro.xaddress_a0.iso)
-let iso_a1 = v(xmacro.xaddress_a1.iso)
-let iso_a2 = v(xmacro.xaddress_a2.iso)
-let iso_a3 = v(xmacro.xaddress_a3.iso)
-let iso_b0 = v(xmacro.xaddress_b0.iso)
-let iso_b1 = v(xmacro.xaddress_b1.iso)
-let iso_b2 = v(xmacro.xaddress_b2.iso)
-let iso_b3 = v(xmacro.xaddress_b3.iso)
-let iso_c0 = v(xmacro.xaddress_c0.iso)
-let iso_c1 = v(xmacro.xaddress_c1.iso)
-let iso_c2 = v(xmacro.xaddress_c2.iso)
-let iso_c3 = v(xmacro.xaddress_c3.iso)
+let iso_wl0 = v(xmacro.xword0.xdriver.iso)
+let iso_wl1 = v(xmacro.xword1.xdriver.iso)
+let iso_wl4 = v(xmacro.xword4.xdriver.iso)
+let iso_wl15 = v(xmacro.xword15.xdriver.iso)
+let iso_wl16 = v(xmacro.xword16.xdriver.iso)
+let iso_wl21 = v(xmacro.xword21.xdriver.iso)
+let iso_wl22 = v(xmacro.xword22.xdriver.iso)
+let iso_wl25 = v(xmacro.xword25.xdriver.iso)
+let iso_wl37 = v(xmacro.xword37.xdriver.iso)
+let iso_wl42 = v(xmacro.xword42.xdriver.iso)
+let iso_wl43 = v(xmacro.xword43.xdriver.iso)
+let iso_wl46 = v(xmacro.xword46.xdriver.iso)
+let iso_wl51 = v(xmacro.xword51.xdriver.iso)
+let iso_wl58 = v(xmacro.xword58.xdriver.iso)
+let iso_wl60 = v(xmacro.xword60.xdriver.iso)
+let iso_wl63 = v(xmacro.xword63.xdriver.iso)
+let iso_a0 = v(xmacro.xaddress_a0.xdriver.iso)
+let iso_a1 = v(xmacro.xaddress_a1.xdriver.iso)
+let iso_a2 = v(xmacro.xaddress_a2.xdriver.iso)
+let iso_a3 = v(xmacro.xaddress_a3.xdriver.iso)
+let iso_b0 = v(xmacro.xaddress_b0.xdriver.iso)
+let iso_b1 = v(xmacro.xaddress_b1.xdriver.iso)
+let iso_b2 = v(xmacro.xaddress_b2.xdriver.iso)
+let iso_b3 = v(xmacro.xaddress_b3.xdriver.iso)
+let iso_c0 = v(xmacro.xaddress_c0.xdriver.iso)
+let iso_c1 = v(xmacro.xaddress_c1.xdriver.iso)
+let iso_c2 = v(xmacro.xaddress_c2.xdriver.iso)
+let iso_c3 = v(xmacro.xaddress_c3.xdriver.iso)
 let iso_bl = v(xmacro.xcolumn.xdriver.iso_bl)
 let iso_blb = v(xmacro.xcolumn.xdriver.iso_blb)
 wrdata pattern.dat vdd q bl blb wl0 wl1 wl4 wl15 wl16 wl21

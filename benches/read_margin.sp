@@ -3,15 +3,22 @@ read_margin: worst-case column read at the far cell
 * read_margin.sp   Column read margin at the sense edge
 * ============================================================================
 
+.include circuits/wordline_load.spice
+
 * ----------------------------------------------------------------------------
-* Supplies, phase and clocks
+* Supplies, phases and clocks
 * ----------------------------------------------------------------------------
 
 VDD   vdd   0  {vdd}
+VDDH  vddh  0  {vddh}
 
-* word line pulses with PHI1 of the read cycle only
-VPHI1 phi1_s 0  PWL(0 0 10n 0 11.5n {vdd} 13.5n {vdd} 15n 0)
+* Ideal ramps through 5 ohm stand for the phase generator and its grid.
+VPHI1 phi1_s 0  PULSE(0 {vdd} 0    1.5n 1.5n 2n 10n)
 RPHI1 phi1_s phi1  5
+VPHI2 phi2_s 0  PULSE(0 {vdd} 5n   1.5n 1.5n 2n 10n)
+RPHI2 phi2_s phi2  5
+VP2B  p2b_s  0  PULSE({vdd} 0 5.7n 100p 100p 3.4n 10n)
+RP2B  p2b_s  phi2b 200
 
 * bit lines precharged in PHI2 of the cycle before
 VPCB  pcb_s 0  PULSE({vdd} 0 5.7n 100p 100p 3.4n 20n)
@@ -25,26 +32,14 @@ RSAE  sae_s sae  200
 * Word line
 * ----------------------------------------------------------------------------
 
-* The 2 kohm stands for the word-line driver's switch, so the line lags PHI1
-* as it will behind the bootstrapped driver. Each section carries 20 um of
-* Metal1 and the access gates of 8 cells (4 fF wire, 4 fF gate).
-RWLDRV phi1 wl0  2k
-RWL1   wl0  wl1  12.5
-CWL1   wl1  0    8f
-RWL2   wl1  wl2  12.5
-CWL2   wl2  0    8f
-RWL3   wl2  wl3  12.5
-CWL3   wl3  0    8f
-RWL4   wl3  wl4  12.5
-CWL4   wl4  0    8f
-RWL5   wl4  wl5  12.5
-CWL5   wl5  0    8f
-RWL6   wl5  wl6  12.5
-CWL6   wl6  0    8f
-RWL7   wl6  wl7  12.5
-CWL7   wl7  0    8f
-RWL8   wl7  wl8  12.5
-CWL8   wl8  0    8f
+* Row 63 is selected in PHI2 of the first cycle, valid at 6.5 ns as the
+* decoder bench gives it at ss, so its word line pulses with PHI1 of the
+* second. The read cell sits at the far end of the estimated word line.
+VSEL  sel_s 0  PWL(0 0 6.3n 0 6.5n {vdd} 11.5n {vdd} 11.7n 0)
+RSEL  sel_s sel  1k
+
+XWLD  sel phi2 phi2b phi1 wl_near vdd vddh 0 wl_driver
+XWL   wl_near wl 0 wordline_load
 
 * ----------------------------------------------------------------------------
 * Bit lines
@@ -104,7 +99,7 @@ XC46  bl6 blb6 0    vdd 0 bitcell
 XC51  bl7 blb7 0    vdd 0 bitcell
 XC58  bl8 blb8 0    vdd 0 bitcell
 XC60  bl8 blb8 0    vdd 0 bitcell
-XC63  bl8 blb8 wl8  vdd 0 bitcell
+XC63  bl8 blb8 wl   vdd 0 bitcell
 
 * The 48 other rows are access devices only. Copies made with m share one
 * mismatch draw, which is why the 16 rows above are separate instances.
@@ -160,9 +155,10 @@ XBP   qbuf q vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 .ic v(bl0)=0 v(bl1)=0 v(bl2)=0 v(bl3)=0 v(bl4)=0 v(bl5)=0 v(bl6)=0 v(bl7)=0 v(bl8)=0
 .ic v(blb0)=0 v(blb1)=0 v(blb2)=0 v(blb3)=0 v(blb4)=0 v(blb5)=0 v(blb6)=0 v(blb7)=0 v(blb8)=0
 .ic v(q)=0 v(xsa.qb)={vdd}
+.ic v(xwld.xdriver.q)=0 v(xwld.xdriver.qb)={vdd}
 
 .option method=gear reltol=1e-4
-.save v(bl0) v(blb0) v(bl8) v(blb8) v(q) v(vdd) v(xc63.q) v(xc63.qb)
+.save v(bl0) v(blb0) v(bl8) v(blb8) v(q) v(vdd) v(xc63.q) v(xc63.qb) v(wl)
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -192,6 +188,10 @@ meas tran q_valid find v(q) at=15.25n
 meas tran q_held find v(q) at=16.4n
 let ok = (q_valid gt supply/2) and (q_held gt supply/2)
 
+* far end of the word line before PHI1 falls
+meas tran wl_top find v(wl) at=13.5n
+let wl_high_pct = 100*wl_top/supply
+
 * read disturb of the selected cell
 meas tran bump max v(xc63.qb) from=10n to=16.4n
 meas tran cell_q find v(xc63.q) at=16.4n
@@ -203,6 +203,7 @@ echo "bl_diff_mv = $&diff"
 echo "read_ok = $&ok"
 echo "read_bump_mv = $&read_bump"
 echo "cell_held = $&held"
+echo "wl_high_pct = $&wl_high_pct"
 .endc
 
 .end

@@ -21,7 +21,7 @@ def columns_needed(definition):
 
 
 def evaluate(definition, waves):
-    """Every figure of the pattern bench, as a dict."""
+    """Every figure of one part of the pattern, as a dict."""
     waves.require(columns_needed(definition))
     iso = [name for name in waves.columns if name.startswith("iso")]
     if not iso:
@@ -77,19 +77,53 @@ def evaluate(definition, waves):
     }
 
 
+FIGURES = ("errors", "reads", "bl_high_pct", "wl_high_pct", "clamp_pct", "boot_max_v", "idle_pulses")
+
+
+def combine(results):
+    """Figures of the whole pattern from its parts: counts add up, each level takes its worst part."""
+    if not results:
+        raise waveform.WaveformError("no part to combine")
+    for name, figures_of_part in results.items():
+        missing = [key for key in FIGURES if key not in figures_of_part]
+        if missing:
+            raise waveform.WaveformError(f"{name}: no figure {missing[0]}")
+    parts = list(results.values())
+    return {
+        "errors": sum(part["errors"] for part in parts),
+        "reads": sum(part["reads"] for part in parts),
+        "bl_high_pct": min(part["bl_high_pct"] for part in parts),
+        "wl_high_pct": min(part["wl_high_pct"] for part in parts),
+        "clamp_pct": max(part["clamp_pct"] for part in parts),
+        "boot_max_v": max(part["boot_max_v"] for part in parts),
+        "idle_pulses": sum(part["idle_pulses"] for part in parts),
+    }
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the pattern bench")
+    parser = argparse.ArgumentParser(description="Figures of the pattern bench from the parts' waveforms")
     parser.add_argument("--definition", default="benches/pattern.toml")
-    parser.add_argument("--waves", default=None, help="wrdata table (default: pattern.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--part", action="append", help="only this part (repeatable)")
+    parser.add_argument("--waves", default=None,
+                        help="wrdata table of a single part (default: PART/pattern.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    waves_path = args.waves or Path(os.environ.get("SIGNOFF_DIR", ".")) / "pattern.dat"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         definition = pattern.load(args.definition)
-        results = evaluate(definition, waveform.read(waves_path))
+        parts = {part.name: part for part in definition.parts}
+        names = args.part or list(parts)
+        unknown = [name for name in names if name not in parts]
+        if unknown:
+            raise pattern.PatternError(f"no part {unknown[0]!r} in {args.definition}")
+        if args.waves and len(names) != 1:
+            raise pattern.PatternError("--waves needs exactly one --part")
+        results = {name: evaluate(parts[name], waveform.read(args.waves or folder / name / "pattern.dat"))
+                   for name in names}
+        combined = combine(results)
     except (pattern.PatternError, waveform.WaveformError) as error:
         print(f"check_pattern: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
+    for name, value in combined.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -11,7 +11,7 @@ from pathlib import Path
 ROWS = 64
 GROUPS = ("A", "B", "C")
 PINS = ("A0", "A1", "A2", "A3", "A4", "A5", "CS", "WE", "D")
-PART_KINDS = ("idle", "checkerboard", "checkerboard_inverse", "walking_one")
+PART_KINDS = ("checkerboard", "checkerboard_inverse", "walking_one")
 
 # Phase windows, in ns from the start of a cycle
 PHI1_FALL_START = 3.5
@@ -19,6 +19,12 @@ PHI1_END = 5.0
 PHI2_RISE = 5.0
 PHI2_END = 10.0
 Q_SAMPLE = 9.0
+
+# Storage node of a critical-column cell in the pattern deck
+CELL = "xmacro.xcolumn.xcell{row}"
+
+# The internal step is capped at 100 ps, which took more than a quarter off the ss run.
+TRAN = ".tran 50p {stop:g}n 0 100p"
 
 
 class PatternError(Exception):
@@ -43,15 +49,15 @@ class Operation:
 
 
 @dataclasses.dataclass(frozen=True)
-class Pattern:
+class Part:
+    """One part of the pattern as one simulation: its operations and the data its cells start from."""
+    name: str
+    kind: str
     period_ns: float
     edge_ns: float
     rows: tuple
-    parts: tuple
-
-    @property
-    def operations(self):
-        return expand(self)
+    operations: tuple
+    initial: tuple
 
     @property
     def cycles(self):
@@ -65,6 +71,24 @@ class Pattern:
     def run_ns(self):
         """The run covers PHI1 of the cycle after the last, where the last operation's lines pulse."""
         return self.stop_ns + PHI1_END
+
+
+@dataclasses.dataclass(frozen=True)
+class Pattern:
+    period_ns: float
+    edge_ns: float
+    rows: tuple
+    lead_cycles: int
+    flush_cycles: int
+    kinds: tuple
+
+    @property
+    def parts(self):
+        return split(self)
+
+    @property
+    def cycles(self):
+        return sum(part.cycles for part in self.parts)
 
 
 def groups(row):
@@ -96,11 +120,11 @@ def load(path):
 
 
 def parse(table, where="pattern"):
-    known = {"period_ns", "edge_ns", "rows", "part"}
+    known = {"period_ns", "edge_ns", "rows", "lead_cycles", "flush_cycles", "part"}
     unknown = sorted(set(table) - known)
     if unknown:
         raise PatternError(f"{where}: unknown key {unknown[0]!r}")
-    for key in ("period_ns", "edge_ns", "rows", "part"):
+    for key in sorted(known):
         if key not in table:
             raise PatternError(f"{where}: missing key {key!r}")
 
@@ -110,6 +134,10 @@ def parse(table, where="pattern"):
             raise PatternError(f"{where}: {name} must be a positive number, not {value!r}")
     if edge >= period / 10:
         raise PatternError(f"{where}: edge_ns {edge} is too long for a {period} ns cycle")
+    for name in ("lead_cycles", "flush_cycles"):
+        value = table[name]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise PatternError(f"{where}: {name} must be a whole number of at least 1, not {value!r}")
 
     rows = table["rows"]
     if not isinstance(rows, list) or not rows:
@@ -120,66 +148,82 @@ def parse(table, where="pattern"):
     if len(set(rows)) != len(rows):
         raise PatternError(f"{where}: rows repeat")
 
-    parts = []
-    for index, part in enumerate(table["part"]):
+    parts = table["part"]
+    if not isinstance(parts, list) or not parts:
+        raise PatternError(f"{where}: the pattern has no part")
+    kinds = []
+    for index, part in enumerate(parts):
         label = f"{where}: part {index + 1}"
         if not isinstance(part, dict):
             raise PatternError(f"{label} is not a table")
-        unknown = sorted(set(part) - {"name", "kind", "cycles"})
+        unknown = sorted(set(part) - {"name", "kind"})
         if unknown:
             raise PatternError(f"{label}: unknown key {unknown[0]!r}")
         kind = part.get("kind")
         if kind not in PART_KINDS:
             raise PatternError(f"{label}: kind {kind!r} is not one of {', '.join(PART_KINDS)}")
-        cycles = part.get("cycles")
-        if kind == "idle":
-            if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
-                raise PatternError(f"{label}: an idle part needs cycles, a whole number of at least 1")
-        elif cycles is not None:
-            raise PatternError(f"{label}: only an idle part takes cycles")
-        parts.append((str(part.get("name", kind)), kind, cycles or 0))
-    if not any(kind != "idle" for _, kind, _ in parts):
-        raise PatternError(f"{where}: the pattern has no write or read")
-    return Pattern(float(period), float(edge), tuple(rows), tuple(parts))
+        name = part.get("name", kind)
+        if not isinstance(name, str) or not name.isidentifier():
+            raise PatternError(f"{label}: name {name!r} is not a plain word")
+        kinds.append((name, kind))
+    if len({name for name, _ in kinds}) != len(kinds):
+        raise PatternError(f"{where}: part names repeat")
+    return Pattern(float(period), float(edge), tuple(rows), table["lead_cycles"], table["flush_cycles"], tuple(kinds))
 
 
 # Operations
-def expand(pattern):
-    operations = []
+def split(pattern):
+    """The parts, each with its own leading and closing CS = 0 cycles, from the data the parts before it leave.
 
-    def add(kind, row, data, part):
-        operations.append(Operation(len(operations), kind, row, data, part))
+    The cells start at 0, as the deck's initial state sets them.
+    """
+    memory = {row: 0 for row in pattern.rows}
+    parts = []
+    for name, kind in pattern.kinds:
+        operations = []
 
-    for name, kind, cycles in pattern.parts:
-        if kind == "idle":
+        def add(kind, row, data):
+            operations.append(Operation(len(operations), kind, row, data, name))
+
+        def idle(cycles):
             # WE high and D toggling, so a CS gate that leaks shows up
             for _ in range(cycles):
                 cycle = len(operations)
-                add("idle", pattern.rows[cycle % len(pattern.rows)], cycle % 2, name)
-        elif kind in ("checkerboard", "checkerboard_inverse"):
+                add("idle", pattern.rows[cycle % len(pattern.rows)], cycle % 2)
+
+        idle(pattern.lead_cycles)
+        if kind in ("checkerboard", "checkerboard_inverse"):
             flip = int(kind == "checkerboard_inverse")
             for row in pattern.rows:
-                add("write", row, checkerboard(row) ^ flip, name)
+                add("write", row, checkerboard(row) ^ flip)
             for row in pattern.rows:
-                add("read", row, len(operations) % 2, name)
+                add("read", row, len(operations) % 2)
         elif kind == "walking_one":
             for row in pattern.rows:
-                add("write", row, 1, name)
-                add("read", row, len(operations) % 2, name)
-                add("write", row, 0, name)
-    return operations
+                add("write", row, 1)
+                add("read", row, len(operations) % 2)
+                add("write", row, 0)
+        idle(pattern.flush_cycles)
+
+        parts.append(Part(name, kind, pattern.period_ns, pattern.edge_ns, pattern.rows, tuple(operations),
+                          tuple(memory[row] for row in pattern.rows)))
+        for operation in operations:
+            if operation.kind == "write":
+                memory[operation.row] = operation.data
+    return tuple(parts)
 
 
-def expected_reads(pattern):
-    """(read operation, expected Q) for every read whose row was written before."""
-    memory, reads = {}, []
-    for operation in pattern.operations:
+def expected_reads(part):
+    """(read operation, expected Q) for every read, each of a row that the part wrote before."""
+    written, reads = {}, []
+    for operation in part.operations:
         if operation.kind == "write":
-            memory[operation.row] = operation.data
+            written[operation.row] = operation.data
         elif operation.kind == "read":
-            if operation.row not in memory:
-                raise PatternError(f"cycle {operation.cycle} reads row {operation.row} before any write to it")
-            reads.append((operation, memory[operation.row]))
+            if operation.row not in written:
+                raise PatternError(f"{part.name}: cycle {operation.cycle} reads row {operation.row} "
+                                   "before the part writes it")
+            reads.append((operation, written[operation.row]))
     return reads
 
 
@@ -195,19 +239,26 @@ def pwl(levels, period, edge):
     return points
 
 
-def stimulus(pattern, source="pattern.toml"):
-    operations = pattern.operations
+def initial_state(part):
+    """.ic lines that start the part's cells from its known data."""
+    lines = []
+    for row, data in zip(part.rows, part.initial):
+        cell = CELL.format(row=row)
+        lines.append(f".ic v({cell}.Q)={{{data}*vdd}} v({cell}.QB)={{{1 - data}*vdd}}")
+    return lines
+
+
+def section(part):
+    """One part's library section: pins, initial cells and run length."""
+    operations = part.operations
     lines = [
-        "* " + "=" * 76,
-        "* pattern_stimulus.sp   Pin stimulus of the read-back pattern",
-        "* " + "=" * 76,
-        f"* Generated by konvel/pattern.py from {source}; do not edit.",
-        f"* {len(operations)} cycles of {pattern.period_ns:g} ns, {pattern.edge_ns * 1000:g} ps edges, "
-        f"run to {pattern.run_ns:g} ns.",
+        f".lib {part.name}",
+        f"* {len(operations)} cycles of {part.period_ns:g} ns, {part.edge_ns * 1000:g} ps edges, "
+        f"run to {part.run_ns:g} ns.",
         "",
     ]
     for pin in PINS:
-        points = pwl([operation.pins[pin] for operation in operations], pattern.period_ns, pattern.edge_ns)
+        points = pwl([operation.pins[pin] for operation in operations], part.period_ns, part.edge_ns)
         name = pin.lower()
         lines.append(f"V{name} {name}_source 0 PWL(")
         for start in range(0, len(points), 6):
@@ -215,7 +266,24 @@ def stimulus(pattern, source="pattern.toml"):
         lines.append("+ )")
         lines.append(f"R{name} {name}_source {name} 1k")
         lines.append("")
-    return "\n".join(lines)
+    lines.append("* cells hold what the parts before this one wrote")
+    lines += initial_state(part)
+    lines += ["", TRAN.format(stop=part.run_ns), f".endl {part.name}"]
+    return lines
+
+
+def stimulus(pattern, source="pattern.toml"):
+    lines = [
+        "* " + "=" * 76,
+        "* pattern_stimulus.sp   Pin stimulus of the read-back pattern",
+        "* " + "=" * 76,
+        f"* Generated by konvel/pattern.py from {source}; do not edit.",
+        f"* {len(pattern.parts)} parts, one library section each, {pattern.cycles} cycles in all.",
+        "",
+    ]
+    for part in pattern.parts:
+        lines += section(part) + [""]
+    return "\n".join(lines).rstrip("\n")
 
 
 def _point(point):
@@ -230,7 +298,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         pattern = load(args.definition)
-        expected_reads(pattern)
+        for part in pattern.parts:
+            expected_reads(part)
     except PatternError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ CASES = "tests/cases"
 
 @pytest.fixture(scope="module")
 def definition():
-    return pattern.load("benches/pattern.toml")
+    return pattern.load("benches/pattern.toml").parts[1]
 
 
 @pytest.fixture()
@@ -28,7 +28,7 @@ def writes(definition):
 def test_ideal_macro(definition, waves):
     result = check_pattern.evaluate(definition, waves)
     assert result["errors"] == 0
-    assert result["reads"] == 48
+    assert result["reads"] == 16
     assert result["bl_high_pct"] == pytest.approx(100, abs=0.1)
     assert result["wl_high_pct"] == pytest.approx(100, abs=0.1)
     assert result["clamp_pct"] == pytest.approx(0, abs=0.1)
@@ -94,7 +94,7 @@ def test_pulse_in_idle_cycle_is_counted(definition, waves):
 
 
 def test_short_run_fails(definition, waves):
-    keep = waves.time < 1000 * NS
+    keep = waves.time < 300 * NS
     short = waveform.Waveforms(waves.time[keep], {name: values[keep] for name, values in waves.columns.items()})
     with pytest.raises(waveform.WaveformError, match="stops at"):
         check_pattern.evaluate(definition, short)
@@ -112,14 +112,14 @@ def test_round_trip_through_file(definition, tmp_path, capsys):
     table = numpy.column_stack([waves.time, *[waves.columns[name] for name in names]])
     path = tmp_path / "pattern.dat"
     numpy.savetxt(path, table, header=" ".join(["time", *names]), comments="")
-    assert check_pattern.main(["--waves", str(path)]) == 0
+    assert check_pattern.main(["--part", definition.name, "--waves", str(path)]) == 0
     out = capsys.readouterr().out
     assert "errors = 0" in out and "idle_pulses = 0" in out
 
 
 @pytest.mark.parametrize("case", ["missing.dat", "waves_garbled.dat", "waves_short_line.dat"])
 def test_bad_waveform_files_fail(case, capsys):
-    assert check_pattern.main(["--waves", f"{CASES}/{case}"]) == 1
+    assert check_pattern.main(["--part", "walking_one", "--waves", f"{CASES}/{case}"]) == 1
     assert "check_pattern:" in capsys.readouterr().err
 
 
@@ -148,4 +148,48 @@ def test_pattern_deck_writes_every_column_the_check_reads(definition):
     written = next(line for line in text.splitlines() if line.startswith("wrdata pattern.dat")).split()[2:]
     assert set(check_pattern.columns_needed(definition)) <= set(written)
     assert any(name.startswith("iso") for name in written)
-    assert f".tran 50p {definition.run_ns:g}n" in text
+    assert ".tran" not in text
+
+
+# Parts combined
+PART = {"errors": 0, "reads": 16, "bl_high_pct": 99.9, "wl_high_pct": 99.8, "clamp_pct": 2.5,
+        "boot_max_v": 2.6, "idle_pulses": 0}
+
+
+def test_counts_add_up_across_parts():
+    results = {"a": dict(PART, errors=1, idle_pulses=2), "b": dict(PART, errors=2), "c": dict(PART, idle_pulses=1)}
+    combined = check_pattern.combine(results)
+    assert (combined["errors"], combined["reads"], combined["idle_pulses"]) == (3, 48, 3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_part_is_taken_in_either_order(order):
+    parts = {"a": dict(PART, bl_high_pct=60.0, wl_high_pct=99.0, clamp_pct=1.0, boot_max_v=3.4),
+             "b": dict(PART, bl_high_pct=99.0, wl_high_pct=50.0, clamp_pct=12.0, boot_max_v=2.5)}
+    combined = check_pattern.combine({name: parts[name] for name in order})
+    assert (combined["bl_high_pct"], combined["wl_high_pct"], combined["clamp_pct"], combined["boot_max_v"]) == (
+        60.0, 50.0, 12.0, 3.4)
+
+
+def test_part_without_a_figure_fails():
+    with pytest.raises(waveform.WaveformError, match="b: no figure boot_max_v"):
+        check_pattern.combine({"a": PART, "b": {key: value for key, value in PART.items() if key != "boot_max_v"}})
+    with pytest.raises(waveform.WaveformError, match="no part"):
+        check_pattern.combine({})
+
+
+def test_every_part_from_the_run_folder(tmp_path, monkeypatch, capsys):
+    for part in pattern.load("benches/pattern.toml").parts:
+        waves = macro(part, step_ns=0.1)
+        names = list(waves.columns)
+        (tmp_path / part.name).mkdir()
+        numpy.savetxt(tmp_path / part.name / "pattern.dat",
+                      numpy.column_stack([waves.time, *[waves.columns[name] for name in names]]),
+                      header=" ".join(["time", *names]), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert check_pattern.main([]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out and "reads = 48" in out
+    (tmp_path / "walking_one" / "pattern.dat").unlink()
+    assert check_pattern.main([]) == 1
+    assert "walking_one/pattern.dat" in capsys.readouterr().err

@@ -16,10 +16,28 @@ def definition():
 
 
 def test_cycle_count_and_reads(definition):
-    assert definition.cycles == 118
-    assert definition.stop_ns == 1180
-    reads = pattern.expected_reads(definition)
-    assert len(reads) == 48
+    assert [part.name for part in definition.parts] == ["checkerboard", "checkerboard_inverse", "walking_one"]
+    assert [part.cycles for part in definition.parts] == [36, 36, 52]
+    assert [part.run_ns for part in definition.parts] == [365, 365, 525]
+    assert [len(pattern.expected_reads(part)) for part in definition.parts] == [16, 16, 16]
+
+
+def test_each_part_starts_and_ends_with_idle_cycles(definition):
+    for part in definition.parts:
+        kinds = [operation.kind for operation in part.operations]
+        assert kinds[:2] == ["idle", "idle"] and kinds[-2:] == ["idle", "idle"]
+        assert "idle" not in kinds[2:-2]
+        assert [operation.cycle for operation in part.operations] == list(range(part.cycles))
+
+
+def test_parts_start_from_the_data_left_before_them(definition):
+    first, second, third = definition.parts
+    assert first.initial == (0,) * 16
+    assert second.initial == tuple(pattern.checkerboard(row) for row in definition.rows)
+    assert third.initial == tuple(1 - pattern.checkerboard(row) for row in definition.rows)
+    flips = [operation for operation in second.operations
+             if operation.kind == "write" and operation.data != second.initial[definition.rows.index(operation.row)]]
+    assert len(flips) == 16
 
 
 def test_every_predecoded_line_used_four_times(definition):
@@ -54,29 +72,55 @@ def test_operation_pins():
 
 
 def test_idle_cycles_toggle_data_with_write_enable_high(definition):
-    idle = [operation for operation in definition.operations if operation.kind == "idle"]
-    assert len(idle) == 6
-    assert {operation.pins["WE"] for operation in idle} == {1}
-    assert {operation.data for operation in idle[:2]} == {0, 1}
+    for part in definition.parts:
+        idle = [operation for operation in part.operations if operation.kind == "idle"]
+        assert len(idle) == 4
+        assert {operation.pins["WE"] for operation in idle} == {1}
+        assert {operation.data for operation in idle[:2]} == {0, 1}
 
 
 def test_expected_reads_follow_writes(definition):
-    reads = pattern.expected_reads(definition)
-    first = reads[0][0]
-    assert first.kind == "read" and first.row == definition.rows[0]
+    first, second, third = definition.parts
+    reads = pattern.expected_reads(first)
+    assert reads[0][0].kind == "read" and reads[0][0].row == definition.rows[0]
     assert reads[0][1] == pattern.checkerboard(definition.rows[0])
-    assert reads[16][1] == 1 - pattern.checkerboard(definition.rows[0])
-    walking = [expected for operation, expected in reads if operation.part == "walking_one"]
-    assert walking == [1] * 16
+    assert pattern.expected_reads(second)[0][1] == 1 - pattern.checkerboard(definition.rows[0])
+    assert [expected for _, expected in pattern.expected_reads(third)] == [1] * 16
 
 
-def test_pattern_without_operations_is_refused():
-    table = {"period_ns": 10, "edge_ns": 0.2, "rows": [0, 1], "part": [{"kind": "idle", "cycles": 3}]}
-    with pytest.raises(pattern.PatternError, match="no write or read"):
-        pattern.parse(table)
-    table["part"] = [{"kind": "checkerboard", "cycles": 2}]
-    with pytest.raises(pattern.PatternError, match="only an idle part"):
-        pattern.parse(table)
+def test_read_before_the_part_writes_fails():
+    part = pattern.Part("bad", "checkerboard", 10.0, 0.2, (0, 1), (pattern.Operation(0, "read", 0, 0, "bad"),), (1, 0))
+    with pytest.raises(pattern.PatternError, match="before the part writes it"):
+        pattern.expected_reads(part)
+
+
+def table(**changes):
+    base = {"period_ns": 10, "edge_ns": 0.2, "rows": [0, 1], "lead_cycles": 2, "flush_cycles": 2,
+            "part": [{"name": "board", "kind": "checkerboard"}]}
+    base.update(changes)
+    return base
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"part": []}, "no part"),
+    ({"part": [{"kind": "idle"}]}, "kind 'idle'"),
+    ({"part": [{"kind": "checkerboard", "cycles": 2}]}, "unknown key 'cycles'"),
+    ({"part": [{"kind": "checkerboard"}, {"kind": "checkerboard"}]}, "part names repeat"),
+    ({"part": [{"name": "two words", "kind": "checkerboard"}]}, "plain word"),
+    ({"lead_cycles": 0}, "lead_cycles"),
+    ({"flush_cycles": 1.5}, "flush_cycles"),
+])
+def test_bad_parts_are_refused(changes, words):
+    with pytest.raises(pattern.PatternError, match=words):
+        pattern.parse(table(**changes))
+
+
+def test_small_pattern_known_answer():
+    small = pattern.parse(table(rows=[0, 5], lead_cycles=1, flush_cycles=1))
+    (part,) = small.parts
+    assert [(operation.kind, operation.row, operation.data) for operation in part.operations] == [
+        ("idle", 0, 0), ("write", 0, 0), ("write", 5, 0), ("read", 0, 1), ("read", 5, 0), ("idle", 5, 1)]
+    assert part.run_ns == 65
 
 
 def test_pwl_edges_start_at_cycle_boundaries():
@@ -84,11 +128,23 @@ def test_pwl_edges_start_at_cycle_boundaries():
     assert points == ["0 0*vdd", "10n 0*vdd", "10.2n 1*vdd", "30n 1*vdd", "30.2n 0*vdd"]
 
 
-def test_stimulus_names_every_pin(definition):
-    text = pattern.stimulus(definition)
-    for pin in pattern.PINS:
-        assert f"R{pin.lower()} {pin.lower()}_source {pin.lower()} 1k" in text
+def test_stimulus_has_a_section_for_each_part(definition):
+    text = pattern.stimulus(definition) + "\n"
     assert "Generated by konvel/pattern.py" in text
+    for part in definition.parts:
+        body = text[text.index(f".lib {part.name}\n"):text.index(f".endl {part.name}\n")]
+        for pin in pattern.PINS:
+            assert f"R{pin.lower()} {pin.lower()}_source {pin.lower()} 1k" in body
+        assert f".tran 50p {part.run_ns:g}n 0 100p" in body
+        assert body.count(".ic v(xmacro.xcolumn.xcell") == len(definition.rows)
+
+
+def test_initial_state_of_the_cells():
+    part = pattern.Part("p", "checkerboard", 10.0, 0.2, (4, 63), (), (1, 0))
+    assert pattern.initial_state(part) == [
+        ".ic v(xmacro.xcolumn.xcell4.Q)={1*vdd} v(xmacro.xcolumn.xcell4.QB)={0*vdd}",
+        ".ic v(xmacro.xcolumn.xcell63.Q)={0*vdd} v(xmacro.xcolumn.xcell63.QB)={1*vdd}",
+    ]
 
 
 def test_committed_stimulus_is_current(definition):

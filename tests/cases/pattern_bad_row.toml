@@ -1,5 +1,7 @@
 period_ns = 10.0
 edge_ns   = 0.2
+lead_cycles  = 2
+flush_cycles = 2
 rows      = [0, 1, 64]
 
 [[part]]

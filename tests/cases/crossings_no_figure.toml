@@ -1,0 +1,5 @@
+include = "tests/cases/crossings_limits.toml"
+
+[[spec]]
+name = "loose"
+max  = 1
