@@ -33,10 +33,24 @@ VWR   wrs   0  PWL(0 {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0
 +                  80n {vdd} 80.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0)
 RWR   wrs   wr  1k
 
+* WS and WQB stand for the write state that the control latches in PHI2 and
+* shares with 64 columns. Their edges are those of the control bench at ss
+* and are used at every corner: WS rises from 7.0 to 7.8 ns and falls from
+* 7.1 to 7.8 ns, WQB falls from 6.9 to 7.3 ns and rises from 6.7 to 7.0 ns.
+* The capacitors are one column's share of the 160 um lines.
+VWS   wss   0  PWL(0 0 7.0n 0 7.8n {vddh} 37.1n {vddh} 37.8n 0 47.0n 0 47.8n {vddh} 57.1n {vddh} 57.8n 0
++                  77.0n 0 77.8n {vddh} 87.1n {vddh} 87.8n 0 97.0n 0 97.8n {vddh} 117.1n {vddh} 117.8n 0)
+RWS   wss   ws  1k
+CWS   ws    0   0.5f
+VWQB  wqbs  0  PWL(0 {vdd} 6.9n {vdd} 7.3n 0 36.7n 0 37.0n {vdd} 46.9n {vdd} 47.3n 0 56.7n 0 57.0n {vdd}
++                  76.9n {vdd} 77.3n 0 86.7n 0 87.0n {vdd} 96.9n {vdd} 97.3n 0 116.7n 0 117.0n {vdd})
+RWQB  wqbs  wqb 1k
+CWQB  wqb   0   0.5f
+
 * ----------------------------------------------------------------------------
 * Driver and bit lines
 * ----------------------------------------------------------------------------
-XDUT  d wr phi1 phi2 phi2b bl0 blb0 vdd vddh vss bl_driver
+XDUT  d wr ws wqb phi1 phi2 phi2b bl0 blb0 vdd vddh vss bl_driver
 
 RB1   bl0   bl1   25
 RB2   bl1   bl2   25
@@ -58,13 +72,13 @@ CBB3  blb3  0     9.5f
 CBB4  blb4  0     9.5f
 CBBC  blb4  0     27f
 
-.ic v(xdut.dq)=0 v(xdut.dqb)={vdd} v(xdut.wq)=0 v(xdut.wqb)={vdd}
+.ic v(xdut.dq)=0 v(xdut.dqb)={vdd}
 
 .tran 20p 126n
 .save v(vdd) v(vddh) v(p1s) v(p2s) v(bl0) v(bl4) v(blb0) v(blb4)
 +     v(xdut.iso_bl) v(xdut.iso_blb) v(xdut.clamp_bl) v(xdut.clamp_blb)
-+     v(xdut.ls) v(xdut.lsb) v(xdut.ws) v(xdut.wsb)
-+     v(p2bs) vp1#branch vp2#branch vp2b#branch vdd#branch vddh#branch
++     v(xdut.ls) v(xdut.lsb) v(wss) v(wqbs)
++     v(p2bs) vp1#branch vp2#branch vp2b#branch vdd#branch vddh#branch vws#branch vwqb#branch
 
 .control
 set num_threads=1
@@ -117,47 +131,62 @@ while k < 12
   let k = k + 1
 end
 
-* Both shifters must have toggled by the end of the PHI2 flat top (8.5 ns).
+* The data shifter must have toggled by the end of the PHI2 flat top
+* (8.5 ns), and the isolation node of the rail to pulse must be within 50 mV
+* of its level in a steady write (cycle 2) just before PHI1 rises.
 let shift_late = 0
+let iso_short = 0
+let iso_low_mv = 0
 let high = v(vddh)[0]
+meas tran iso_steady find v(xdut.iso_blb) at=29.9n
 let k = 0
 while k < 12
   let t_flat = (10 * k + 8.5) * 1e-9
+  let t_before = (10 * k + 9.9) * 1e-9
   meas tran ls_flat  find v(xdut.ls)  at=$&t_flat
   meas tran lsb_flat find v(xdut.lsb) at=$&t_flat
-  meas tran ws_flat  find v(xdut.ws)  at=$&t_flat
-  meas tran wsb_flat find v(xdut.wsb) at=$&t_flat
+  meas tran iso_a    find v(xdut.iso_bl)  at=$&t_before
+  meas tran iso_b    find v(xdut.iso_blb) at=$&t_before
   if write[k] > 0.5
-    if ws_flat < 0.9 * high | wsb_flat > 0.1 * high
-      let shift_late = shift_late + 1
-    end
     if data[k] > 0.5
       let wrong_level = (ls_flat lt 0.9 * high) | (lsb_flat gt 0.1 * high)
+      let iso_level = iso_a
     else
       let wrong_level = (lsb_flat lt 0.9 * high) | (ls_flat gt 0.1 * high)
+      let iso_level = iso_b
     end
     if wrong_level > 0.5
       let shift_late = shift_late + 1
     end
-  else
-    if ws_flat > 0.1 * high | wsb_flat < 0.9 * high
-      let shift_late = shift_late + 1
+    let shortfall = 1000 * (iso_steady - iso_level)
+    if shortfall > 50
+      let iso_short = iso_short + 1
+    end
+    if shortfall > iso_low_mv
+      let iso_low_mv = shortfall
     end
   end
   let k = k + 1
 end
 
-* energy by supply from the ideal sources, PHI2(k) through PHI1(k+1)
+* energy by supply from the ideal sources, PHI2(k) through PHI1(k+1), and
+* from the WS and WQB sources as state
 let p_phase = -(v(p1s) * i(vp1) + v(p2s) * i(vp2))
 let p_vdd   = -v(vdd) * i(vdd)
 let p_vddh  = -v(vddh) * i(vddh)
 let p_phi2b = -v(p2bs) * i(vp2b)
+* WS and WQB are charged as a CMOS driver would charge them: the net charge
+* that a line takes in a cycle is drawn from VDDH or VDD, and a line that
+* gives charge back dumps it into VSS.
+let i_ws = -i(vws)
+let i_wqb = -i(vwqb)
 compose cycles values 1 2 3 5 6 7 9
 set kinds = ( changed same read idle_entry idle after_idle_same after_idle_changed )
 let phase_fj = vector(7)
 let vdd_fj   = vector(7)
 let vddh_fj  = vector(7)
 let phi2b_fj = vector(7)
+let state_fj = vector(7)
 let k = 0
 foreach kind $kinds
   let t_from = (10 * cycles[k] + 5) * 1e-9
@@ -166,35 +195,36 @@ foreach kind $kinds
   meas tran e_vdd   integ p_vdd   from=$&t_from to=$&t_to
   meas tran e_vddh  integ p_vddh  from=$&t_from to=$&t_to
   meas tran e_phi2b integ p_phi2b from=$&t_from to=$&t_to
+  meas tran q_ws  integ i_ws  from=$&t_from to=$&t_to
+  meas tran q_wqb integ i_wqb from=$&t_from to=$&t_to
+  let e_state = v(vddh)[0] * (q_ws + abs(q_ws)) / 2 + v(vdd)[0] * (q_wqb + abs(q_wqb)) / 2
   let phase_fj[k] = e_phase * 1e15
   let vdd_fj[k]   = e_vdd * 1e15
   let vddh_fj[k]  = e_vddh * 1e15
   let phi2b_fj[k] = e_phi2b * 1e15
-  let total = phase_fj[k] + vdd_fj[k] + vddh_fj[k] + phi2b_fj[k]
+  let state_fj[k] = e_state * 1e15
+  let total = phase_fj[k] + vdd_fj[k] + vddh_fj[k] + phi2b_fj[k] + state_fj[k]
   let supply_phase = phase_fj[k]
   let supply_vdd = vdd_fj[k]
   let supply_vddh = vddh_fj[k]
   let supply_phi2b = phi2b_fj[k]
+  let supply_state = state_fj[k]
   echo "{$kind}_fj = $&total"
   echo "{$kind}_phase_fj = $&supply_phase"
   echo "{$kind}_vdd_fj = $&supply_vdd"
   echo "{$kind}_vddh_fj = $&supply_vddh"
   echo "{$kind}_phi2b_fj = $&supply_phi2b"
+  echo "{$kind}_state_fj = $&supply_state"
   let k = k + 1
 end
 
-* Each shifter toggle from the VDDH differences between kinds of cycle: a
-* changed write after a no-op differs from an unchanged one by the data toggle
-* alone, and a changed write from an unchanged one by that toggle and the new
-* rail's isolation-node charge.
+* The data toggle from the VDDH difference between a changed and an unchanged
+* write after a no-op, and the isolation-node charge from that between a
+* changed and an unchanged write after a write, less the toggle.
 let data_toggle_fj = vddh_fj[6] - vddh_fj[5]
 let iso_charge_fj = vddh_fj[0] - vddh_fj[1] - data_toggle_fj
-let state_rise_fj = vddh_fj[5] - vddh_fj[1] - iso_charge_fj
-let state_fall_fj = vddh_fj[3] - vddh_fj[4]
 echo "data_toggle_fj = $&data_toggle_fj"
 echo "iso_charge_fj = $&iso_charge_fj"
-echo "state_rise_fj = $&state_rise_fj"
-echo "state_fall_fj = $&state_fall_fj"
 
 meas tran boot_bl      max v(xdut.iso_bl)
 meas tran boot_blb     max v(xdut.iso_blb)
@@ -204,6 +234,8 @@ let clamp_pct = 100 * clamp_high / amp
 let boot_max_v = max(boot_bl, boot_blb)
 echo "r1_errors = $&r1_errors"
 echo "shift_late = $&shift_late"
+echo "iso_short = $&iso_short"
+echo "iso_low_mv = $&iso_low_mv"
 echo "bl_high_pct = $&bl_high_pct"
 echo "clamp_pct = $&clamp_pct"
 echo "boot_max_v = $&boot_max_v"

@@ -35,8 +35,8 @@
 .ic v(xmacro.xaddress_c1.xdriver.q)=0 v(xmacro.xaddress_c1.xdriver.qb)={vdd}
 .ic v(xmacro.xaddress_c2.xdriver.q)=0 v(xmacro.xaddress_c2.xdriver.qb)={vdd}
 .ic v(xmacro.xaddress_c3.xdriver.q)=0 v(xmacro.xaddress_c3.xdriver.qb)={vdd}
-.ic v(xmacro.xcolumn.xdriver.dq)=0 v(xmacro.xcolumn.xdriver.dqb)={vdd} v(xmacro.xcolumn.xdriver.wq)=0 v(xmacro.xcolumn.xdriver.wqb)={vdd}
-.ic v(xmacro.xdriver_other.dq)=0 v(xmacro.xdriver_other.dqb)={vdd} v(xmacro.xdriver_other.wq)=0 v(xmacro.xdriver_other.wqb)={vdd}
+.ic v(xmacro.xcolumn.xdriver.dq)=0 v(xmacro.xcolumn.xdriver.dqb)={vdd}
+.ic v(xmacro.xdriver_other.dq)=0 v(xmacro.xdriver_other.dqb)={vdd}
 .ic v(xmacro.xcolumn.xcell0.Q)=0 v(xmacro.xcolumn.xcell0.QB)={vdd}
 .ic v(xmacro.xcolumn.xcell1.Q)=0 v(xmacro.xcolumn.xcell1.QB)={vdd}
 .ic v(xmacro.xcolumn.xcell4.Q)=0 v(xmacro.xcolumn.xcell4.QB)={vdd}
@@ -62,6 +62,7 @@
 .ic v(xmacro.xcontrol.cs_hold)=0 v(xmacro.xcontrol.we_hold)=0
 .ic v(xmacro.xcontrol.read_hold2)=0 v(xmacro.xcontrol.read_bar3)={vdd}
 .ic v(xmacro.xcontrol.flag)=0 v(xmacro.xcontrol.flag_bar)={vdd}
+.ic v(xmacro.xcontrol.ws_hold)=0 v(xmacro.xcontrol.ws_bar)={vdd}
 
 * Row decoders precharged
 .ic v(xmacro.xdecoder0.dyn)={vdd} v(xmacro.sel0)=0

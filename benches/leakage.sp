@@ -63,7 +63,7 @@ RADDRESS address_source a_low 1k
 
 xmacro a_low a_low a_low a_low a_low a_low cs we d d_other q
 + phi1 phi2 phi1 phi1 phi2 phi1 phi2
-+ vdd_macro vdd_macro vdd_macro vdd_macro vddh_macro vddh_macro vddh_macro 0 konvel
++ vdd_macro vdd_macro vdd_macro vdd_macro vddh_macro vddh_macro vddh_macro vddh_macro 0 konvel
 Cq q 0 5f
 
 .include benches/konvel_initial.sp

@@ -38,6 +38,7 @@ Vvdd_ctl   vdd_ctl   0 {vdd}
 Vvddh_col  vddh_col  0 {vddh}
 Vvddh_row  vddh_row  0 {vddh}
 Vvddh_addr vddh_addr 0 {vddh}
+Vvddh_ctl  vddh_ctl  0 {vddh}
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -70,7 +71,7 @@ Raddress address_source a_high 1k
 
 xmacro a0 a_high a_high a_high a_high a_high cs we d d_other q
 + phi1_latch phi2_latch phi1_col phi1_row phi2_addr phi1_ctl phi2_ctl
-+ vdd vdd_col vdd_row vdd_ctl vddh_col vddh_row vddh_addr 0 konvel
++ vdd vdd_col vdd_row vdd_ctl vddh_col vddh_row vddh_addr vddh_ctl 0 konvel
 Cq q 0 5f
 
 .include benches/konvel_initial.sp
@@ -82,8 +83,8 @@ Cq q 0 5f
 set num_threads=1
 save v(phi1_source) i(vphi1) v(phi2_source) i(vphi2) v(phi1) v(phi2)
 save i(vphi1_col) i(vphi1_row) i(vphi1_latch) i(vphi1_ctl) i(vphi2_addr) i(vphi2_latch) i(vphi2_ctl)
-save i(vvdd) i(vvdd_col) i(vvdd_row) i(vvdd_ctl) i(vvddh_col) i(vvddh_row) i(vvddh_addr)
-save v(vdd) v(vdd_col) v(vdd_row) v(vdd_ctl) v(vddh_col) v(vddh_row) v(vddh_addr)
+save i(vvdd) i(vvdd_col) i(vvdd_row) i(vvdd_ctl) i(vvddh_col) i(vvddh_row) i(vvddh_addr) i(vvddh_ctl)
+save v(vdd) v(vdd_col) v(vdd_row) v(vdd_ctl) v(vddh_col) v(vddh_row) v(vddh_addr) v(vddh_ctl)
 run
 set wr_singlescale
 set wr_vecnames
@@ -121,10 +122,12 @@ let v_vddh_row = v(vddh_row)
 let i_vddh_row = i(vvddh_row)
 let v_vddh_addr = v(vddh_addr)
 let i_vddh_addr = i(vvddh_addr)
+let v_vddh_ctl = v(vddh_ctl)
+let i_vddh_ctl = i(vvddh_ctl)
 wrdata energy.dat v_phi1 i_phi1 v_phi2 i_phi2 v_phi1_col i_phi1_col v_phi1_row i_phi1_row
 + v_phi1_latch i_phi1_latch v_phi1_ctl i_phi1_ctl v_phi2_addr i_phi2_addr
 + v_phi2_latch i_phi2_latch v_phi2_ctl i_phi2_ctl v_vdd i_vdd
 + v_vdd_col i_vdd_col v_vdd_row i_vdd_row v_vdd_ctl i_vdd_ctl
-+ v_vddh_col i_vddh_col v_vddh_row i_vddh_row v_vddh_addr i_vddh_addr
++ v_vddh_col i_vddh_col v_vddh_row i_vddh_row v_vddh_addr i_vddh_addr v_vddh_ctl i_vddh_ctl
 .endc
 .end

@@ -2,15 +2,15 @@
 * bl_driver.spice   Dual-rail bootstrapped bit-line write driver
 * ============================================================================
 
-.subckt bl_driver D WR PHI1 PHI2 PHI2B BL BLB VDD VDDH VSS
+.subckt bl_driver D WR WS WQB PHI1 PHI2 PHI2B BL BLB VDD VDDH VSS
 
 * ----------------------------------------------------------------------------
 * Data input gate and VDD latch
 * ----------------------------------------------------------------------------
 * D is passed only when WR is high, so a read or no-op leaves the data
 * latch and its level shifter untouched. The keepers are cut while PHI2 is
-* high, because WR reaches 64 of these latches and would otherwise have to
-* overpower 64 keepers.
+* high, so the input gate never fights them. The write state (WS on VDDH,
+* WQB on VDD) comes from the control, latched once for all 64 columns.
 XMWRN wrb   WR      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, one small PMOS gate
 XMWRP wrb   WR      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2x NMOS for rise = fall
 XMDEN D     WR      dg    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series with phase gate
@@ -25,25 +25,13 @@ XMDKP dq    dqb     dkp   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p 
 XMDKD dkp   PHI2    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
 
 * ----------------------------------------------------------------------------
-* Write-enable input gate and VDD latch
+* Data level shifter into VDDH
 * ----------------------------------------------------------------------------
-XMWGN WR    PHI2    wq    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; phase load, overrides keeper
-XMWGP WR    PHI2B   wq    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, each PHI2B load costs VDD every cycle
-XMWIN wqb   wq      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, drives only gates
-XMWIP wqb   wq      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2x NMOS for rise = fall
-XMWKN wq    wqb     wkn   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
-XMWKC wkn   PHI2B   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
-XMWKP wq    wqb     wkp   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
-XMWKD wkp   PHI2    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
+* One toggle per data change. The PMOS in series with each cross-coupled PMOS
+* is gated by the same VDD input as the pull-down on its side, so it drops to
+* VDDH - VDD of gate drive while that side is pulled down and the fight stays
+* small.
 
-* ----------------------------------------------------------------------------
-* Level-shifting latches into VDDH
-* ----------------------------------------------------------------------------
-* The PMOS in series with each cross-coupled PMOS is gated by the same VDD
-* input as the pull-down on its side, so it drops to VDDH - VDD of gate drive
-* while that side is pulled down and the fight stays small.
-
-* data, one toggle per data change
 XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, beats the limited pull-up at ss
 XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, beats the limited pull-up at ss
 XMSA  nla   dq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L limits the fight current
@@ -51,32 +39,24 @@ XMPA  lsb   ls      nla   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p 
 XMSB  nlb   dqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L limits the fight current
 XMPB  ls    lsb     nlb   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
 
-* write state, drives both M2 gates
-XMLC  wsb   wq      VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, beats the limited pull-up at ss
-XMLD  ws    wqb     VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, beats the limited pull-up at ss
-XMSC  nwa   wq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L limits the fight current
-XMPC  wsb   ws      nwa   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
-XMSD  nwb   wqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L limits the fight current
-XMPD  ws    wsb     nwb   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
-
 * ----------------------------------------------------------------------------
 * Clamp select
 * ----------------------------------------------------------------------------
-* clamp_bl = WR and not D, clamp_blb = WR and D
-XMCA  clamp_bl  wqb  cb1  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of NOR2
+* clamp_bl = write and not D, clamp_blb = write and D
+XMCA  clamp_bl  WQB  cb1  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of NOR2
 XMCB  cb1       dq   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of NOR2
-XMCC  clamp_bl  wqb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, single M4 gate
+XMCC  clamp_bl  WQB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, single M4 gate
 XMCD  clamp_bl  dq   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, single M4 gate
-XMCE  clamp_blb wqb  cb2  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of NOR2
+XMCE  clamp_blb WQB  cb2  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of NOR2
 XMCF  cb2       dqb  VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of NOR2
-XMCG  clamp_blb wqb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, single M4 gate
+XMCG  clamp_blb WQB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, single M4 gate
 XMCH  clamp_blb dqb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, single M4 gate
 
 * ----------------------------------------------------------------------------
 * BL rail
 * ----------------------------------------------------------------------------
-XM2A  ls    ws      iso_bl  VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
-XMRA  iso_bl wqb    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
+XM2A  ls    WS      iso_bl  VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
+XMRA  iso_bl WQB    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
 XM3A  PHI1  iso_bl  BL      VSS  sg13_hv_nmos w=1.5u  l=0.45u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u ; least ramp loss plus iso charge
 XM4A  BL    clamp_bl VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; holds only coupling, line stays below VDD
 
@@ -88,8 +68,8 @@ XBA3  nba2  nba2    VSS     VSS  sg13_lv_nmos w=0.15u l=2u    as=0.051p ad=0.051
 * ----------------------------------------------------------------------------
 * BLB rail
 * ----------------------------------------------------------------------------
-XM2B  lsb   ws      iso_blb VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
-XMRB  iso_blb wqb   VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
+XM2B  lsb   WS      iso_blb VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
+XMRB  iso_blb WQB   VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
 XM3B  PHI1  iso_blb BLB     VSS  sg13_hv_nmos w=1.5u  l=0.45u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u ; least ramp loss plus iso charge
 XM4B  BLB   clamp_blb VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; holds only coupling, line stays below VDD
 

@@ -2,13 +2,13 @@
 * column_slice.spice   Critical column: drivers, read path and 16 cells
 * ============================================================================
 
-.subckt column_slice D WR PHI1 PHI2 PHI2B PCB SAE
+.subckt column_slice D WR WS WQB PHI1 PHI2 PHI2B PCB SAE
 + WL0 WL1 WL4 WL15 WL16 WL21 WL22 WL25
 + WL37 WL42 WL43 WL46 WL51 WL58 WL60 WL63
 + Q BL BLB VDD VDDH VSS
 
 * write driver and read path
-xdriver    D WR PHI1 PHI2 PHI2B BL BLB VDD VDDH VSS bl_driver
+xdriver    D WR WS WQB PHI1 PHI2 PHI2B BL BLB VDD VDDH VSS bl_driver
 xprecharge PCB BL BLB VDD precharge
 xsense     BL BLB SAE Q VDD VSS sense_amp
 

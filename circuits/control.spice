@@ -2,7 +2,7 @@
 * control.spice   Phase squaring, op latch and read/write timing
 * ============================================================================
 
-.subckt control CS WE PHI1 PHI2 WR RD PRE PCB SAE PHI1B PHI2B VDD VSS
+.subckt control CS WE PHI1 PHI2 WR RD PRE PCB SAE PHI1B PHI2B WS WQB VDD VDDH VSS
 
 * ============================================================================
 * Phase squaring
@@ -55,12 +55,12 @@ XMwefp  we_hold     we_bar      VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u  
 * ============================================================================
 
 * WR = CS and WE
-XMwrn1  wr_bar      cs_hold     wr_mid      VSS  sg13_lv_nmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; 2-high stack
-XMwrn2  wr_mid      we_hold     VSS         VSS  sg13_lv_nmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; 2-high stack
-XMwrp1  wr_bar      cs_hold     VDD         VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; one of two in parallel
-XMwrp2  wr_bar      we_hold     VDD         VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; one of two in parallel
-XMwron  WR          wr_bar      VSS         VSS  sg13_lv_nmos  w=6u     l=0.13u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; 64 bl_driver latches share their charge with WR
-XMwrop  WR          wr_bar      VDD         VDD  sg13_lv_pmos  w=12u    l=0.13u  as=4.08p   ad=4.08p   ps=24.68u  pd=24.68u  ; 2x NMOS for rise = fall
+XMwrn1  wr_bar      cs_hold     wr_mid      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2-high stack
+XMwrn2  wr_mid      we_hold     VSS         VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2-high stack
+XMwrp1  wr_bar      cs_hold     VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; one of two in parallel
+XMwrp2  wr_bar      we_hold     VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; one of two in parallel
+XMwron  WR          wr_bar      VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; 70 fF of data-gate inputs and wire
+XMwrop  WR          wr_bar      VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
 
 * RD = CS and not WE
 XMrdn1  rd_bar      cs_hold     rd_mid      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2-high stack
@@ -69,6 +69,40 @@ XMrdp1  rd_bar      cs_hold     VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u 
 XMrdp2  rd_bar      we_bar      VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; one of two in parallel
 XMrdon  RD          rd_bar      VSS         VSS  sg13_lv_nmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; PCB gate and read latch
 XMrdop  RD          rd_bar      VDD         VDD  sg13_lv_pmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; 2x NMOS for rise = fall
+
+* ============================================================================
+* Write state, open while PHI2 is high
+* ============================================================================
+
+* The write state of operation k is held from PHI2(k) through PHI1(k+1) and
+* shared by the 64 bit-line drivers. WS drives the M2 gates of both rails of
+* every column, WQB their clamp select and isolation-node dump devices.
+XMwstn  WR          PHI2        ws_hold     VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; overpowers the feedback early in the ramp
+XMwstp  WR          PHI2B       ws_hold     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; passes the high level
+XMwsin  ws_bar      ws_hold     VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; storage inverter, drives the shifter
+XMwsip  ws_bar      ws_hold     VDD         VDD  sg13_lv_pmos  w=1.6u   l=0.13u  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u   ; 2x NMOS for rise = fall
+XMwsfn  ws_hold     ws_bar      VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
+XMwsfp  ws_hold     ws_bar      VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
+XMwsbn  ws_true     ws_bar      VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; drives the WQB stage and the shifter
+XMwsbp  ws_true     ws_bar      VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS for rise = fall
+
+* WQB, VDD level
+XMwqn   WQB         ws_true     VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; 175 fF of dump and clamp-select gates and wire
+XMwqp   WQB         ws_true     VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS for rise = fall
+
+* Level shifter into VDDH, series PMOS gated by the input of its own side
+XMwlc   wsh_b       ws_true     VSS         VSS  sg13_hv_nmos  w=6u     l=0.45u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; pulls the WS buffer on, sets the WS rise at ss
+XMwld   wsh         ws_bar      VSS         VSS  sg13_hv_nmos  w=2u     l=0.45u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; beats the limited pull-up at ss
+XMwsc   nwa         ws_true     VDDH        VDDH sg13_hv_pmos  w=2u     l=0.5u   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; limits the fight current, lifts the buffer gates
+XMwpc   wsh_b       wsh         nwa         VDDH sg13_hv_pmos  w=2u     l=0.4u   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; cross-coupled pull-up
+XMwsd   nwb         ws_bar      VDDH        VDDH sg13_hv_pmos  w=1u     l=0.5u   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; limits the fight current
+XMwpd   wsh         wsh_b       nwb         VDDH sg13_hv_pmos  w=1u     l=0.4u   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; cross-coupled pull-up
+
+* WS buffer, VDDH level
+* The buffer takes the shifter node that an NMOS pulls down at the start of a
+* write, so WS rises one stage after the shifter flips.
+XMws2n  WS          wsh_b       VSS         VSS  sg13_hv_nmos  w=3u     l=0.45u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 150 fF of M2 gates and wire, falls soon after WQB rises
+XMws2p  WS          wsh_b       VDDH        VDDH sg13_hv_pmos  w=10u    l=0.4u   as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u  ; thick-oxide PMOS is weak, 0.4 ns rise at ss
 
 * ============================================================================
 * Bit-line precharge

@@ -4,13 +4,19 @@
 
 .subckt konvel A0 A1 A2 A3 A4 A5 CS WE D D_OTHER Q
 + PHI1 PHI2 PHI1_COL PHI1_ROW PHI2_ADDR PHI1_CTL PHI2_CTL
-+ VDD VDD_COL VDD_ROW VDD_CTL VDDH_COL VDDH_ROW VDDH_ADDR VSS
++ VDD VDD_COL VDD_ROW VDD_CTL VDDH_COL VDDH_ROW VDDH_ADDR VDDH_CTL VSS
 
 * ----------------------------------------------------------------------------
 * Control and address path
 * ----------------------------------------------------------------------------
 
-xcontrol CS WE PHI1_CTL PHI2_CTL wr rd pre pcb sae phi1b phi2b VDD_CTL VSS control
+xcontrol CS WE PHI1_CTL PHI2_CTL wr rd pre pcb sae phi1b phi2b ws wqb VDD_CTL VDDH_CTL VSS control
+
+* WR, WS and WQB run across the 64 columns, 160 um of Metal2 each (1.6 times
+* the 100 um predecoded-line wire)
+xwire_wr  wr  VSS predecoded_wire m=1.6
+xwire_ws  ws  VSS predecoded_wire m=1.6
+xwire_wqb wqb VSS predecoded_wire m=1.6
 
 * predecoders
 xpredecoder_a A0 A1 CS qa0 qa1 qa2 qa3 VDD VSS predecoder
@@ -109,7 +115,7 @@ xword_load VSS PHI2 phi2b PHI1_ROW wld_load VDD_ROW VDDH_ROW VSS wl_driver m=48
 * Critical column
 * ----------------------------------------------------------------------------
 
-xcolumn D wr PHI1_COL PHI2 phi2b pcb sae
+xcolumn D wr ws wqb PHI1_COL PHI2 phi2b pcb sae
 + wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 + wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63
 + Q bl blb VDD_COL VDDH_COL VSS column_slice
@@ -125,7 +131,7 @@ xcells_one  bl blb VSS VDD_COL VSS bitcell m=24
 
 * D_OTHER carries the same data as D through the source resistance of 63 pins.
 
-xdriver_other    D_OTHER wr PHI1_COL PHI2 phi2b bl_other blb_other VDD_COL VDDH_COL VSS bl_driver m=63
+xdriver_other    D_OTHER wr ws wqb PHI1_COL PHI2 phi2b bl_other blb_other VDD_COL VDDH_COL VSS bl_driver m=63
 xprecharge_other pcb bl_other blb_other VDD_COL precharge m=63
 xwire_other      bl_other blb_other VSS bitline_wire m=63
 xcells_other_0   bl_other blb_other VSS VDD_COL VSS bitcell m=2016

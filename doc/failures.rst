@@ -94,6 +94,38 @@ is now in the design. Figures are from schematic runs of the named bench.
    in control and shared by the 64 columns would remove the write-state latch
    and shifter of every column, but it changes the ports of bl_driver.
 
+1.12 Shared write state with a slow WS buffer
+   control, bench control at tt, ss and sf: with the write state latched once
+   in control (attempt 2 on the write after a CS = 0 cycle), a first cut with
+   a shifter of 1.5 um thick-oxide NMOS and a two-inverter buffer (final PMOS
+   4/0.4 um) into the 150 fF of WS put WS at 0.9 VDDH 2.18 ns (tt) and
+   3.03 ns (ss) after PHI2 crossed VDD/2. Against a window from 7.5 ns it gave
+   window_errors 2 at tt and 4 at ss, and with a 10/0.4 um final PMOS still 2
+   at ss and sf (2.28 ns at ss). Most of the delay was the shifter node rising
+   through its limited pull-up and the buffer's first stage. WS is now one
+   inverter (10/0.4 um PMOS) on the shifter node that a 6 um NMOS pulls down
+   at the start of a write, and the delay is 1.23 ns at tt and 1.92 ns at ss.
+   The window now starts at 8.0 ns. With WS rising from 7.0 to 7.8 ns, the
+   bench bl_driver finds every isolation node within 45 mV of its steady
+   level at 9.9 ns at all five corners, and the rule for the former shifter
+   in each column was 8.5 ns.
+
+1.13 WQB held low until WS has fallen
+   control, bench control at tt: a WQB pull-up in series with a thick-oxide
+   PMOS gated by WS keeps the dump devices off while M2 still conducts, but
+   that PMOS has only VDD of gate drive, and in a read after a write WQB was
+   at 0.18 V at 7.85 ns (window_errors 2). It would also have released the
+   clamps after PCB asserts (6.37 ns at tt). Reverted to a plain inverter.
+
+1.14 WS falling after WQB rises
+   bl_driver, bench bl_driver at tt with the WS and WQB edges of the control
+   bench at ss: WQB rises 0.4 ns before WS starts to fall, so the data
+   shifter feeds the isolation node through M2 while XMRA empties it. A
+   write-to-idle cycle then draws 8.75 fJ from VDDH (18.3 fJ at fs, 23.1 fJ at
+   ff) against 1.39 fJ at tt with WQB rising after WS has fallen. In the macro
+   (write_energy at tt) the column's VDDH in the CS = 0 cycle after a write is
+   1.27 fJ. Not fixed, because a later WQB also releases the clamps later.
+
 2 Read Path
 -----------
 

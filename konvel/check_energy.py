@@ -15,7 +15,7 @@ COLUMNS = 64
 PERIOD_NS = 10.0
 
 # Ideal sources of the bench; each has columns v_NAME and i_NAME (into the + terminal)
-SOURCES = ("phi1", "phi2", "vdd", "vdd_col", "vdd_row", "vdd_ctl", "vddh_col", "vddh_row", "vddh_addr")
+SOURCES = ("phi1", "phi2", "vdd", "vdd_col", "vdd_row", "vdd_ctl", "vddh_col", "vddh_row", "vddh_addr", "vddh_ctl")
 PHASES = ("phi1", "phi2")
 
 # Phase branches behind the 5 ohm source resistance, measured by zero-volt sources
@@ -28,7 +28,7 @@ BLOCKS = {
     "row": ("phi1_row", "vdd_row", "vddh_row"),
     "address": ("phi1_latch", "phi2_addr", "vdd", "vddh_addr"),
     "latch_clocks": ("phi2_latch",),
-    "control": ("phi1_ctl", "phi2_ctl", "vdd_ctl"),
+    "control": ("phi1_ctl", "phi2_ctl", "vdd_ctl", "vddh_ctl"),
 }
 
 # Cycles of benches/write_energy.sp: a steady write with its data changed, then writes after idle cycles

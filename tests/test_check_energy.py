@@ -53,14 +53,33 @@ def test_blocks_and_source_resistance_add_up_to_the_column():
     blocks = sum(result[f"block_{block}_fj"] for block in check_energy.BLOCKS)
     assert blocks + result["source_resistance_fj"] == pytest.approx(result["column_fj"], rel=1e-9)
     assert result["unassigned_fj"] == pytest.approx(0.0, abs=1e-9)
-    # the control alone, its three sources at 1.2 V for 10 ns
-    control = (currents["phi1_ctl"] + currents["phi2_ctl"] + currents["vdd_ctl"]) * 1.2 * 10 * NS / (64 * 1e-15)
+    # the control alone, three sources at 1.2 V and VDDH at 2.4 V for 10 ns
+    control = ((currents["phi1_ctl"] + currents["phi2_ctl"] + currents["vdd_ctl"]) * 1.2
+               + currents["vddh_ctl"] * 2.4) * 10 * NS / (64 * 1e-15)
     assert result["block_control_fj"] == pytest.approx(control, rel=1e-6)
     assert result["block_control_fj"] > 0
 
 
+def test_control_vddh_is_the_control_and_vddh():
+    # 64 uA from VDDH_CTL at 2.4 V for 10 ns is 24 fJ a column
+    result = check_energy.evaluate(table({"vddh_ctl": 64e-6}))
+    assert result["block_control_fj"] == pytest.approx(24.0, rel=1e-6)
+    assert result["vddh_fj"] == pytest.approx(24.0, rel=1e-6)
+    assert result["vdd_fj"] == pytest.approx(0.0, abs=1e-9)
+    assert result["block_column_fj"] == pytest.approx(0.0, abs=1e-9)
+    assert result["unassigned_fj"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_control_vddh_after_idle():
+    # the write state rises in the write (cycle 10) and costs the control's VDDH there
+    waves = table({"vddh_ctl": 64e-6}, cycle_scale={8: 2.0, 9: 1.0, 10: 5.0, 11: 1.0, 12: 1.0})
+    result = check_energy.evaluate(waves)
+    assert result["changed_after_idle_fj"] == pytest.approx(24.0 * 5, rel=1e-2)
+    assert result["same_after_idle_fj"] == pytest.approx(24.0 * 2, rel=1e-2)
+
+
 def test_partition_that_drops_or_repeats_a_source_fails():
-    dropped = dict(check_energy.BLOCKS, control=("phi1_ctl", "phi2_ctl"))
+    dropped = dict(check_energy.BLOCKS, control=("phi1_ctl", "phi2_ctl", "vdd_ctl"))
     with pytest.raises(ValueError, match="partition"):
         check_energy.check_partition(dropped)
     repeated = dict(check_energy.BLOCKS, latch_clocks=("phi2_latch", "vdd_ctl"))
@@ -103,6 +122,12 @@ def test_table_without_the_control_supply_fails(capsys):
     # written before the control had its own VDD and phase branches
     assert check_energy.main(["--waves", "tests/cases/energy_before_control_split.dat"]) == 1
     assert "vdd_ctl" in capsys.readouterr().err
+
+
+def test_table_without_the_control_vddh_fails(capsys):
+    # written before the control made the write state on its own VDDH
+    assert check_energy.main(["--waves", "tests/cases/energy_before_control_vddh.dat"]) == 1
+    assert "vddh_ctl" in capsys.readouterr().err
 
 
 def test_bad_file_fails(capsys):
