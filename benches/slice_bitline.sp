@@ -22,6 +22,8 @@ VP2B  p2b_s  0      PWL(0 {vdd} 1.7n {vdd} 1.8n 0 5.2n 0 5.3n {vdd})
 RP2B  p2b_s  phi2b  200
 RD    d      0      1k
 RWR   wr     0      1k
+RWS   ws     0      1k
+RWQB  wqb    vdd    1k
 RPCB  pcb    vdd    200
 RSAE  sae    0      200
 CQ    q      0      5f
@@ -60,56 +62,18 @@ RBLC  blc_s  blc   100
 VBLBC blbc_s 0  PWL(0 0 30n 0 31n {vdd} 40n {vdd} 41n 0)
 RBLBC blbc_s blbc  100
 
-XDUT  d wr phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
+XDUT  d wr ws wqb phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 +     wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63 q bl blb vdd vddh 0 column_slice
-XCOL  d wr phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
+XCOL  d wr ws wqb phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 +     wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63 qc blc blbc vdd vddh 0 column_slice
 
-* The other 48 cells are three times the load that extraction gives the 16
-* drawn cells, in four sections (Konvel Architecture, section 8): per 16 cells
-* 7.81 fF from BL and 7.46 fF from BLB to the fixed nets, 1.63 fF between the
-* lines, and access drains of ad = 0.1005p and pd = 1.34u. Only capacitance is
-* extracted, so each section's 16 ohm is the Metal4 line's sheet resistance.
-.subckt cells_other BL BLB VDD VSS
-R1   BL    bl1   16
-R2   bl1   bl2   16
-R3   bl2   bl3   16
-R4   bl3   bl4   16
-RB1  BLB   blb1  16
-RB2  blb1  blb2  16
-RB3  blb2  blb3  16
-RB4  blb3  blb4  16
-C1   bl1   VSS   5.86f
-C2   bl2   VSS   5.86f
-C3   bl3   VSS   5.86f
-C4   bl4   VSS   5.86f
-CB1  blb1  VSS   5.60f
-CB2  blb2  VSS   5.60f
-CB3  blb3  VSS   5.60f
-CB4  blb4  VSS   5.60f
-CC1  bl1   blb1  1.22f
-CC2  bl2   blb2  1.22f
-CC3  bl3   blb3  1.22f
-CC4  bl4   blb4  1.22f
-XZ1  bl1   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XO1  bl1   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XZ2  bl2   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XO2  bl2   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XZ3  bl3   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XO3  bl3   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XZ4  bl4   VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XO4  bl4   VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBZ1 blb1  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBO1 blb1  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBZ2 blb2  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBO2 blb2  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBZ3 blb3  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBO3 blb3  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBZ4 blb4  VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-XBO4 blb4  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u m=6
-.ends cells_other
-
-XOTHER blc blbc vdd 0 cells_other
+* The other 48 cells are three copies of the extracted 16 with their own
+* bit-line wire (Konvel Architecture, section 8). Only capacitance is
+* extracted, so the line's resistance is left out, and it does not change the
+* charge of a 1 ns ramp through 100 ohm.
+XOTHER1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blc blbc vdd 0 column_array
+XOTHER2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blc blbc vdd 0 column_array
+XOTHER3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blc blbc vdd 0 column_array
 
 .ic v(xdut.xcell0.q)=0  v(xdut.xcell0.qb)={vdd}  v(xdut.xcell1.q)={vdd}  v(xdut.xcell1.qb)=0
 .ic v(xdut.xcell4.q)=0  v(xdut.xcell4.qb)={vdd}  v(xdut.xcell15.q)={vdd} v(xdut.xcell15.qb)=0
@@ -128,6 +92,30 @@ XOTHER blc blbc vdd 0 cells_other
 .ic v(xcol.xcell51.q)=0 v(xcol.xcell51.qb)={vdd} v(xcol.xcell58.q)={vdd} v(xcol.xcell58.qb)=0
 .ic v(xcol.xcell60.q)=0 v(xcol.xcell60.qb)={vdd} v(xcol.xcell63.q)={vdd} v(xcol.xcell63.qb)=0
 .ic v(q)=0 v(xdut.xsense.qb)={vdd} v(qc)=0 v(xcol.xsense.qb)={vdd}
+.ic v(xother1.xcell0_q)=0 v(xother1.xcell0_qb)={vdd} v(xother1.xcell1_q)={vdd} v(xother1.xcell1_qb)=0
+.ic v(xother1.xcell4_q)=0 v(xother1.xcell4_qb)={vdd} v(xother1.xcell15_q)={vdd} v(xother1.xcell15_qb)=0
+.ic v(xother1.xcell16_q)=0 v(xother1.xcell16_qb)={vdd} v(xother1.xcell21_q)={vdd} v(xother1.xcell21_qb)=0
+.ic v(xother1.xcell22_q)=0 v(xother1.xcell22_qb)={vdd} v(xother1.xcell25_q)={vdd} v(xother1.xcell25_qb)=0
+.ic v(xother1.xcell37_q)=0 v(xother1.xcell37_qb)={vdd} v(xother1.xcell42_q)={vdd} v(xother1.xcell42_qb)=0
+.ic v(xother1.xcell43_q)=0 v(xother1.xcell43_qb)={vdd} v(xother1.xcell46_q)={vdd} v(xother1.xcell46_qb)=0
+.ic v(xother1.xcell51_q)=0 v(xother1.xcell51_qb)={vdd} v(xother1.xcell58_q)={vdd} v(xother1.xcell58_qb)=0
+.ic v(xother1.xcell60_q)=0 v(xother1.xcell60_qb)={vdd} v(xother1.xcell63_q)={vdd} v(xother1.xcell63_qb)=0
+.ic v(xother2.xcell0_q)=0 v(xother2.xcell0_qb)={vdd} v(xother2.xcell1_q)={vdd} v(xother2.xcell1_qb)=0
+.ic v(xother2.xcell4_q)=0 v(xother2.xcell4_qb)={vdd} v(xother2.xcell15_q)={vdd} v(xother2.xcell15_qb)=0
+.ic v(xother2.xcell16_q)=0 v(xother2.xcell16_qb)={vdd} v(xother2.xcell21_q)={vdd} v(xother2.xcell21_qb)=0
+.ic v(xother2.xcell22_q)=0 v(xother2.xcell22_qb)={vdd} v(xother2.xcell25_q)={vdd} v(xother2.xcell25_qb)=0
+.ic v(xother2.xcell37_q)=0 v(xother2.xcell37_qb)={vdd} v(xother2.xcell42_q)={vdd} v(xother2.xcell42_qb)=0
+.ic v(xother2.xcell43_q)=0 v(xother2.xcell43_qb)={vdd} v(xother2.xcell46_q)={vdd} v(xother2.xcell46_qb)=0
+.ic v(xother2.xcell51_q)=0 v(xother2.xcell51_qb)={vdd} v(xother2.xcell58_q)={vdd} v(xother2.xcell58_qb)=0
+.ic v(xother2.xcell60_q)=0 v(xother2.xcell60_qb)={vdd} v(xother2.xcell63_q)={vdd} v(xother2.xcell63_qb)=0
+.ic v(xother3.xcell0_q)=0 v(xother3.xcell0_qb)={vdd} v(xother3.xcell1_q)={vdd} v(xother3.xcell1_qb)=0
+.ic v(xother3.xcell4_q)=0 v(xother3.xcell4_qb)={vdd} v(xother3.xcell15_q)={vdd} v(xother3.xcell15_qb)=0
+.ic v(xother3.xcell16_q)=0 v(xother3.xcell16_qb)={vdd} v(xother3.xcell21_q)={vdd} v(xother3.xcell21_qb)=0
+.ic v(xother3.xcell22_q)=0 v(xother3.xcell22_qb)={vdd} v(xother3.xcell25_q)={vdd} v(xother3.xcell25_qb)=0
+.ic v(xother3.xcell37_q)=0 v(xother3.xcell37_qb)={vdd} v(xother3.xcell42_q)={vdd} v(xother3.xcell42_qb)=0
+.ic v(xother3.xcell43_q)=0 v(xother3.xcell43_qb)={vdd} v(xother3.xcell46_q)={vdd} v(xother3.xcell46_qb)=0
+.ic v(xother3.xcell51_q)=0 v(xother3.xcell51_qb)={vdd} v(xother3.xcell58_q)={vdd} v(xother3.xcell58_qb)=0
+.ic v(xother3.xcell60_q)=0 v(xother3.xcell60_qb)={vdd} v(xother3.xcell63_q)={vdd} v(xother3.xcell63_qb)=0
 
 .tran 20p 45n
 .save v(vdd) v(bl) v(blb) v(blc) v(blbc) i(vbl) i(vblb) i(vblc) i(vblbc)
