@@ -43,6 +43,13 @@ RD    d_s   d    1k
 VWR   wr_s  0  PWL(0 0 10n 0 10.2n {vdd} 20n {vdd} 20.2n 0 30n 0 30.2n {vdd} 40n {vdd} 40.2n 0)
 RWR   wr_s  wr   1k
 
+* write state from the control, latched in PHI2 like WR: WS at VDDH on
+* both M2 gates, WQB at VDD on the clamp select and the isolation dumps
+VWS   ws_s  0  PWL(0 0 16.4n 0 16.7n {vddh} 26.4n {vddh} 26.7n 0 36.4n 0 36.7n {vddh} 46.4n {vddh} 46.7n 0)
+RWS   ws_s  ws   200
+VWQB  wqb_s 0  PWL(0 {vdd} 16.4n {vdd} 16.7n 0 26.4n 0 26.7n {vdd} 36.4n {vdd} 36.7n 0 46.4n 0 46.7n {vdd})
+RWQB  wqb_s wqb  200
+
 * precharge in PHI2 of each read, sense edge where PHI1 falls through VDD/2
 VPCB  pcb_s 0  PWL(0 {vdd} 25.7n {vdd} 25.8n 0 29.1n 0 29.2n {vdd} 45.7n {vdd} 45.8n 0 49.1n 0 49.2n {vdd})
 RPCB  pcb_s pcb  200
@@ -80,7 +87,7 @@ RW60  wl60  0  1k
 * Column slice
 * ----------------------------------------------------------------------------
 
-XDUT  d wr phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
+XDUT  d wr ws wqb phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 +     wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63 q bl blb vdd vddh 0 column_slice
 
 * the written cell starts opposite to its first write, Q opposite to its first read
@@ -96,6 +103,7 @@ XDUT  d wr phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 
 .tran 20p 60n
 .save v(vdd) v(bl) v(blb) v(q) v(wl63) v(xdut.xcell63.q) v(vddh) v(phi1_s) v(phi2_s)
++     v(xdut.xdriver.iso_bl) v(xdut.xdriver.iso_blb)
 +     vdd#branch vddh#branch vphi1#branch vphi2#branch
 
 .control
@@ -124,14 +132,22 @@ end
 
 * written line before PHI1 falls, differential at each sense edge
 meas tran bl_top    find v(bl)  at=23.5n
+meas tran blb_top   find v(blb) at=43.5n
 meas tran diff_one  find v(bl)  at=34.2n
 meas tran diffb_one find v(blb) at=34.2n
 meas tran diff_zero  find v(blb) at=54.2n
 meas tran diffb_zero find v(bl)  at=54.2n
 let bl_high_pct = 100 * bl_top / amp
+let swing_pct = 100 * min(bl_top, blb_top) / amp
 let margin_one = diff_one - diffb_one
 let margin_zero = diff_zero - diffb_zero
 let bl_diff_mv = 1000 * min(margin_one, margin_zero)
+
+* highest isolation node over the run
+meas tran boot_bl  max v(xdut.xdriver.iso_bl)
+meas tran boot_blb max v(xdut.xdriver.iso_blb)
+let boot_max_v = max(boot_bl, boot_blb)
+
 * column energy of the write of 0, which changes the data: PHI2(3) and PHI1(4)
 let p_phase = -(v(phi1_s) * i(vphi1) + v(phi2_s) * i(vphi2))
 let p_vdd   = -v(vdd) * i(vdd)
@@ -149,6 +165,8 @@ echo "write_phase_fj = $&write_phase_fj"
 echo "write_vdd_fj = $&write_vdd_fj"
 echo "write_vddh_fj = $&write_vddh_fj"
 echo "bl_high_pct = $&bl_high_pct"
+echo "swing_pct = $&swing_pct"
+echo "boot_max_v = $&boot_max_v"
 echo "bl_diff_mv = $&bl_diff_mv"
 .endc
 

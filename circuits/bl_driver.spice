@@ -57,7 +57,7 @@ XMCH  clamp_blb dqb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * ----------------------------------------------------------------------------
 XM2A  ls    WS      iso_bl  VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
 XMRA  iso_bl WQB    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
-XM3A  PHI1  iso_bl  BL      VSS  sg13_hv_nmos w=1.5u  l=0.45u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u ; least ramp loss plus iso charge
+XM3A  PHI1  iso_bl  BL      VSS  sg13_hv_nmos w=2.5u  l=0.45u as=0.85p  ad=0.85p  ps=5.68u pd=5.68u ; channel share of the drawn iso sets the ss boot
 XM4A  BL    clamp_bl VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; holds only coupling, line stays below VDD
 
 * bleeder, holds iso_bl at V_init while the phases are stopped
@@ -70,7 +70,7 @@ XBA3  nba2  nba2    VSS     VSS  sg13_lv_nmos w=0.15u l=2u    as=0.051p ad=0.051
 * ----------------------------------------------------------------------------
 XM2B  lsb   WS      iso_blb VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
 XMRB  iso_blb WQB   VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
-XM3B  PHI1  iso_blb BLB     VSS  sg13_hv_nmos w=1.5u  l=0.45u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u ; least ramp loss plus iso charge
+XM3B  PHI1  iso_blb BLB     VSS  sg13_hv_nmos w=2.5u  l=0.45u as=0.85p  ad=0.85p  ps=5.68u pd=5.68u ; channel share of the drawn iso sets the ss boot
 XM4B  BLB   clamp_blb VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; holds only coupling, line stays below VDD
 
 * bleeder, holds iso_blb at V_init while the phases are stopped

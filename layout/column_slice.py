@@ -6,9 +6,7 @@
 # The script starts KLayout on itself, because the kit's PCells load only
 # inside KLayout with its technology path set.
 
-import math
 import os
-import random
 import re
 import shutil
 import subprocess
@@ -159,12 +157,15 @@ def draw(output):
     # Device with its gate contact and pin vias
     # ------------------------------------------------------------------------
 
-    def device(cell, unit, x, y, flip=False, left=None, bare=()):
+    def device(cell, unit, x, y, flip=False, left=None, bare=(), rail=None, right=None, under=None):
         """One PCell with its activ corner at (x, y), with a gate contact below and a via on every
         source and drain. Left is (net, x, gate x) of the neighbour's last column: a column that faces
         it on the same net is bridged in Metal1, and so is a gate on that net where the gate pad
         clears the neighbour's. Returns the pins as (net, x, y of the stub end, side), the size and
-        the last column. With no cell, draws nothing."""
+        the last column. A column on the net of rail, given as (net, top), joins that Metal1 rail
+        above the row instead. Right is (net, x, gate x, gate net) of the next device's first column, which
+        takes the gate the same way as left. A column on a net of under drops to that net's Metal1
+        line below the row and notes its x there. With no cell, draws nothing."""
         shape = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])
         if cell is not None:
             cell.insert(pya.CellInstArray(shape["index"], pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
@@ -179,6 +180,15 @@ def draw(output):
                 if cell is not None:
                     box(cell, "m1", left[1], y + 0.03, px, y + 0.28)
                 continue
+            if rail is not None and net == rail[0]:
+                if cell is not None:
+                    box(cell, "m1", px - 0.155, y + top - 0.30, px + 0.155, rail[1])
+                continue
+            if under is not None and net in under:
+                if cell is not None:
+                    box(cell, "m1", px - 0.08, y - 1.05, px + 0.08, y + 0.15)
+                under[net].append(px)
+                continue
             if cell is not None:
                 box(cell, "m1", px - 0.155, y + top - 0.30, px + 0.155, y + top)
                 if net not in bare:
@@ -189,32 +199,48 @@ def draw(output):
         fingers = shape["fingers"]
         middle = fingers[unit["ng"] // 2]
         gx = round((x + (middle[0] + middle[1]) / 2) * 200) / 200
-        routed = left is not None and left[0] == unit["g"] and left[1] - 0.08 - (left[2] + 0.13) >= 0.18
+        routed = left is not None and left[0] == unit["g"] and left[1] - 0.08 - (left[2] + 0.13) >= 0.18 - 1e-6
+        last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
+        # a neighbour that takes its own gate from this device's last column keeps that space
+        if not routed and right is not None and right[0] == unit["g"] and right[3] != last \
+                and right[1] - 0.08 - (gx + 0.13) >= 0.18 - 1e-6 and right[2] - 0.13 - (right[1] + 0.08) >= 0.18 - 1e-6:
+            routed, left = True, None
+            if cell is not None:
+                box(cell, "m1", right[1] - 0.08, y - 0.62, right[1] + 0.08, y + 0.03)
+                box(cell, "m1", gx, y - 0.62, right[1] + 0.08, y - 0.26)
         if cell is not None:
             box(cell, "poly", min(x + fingers[0][0], gx - 0.15), y - 0.60, max(x + fingers[-1][1], gx + 0.15), y - 0.07)
             box(cell, "cont", gx - 0.08, y - 0.52, gx + 0.08, y - 0.36)
             box(cell, "m1", gx - 0.13, y - 0.62, gx + 0.13, y - 0.26)
-            if routed:
+            if routed and left is not None:
                 box(cell, "m1", left[1] - 0.08, y - 0.62, left[1] + 0.08, y + 0.03)
                 box(cell, "m1", left[1] - 0.08, y - 0.62, gx, y - 0.26)
-            elif unit["g"] not in bare:
+            elif not routed and unit["g"] not in bare:
                 box(cell, "via1", gx - 0.095, y - 0.535, gx + 0.095, y - 0.345)
         if not routed:
             pins.append((unit["g"], gx, y - 0.295, "down"))
         last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
         return pins, shape["width"], max(shape["height"], 0.30), (last, x + shape["contacts"][-1], gx)
 
-    def tap(cell, net, kind, x, y):
-        """Own substrate or well tap, 0.36 um square, one contact."""
+    def first_column(unit, x, flip):
+        """Net, x and gate x of a device's first column, as device draws it at x."""
+        shape = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])
+        middle = shape["fingers"][unit["ng"] // 2]
+        gx = round((x + (middle[0] + middle[1]) / 2) * 200) / 200
+        return (unit["s"], unit["d"])[flip % 2], x + shape["contacts"][0], gx
+
+    def tap(cell, net, kind, x, y, rail=None, pin=True):
+        """Own substrate or well tap, 0.36 um square, one contact, joined to the rail if there is one."""
         cx = x + 0.18
         if cell is not None:
             box(cell, "activ", x, y, x + 0.36, y + 0.36)
             box(cell, "cont", x + 0.10, y + 0.10, x + 0.26, y + 0.26)
             if kind == "p":
                 box(cell, "psd", x - 0.075, y - 0.075, x + 0.435, y + 0.435)
-            box(cell, "m1", cx - 0.155, y + 0.03, cx + 0.155, y + 0.33)
-            box(cell, "via1", cx - 0.095, y + 0.085, cx + 0.095, y + 0.275)
-        return [(net, cx, y + 0.035, "up")]
+            box(cell, "m1", cx - 0.155, y + 0.03, cx + 0.155, y + 0.33 if rail is None else rail[1])
+            if pin:
+                box(cell, "via1", cx - 0.095, y + 0.085, cx + 0.095, y + 0.275)
+        return [(net, cx, y + 0.035, "up")] if pin else []
 
     # ------------------------------------------------------------------------
     # Block generator: rows of devices, nets on packed Metal3 tracks
@@ -229,19 +255,41 @@ def draw(output):
 
     def row_pins(row, x, base, cell=None, bare=()):
         well = "n" if row["kind"] in ("pmos", "pmosHV") else "p"
-        pins = tap(cell, row["bulk"], well, x, base)
+        x += row.get("shift", 0.0)
+        # The supply columns of a railed row join a Metal1 rail above the row,
+        # so only its left tap needs a track to the supply.
+        rail = None
+        if row.get("rail"):
+            tall = max([0.36] + [max(variant(unit["kind"], unit["w"], unit["l"], unit["ng"])["height"], 0.30)
+                                 for unit in row["units"]])
+            rail = (row["bulk"], base + tall + 0.55)
+        # Nets named under join in Metal1 below the gate pads, with no track.
+        under = {net: [] for net in row.get("under", ())}
+        start = x
+        pins = tap(cell, row["bulk"], well, x, base, rail)
         x += 0.36 + GAP
         tall = 0.36
         left = None
-        for unit, flip in zip(row["units"], row.get("flips", [False] * len(row["units"]))):
-            unit_pins, width, height, left = device(cell, unit, x, base, flip, left, bare)
+        flips = row.get("flips", [False] * len(row["units"]))
+        for index, (unit, flip) in enumerate(zip(row["units"], flips)):
+            right = None
+            if row.get("reach") and index + 1 < len(row["units"]):
+                width = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])["width"]
+                right = first_column(row["units"][index + 1], x + width + GAP, flips[index + 1]) \
+                    + (row["units"][index + 1]["g"],)
+            unit_pins, width, height, left = device(cell, unit, x, base, flip, left, bare, rail, right, under)
             pins += unit_pins
             tall = max(tall, height)
             x += width + GAP
-        pins += tap(cell, row["bulk"], well, x, base)
+        pins += tap(cell, row["bulk"], well, x, base, rail, pin=rail is None)
+        if rail is not None and cell is not None:
+            box(cell, "m1", start + 0.025, rail[1] - 0.30, x + 0.335, rail[1])
+        for net, xs in under.items():
+            if len(xs) > 1 and cell is not None:
+                box(cell, "m1", min(xs) - 0.08, base - 1.05, max(xs) + 0.08, base - 0.85)
         return pins, x + 0.36, tall
 
-    def block(name, rows, device_x0, buses, ports, pitch=PITCH):
+    def block(name, rows, device_x0, buses, ports, pitch=PITCH, first=()):
         """Rows bottom first, each dict(kind, bulk, units, flips). Buses map a net to (x, layer) of its
         vertical bus through the periphery. Returns the cell, its height and its channels."""
         cell = layout.create_cell(name)
@@ -272,7 +320,7 @@ def draw(output):
             for net in channel["nets"]:
                 count[net] = count.get(net, 0) + 1
         risers, reaches = {}, {}
-        for net in sorted(count, key=lambda n: -count[n]):
+        for net in sorted(count, key=lambda n: (list(first).index(n) if n in first else len(first), -count[n])):
             if net in buses or count[net] < 2:
                 continue
             present = [index for index, channel in enumerate(channels) if net in channel["nets"]]
@@ -297,8 +345,20 @@ def draw(output):
                 xs = xs + [x for x in (risers.get(net), buses.get(net, (None,))[0]) if x is not None]
                 x0, x1 = min(xs) - 0.145, max(xs) + 0.145
                 spans[net] = (x0, max(x1, x0 + 0.80))
-            # bit lines first, each with an empty track on both sides along its span
-            index = 1
+            def pack(net):
+                x0, x1 = spans[net]
+                index = next((k for k, end in enumerate(ends) if end + 0.25 <= x0), len(ends))
+                if index == len(ends):
+                    ends.append(-1e9)
+                ends[index] = x1
+                channel["tracks"][net] = [index, x0, x1]
+
+            # nets named first take the tracks nearest the row
+            for net in sorted((net for net in first if net in spans), key=lambda n: (spans[n][0], n)):
+                pack(net)
+
+            # bit lines next, each with an empty track on both sides along its span
+            index = len(ends) + 1
             for net in ("BL", "BLB"):
                 if net in spans:
                     ends += [-1e9] * (index + 2 - len(ends))
@@ -307,14 +367,11 @@ def draw(output):
                     channel["tracks"][net] = [index, *spans[net]]
                     index += 2
             for net in sorted(spans, key=lambda n: (spans[n][0], str(n))):
-                if net in channel["tracks"]:
-                    continue
-                x0, x1 = spans[net]
-                index = next((k for k, end in enumerate(ends) if end + 0.25 <= x0), len(ends))
-                if index == len(ends):
-                    ends.append(-1e9)
-                ends[index] = x1
-                channel["tracks"][net] = [index, x0, x1]
+                if net not in channel["tracks"]:
+                    pack(net)
+            if first and channel["side"] == "down":
+                for track in channel["tracks"].values():
+                    track[0] = len(ends) - 1 - track[0]
             channel["count"] = len(ends)
 
         # rows and channels bottom up
@@ -338,7 +395,7 @@ def draw(output):
                 channel = channels[2 * index + (side == "up")]
                 if net in channel["nets"]:
                     channel.setdefault("stubs", {}).setdefault(net, []).append((px, py))
-            x0, y0, x1, y1 = device_x0, row["base"], right, row["base"] + tall
+            x0, y0, x1, y1 = device_x0 + row.get("shift", 0.0), row["base"], right, row["base"] + tall
             if row["kind"] in ("pmos", "pmosHV"):
                 well = 0.70 if row["kind"] == "pmosHV" else 0.62
                 box(cell, "nwell", x0 - well, y0 - well, x1 + well, y1 + well)
@@ -497,67 +554,15 @@ def draw(output):
             row, width = [], 0.0
             for unit, size in zip(units, sizes):
                 if row and width + size / 2 > share:
-                    rows.append(dict(kind=kind, bulk=bulk, units=row))
+                    rows.append(dict(kind=kind, bulk=bulk, units=row, rail=True))
                     row, width = [], 0.0
                 row.append(unit)
                 width += size
-            rows.append(dict(kind=kind, bulk=bulk, units=row))
+            rows.append(dict(kind=kind, bulk=bulk, units=row, rail=True))
         return rows
 
-    def build(name, rows, ports, start=device_x0, pitch=PITCH):
-        return block(name, rows, start, buses, ports, pitch)
-
-    def arrange(rows, weights, seed=1):
-        """Reorders and flips the devices inside each row to shorten the weighted spans of the nets and
-        drop their pins, by annealing with a fixed seed."""
-        generator = random.Random(seed)
-        rows = [dict(row, units=list(row["units"]), flips=list(row.get("flips", [False] * len(row["units"]))))
-                for row in rows]
-
-        def cost():
-            # track lengths per channel to a riser at the median pin, plus the pins' stubs
-            places, total = {}, 0.0
-            for index, row in enumerate(rows):
-                for net, px, _, side in row_pins(row, 0.0, 0.0)[0]:
-                    weight = weights.get(net, 1.0)
-                    if weight:
-                        places.setdefault(net, []).append((2 * index + (side == "up"), px))
-                        total += 0.5 * weight
-            for net, pins in places.items():
-                xs = sorted(px for _, px in pins)
-                riser = xs[len(xs) // 2]
-                channels = {}
-                for channel, px in pins:
-                    channels.setdefault(channel, [riser]).append(px)
-                length = sum(max(xs) - min(xs) for xs in channels.values())
-                if len(channels) > 1:
-                    length += 1.5 * (max(channels) - min(channels))
-                total += weights.get(net, 1.0) * length
-            return total
-
-        def change(row, first, second, swap):
-            if swap:
-                for items in (row["units"], row["flips"]):
-                    items[first], items[second] = items[second], items[first]
-            else:
-                row["flips"][first] = not row["flips"][first]
-
-        current = cost()
-        steps = 15000
-        for step in range(steps):
-            temperature = 2.0 * (1 - step / steps) + 0.01
-            row = rows[generator.randrange(len(rows))]
-            if len(row["units"]) < 2 or row.get("fixed"):
-                continue
-            first, second = generator.sample(range(len(row["units"])), 2)
-            swap = generator.random() < 0.7
-            change(row, first, second, swap)
-            trial = cost()
-            if trial <= current or generator.random() < math.exp((current - trial) / temperature):
-                current = trial
-            else:
-                change(row, first, second, swap)
-        return rows
+    def build(name, rows, ports, start=device_x0, pitch=PITCH, first=()):
+        return block(name, rows, start, buses, ports, pitch, first)
 
     def centred(rows):
         """Start of the rows that puts their bit-line pins under the bit-line buses."""
@@ -590,7 +595,7 @@ def draw(output):
         kind = named[pairs[0][0]]["kind"]
         others = [unit for unit in rest if unit["kind"] == kind]
         for order, pattern in enumerate(("DABBAD", "DBAABD")):
-            row = dict(kind=kind, bulk=named[pairs[0][0]]["b"], units=[], flips=[])
+            row = dict(kind=kind, bulk=named[pairs[0][0]]["b"], units=[], flips=[], rail=True)
             for a, b in pairs:
                 row["units"] += units(a, b, net, pattern)
                 row["flips"] += flips
@@ -622,35 +627,59 @@ def draw(output):
         if "VDDH" in (unit["d"], unit["s"], unit["b"]) and unit["kind"] not in ("nmosHV", "pmosHV"):
             fail(f"bl_driver: {unit['name']} is a thin-oxide device on VDDH")
 
-    # The thick-oxide rows sit next to each other, and each node of the VDDH
-    # side is kept to neighbouring devices, because every femtofarad there
-    # costs C VDDH^2 at each toggle. The switches sit under the bit lines.
-    hints = ("XMWRP XMDEP XMDGP XMDIP XMDKP XMDKD XMCB XMCA XMCE XMCF XMWGP XMWIP XMWKP XMWKD "
-             "XMSA XMPA XMPB XMSB XMSC XMPC XMPD XMSD "
-             "XM4A XM4B XMCC XMCD XMCG XMCH XBA2 XBA3 XBB2 XBB3").split()
-    driver_rows = rows_of(devices, row_width=26.0, order=("pmos", "nmos", "nmosHV", "pmosHV"), hints=hints)
+    # Rows bottom first, placed by hand: the VDD latch and clamp select with
+    # their PMOS over their NMOS, the data shifter on VDDH, then the charging,
+    # dump and bleeder devices with the switches between the rails, then the
+    # clamps. Each name ending in ^ is flipped, so the columns that two
+    # neighbours share face each other and are bridged in Metal1. In the
+    # thick-oxide rows a gate on the net of the column beside it is joined to
+    # that column in Metal1: each switch to its isolation node, and in the
+    # shifter one cross-coupled gate to the other side's output. Each
+    # isolation node is one Metal1 line under its row, with no track, because
+    # its every femtofarad lowers the bootstrap of the switch's gate.
+    plan = [("pmos",   "VDD",  "XMWRP XMDEP^ XMDGP^ XMDKP^ XMDKD^ XMDIP XMCB XMCA XMCE^ XMCF^"),
+            ("nmos",   "VSS",  "XMWRN XMDEN^ XMDGN^ XMDKN^ XMDKC^ XMDIN XMCD XMCC^ XMCG XMCH^"),
+            ("pmosHV", "VDDH", "XMSB XMPB XMPA^ XMSA^"),
+            ("nmosHV", "VSS",  "XBA1 XMRA^ XMLB XM2A^ XM3A XM3B^ XM2B XMLA^ XMRB XBB1^"),
+            ("nmos",   "VSS",  "XBA3 XBA2 XM4A^ XM4B XBB2^ XBB3^")]
+    named = {unit["name"].upper(): unit for unit in devices}
+    placed, driver_rows = set(), []
+    for kind, bulk, names in plan:
+        thick = kind in ("nmosHV", "pmosHV")
+        row = dict(kind=kind, bulk=bulk, units=[], flips=[], rail=True, reach=thick,
+                   under=("iso_bl", "iso_blb") if kind == "nmosHV" else ())
+        for word in names.split():
+            unit = named.get(word.rstrip("^"))
+            if unit is None:
+                fail(f"bl_driver: the layout places {word.rstrip('^')}, which the schematic does not hold")
+            if (unit["kind"], unit["b"], unit["m"], unit["ng"]) != (kind, bulk, 1, 1):
+                fail(f"bl_driver: {unit['name']} does not fit its row ({kind} on {bulk}, single finger)")
+            row["units"].append(unit)
+            row["flips"].append(word.endswith("^"))
+            placed.add(word.rstrip("^"))
+        driver_rows.append(row)
+    if set(named) - placed:
+        fail(f"bl_driver: no place for {' '.join(sorted(set(named) - placed))}")
 
-    # The isolation node of each rail is one Metal1 bridge and one gate link
-    # joined by a short track: pull-down to charging device, bleeder to the
-    # switch's gate. The write-state pull-downs sit between the two rails,
-    # next to both charging devices that ws drives. The flips put the shared
-    # columns face to face.
-    switches = "XBA1 XM3A XMRA XM2A XMLB XMLD XMLA XM2B XMRB XBB1 XM3B XMLC".split()
-    facing = {"XMLB", "XM2B", "XMRB", "XM3B"}
+    # Each row is centred on the bit-line pair, and a row that reaches the
+    # bit lines puts their pins under the buses.
+    middle = (buses["BL"][0] + buses["BLB"][0]) / 2
+
+    def align(row):
+        row["shift"] = 0.0
+        pins = row_pins(row, 0.0, 0.0)
+        lines = [px for net, px, _, _ in pins[0] if net in ("BL", "BLB")]
+        centre = sum(lines) / len(lines) if lines else pins[1] / 2
+        row["shift"] = round((middle - centre) * 200) / 200
+
     for row in driver_rows:
-        if row["kind"] == "nmosHV" and {unit["name"].upper() for unit in row["units"]} <= set(switches):
-            row["units"].sort(key=lambda unit: switches.index(unit["name"].upper()))
-            row["flips"] = [unit["name"].upper() in facing for unit in row["units"]]
-            row["fixed"] = True
-    high_side = "ls lsb ws wsb iso_bl iso_blb nla nlb nwa nwb".split()
-    latches = "dq dqb wq wqb".split()
-    weights = {"VDD": 0.0, "VSS": 0.0, "VDDH": 0.0, **{net: 2.0 for net in latches}, **{net: 4.0 for net in high_side}}
-    driver_rows = arrange(driver_rows, weights, seed=3)
-    driver_ports = "D WR PHI1 PHI2 PHI2B VDDH".split()
-    # Tracks at 1.5 times the pitch: the shifters are weak on purpose, and
-    # the coupling of packed tracks slowed the write-state latch past PHI2.
-    driver, driver_height, driver_channels = build("bl_driver", driver_rows, driver_ports, centred(driver_rows),
-                                                   pitch=0.63)
+        align(row)
+    driver_ports = [port for port in "D WR WS WQB PHI1 PHI2 PHI2B VDDH".split()
+                    if any(port in (unit["d"], unit["g"], unit["s"]) for unit in devices)]
+    # The isolation and shifter nodes take the tracks nearest their rows and
+    # place their risers first, then the latch nodes.
+    driver, driver_height, driver_channels = build("bl_driver", driver_rows, driver_ports, 0.0,
+                                                   first=("iso_bl", "iso_blb", "ls", "lsb", "dq", "dqb"))
     blocks.insert(0, ("bl_driver", driver, driver_height, driver_channels, driver_ports))
 
     # ------------------------------------------------------------------------
@@ -685,7 +714,11 @@ def draw(output):
             box(top, "via3", x - 0.095, periphery_top + 0.10, x + 0.095, periphery_top + 0.29)
             box(top, "m3", x - 0.10, periphery_top + 0.05, x + 0.10, periphery_top + 0.75)
 
+    # The 16 cells and their rails form a cell of their own, so that signoff
+    # extracts their load apart for the column load of the other 48 cells.
+    array = layout.create_cell("column_array")
     rows = ["0", "1", "4", "15", "16", "21", "22", "25", "37", "42", "43", "46", "51", "58", "60", "63"]
+    array_top = array_y + len(rows) * HEIGHT
     for index, row in enumerate(rows):
         if index % 2 == 0:
             transform = pya.DTrans(array_x, array_y + index * HEIGHT)
@@ -693,24 +726,30 @@ def draw(output):
         else:
             transform = pya.DTrans(pya.DTrans.M0, pya.DVector(array_x, array_y + (index + 1) * HEIGHT))
             rail = array_y + (index + 1) * HEIGHT - 0.23
-        top.insert(pya.DCellInstArray(bitcell.cell_index(), transform))
-        label(top, "m2", f"WL{row}", array_x + 0.60, rail)
+        array.insert(pya.DCellInstArray(bitcell.cell_index(), transform))
+        for cell in (array, top):
+            label(cell, "m2", f"WL{row}", array_x + 0.60, rail)
         supply = transform * pya.DBox(-1.20, 1.18, 0.0, 1.38)
-        box(top, "m2", supply.left, supply.bottom, supply.right, supply.top)
-        box(top, "via2", array_x - 1.095, supply.bottom + 0.005, array_x - 0.905, supply.top - 0.005)
+        box(array, "m2", supply.left, supply.bottom, supply.right, supply.top)
+        box(array, "via2", array_x - 1.095, supply.bottom + 0.005, array_x - 0.905, supply.top - 0.005)
         if index % 2 == 0:
             supply = transform * pya.DBox(-1.70, HEIGHT - 0.10, 0.0, HEIGHT + 0.10)
-            box(top, "m2", supply.left, supply.bottom, supply.right, supply.top)
-            box(top, "via2", array_x - 1.595, supply.bottom + 0.005, array_x - 1.405, supply.top - 0.005)
-    array_top = array_y + len(rows) * HEIGHT
+            box(array, "m2", supply.left, supply.bottom, supply.right, supply.top)
+            box(array, "via2", array_x - 1.595, supply.bottom + 0.005, array_x - 1.405, supply.top - 0.005)
     for net in ("VSS", "VDD"):
         x = buses[net][0]
-        box(top, "m3", x - 0.10, periphery_top + 0.05, x + 0.10, array_top)
-    label(top, "m4", "BL", buses["BL"][0], array_top - 1.0)
-    label(top, "m4", "BLB", buses["BLB"][0], array_top - 1.0)
-    label(top, "m3", "VSS", buses["VSS"][0], array_top - 1.0)
-    label(top, "m3", "VDD", buses["VDD"][0], array_top - 1.0)
+        box(array, "m3", x - 0.10, array_y, x + 0.10, array_top)
+        box(top, "m3", x - 0.10, periphery_top + 0.05, x + 0.10, array_y + 0.30)
+    top.insert(pya.DCellInstArray(array.cell_index(), pya.DTrans()))
+    for cell in (array, top):
+        label(cell, "m4", "BL", buses["BL"][0], array_top - 1.0)
+        label(cell, "m4", "BLB", buses["BLB"][0], array_top - 1.0)
+        label(cell, "m3", "VSS", buses["VSS"][0], array_top - 1.0)
+        label(cell, "m3", "VDD", buses["VDD"][0], array_top - 1.0)
 
+    options = pya.SaveLayoutOptions()
+    options.add_cell(array.cell_index())
+    layout.write(os.path.join(os.path.dirname(output), "column_array.gds"), options)
     layout.write(output)
     print(f"column_slice: wrote {output}, {top.dbbox().width():.2f} um by {top.dbbox().height():.2f} um")
 
