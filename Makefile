@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus layout test signoff check pattern bench crossings clean
+.PHONY: all stimulus layout column_load test signoff check pattern bench crossings clean
 
 all: stimulus layout
 
@@ -23,6 +23,11 @@ layout: build/layout/column_slice.gds
 build/layout/column_slice.gds: layout/column_slice.py circuits/bitcell.spice circuits/precharge.spice \
                                circuits/sense_amp.spice circuits/bl_driver.spice
 	$(PYTHON) layout/column_slice.py $@
+
+# Load of the other 48 cells from the slice's extraction, after a layout change
+column_load: layout
+	$(SIGNOFF) extract signoff/column_slice.toml column_array
+	$(PYTHON) layout/column_load.py build/extracted/column_array.spice circuits/column_load.spice
 
 # Unit tests of the measurements and the pattern
 test: stimulus
@@ -40,13 +45,13 @@ signoff: stimulus layout
 check: test signoff
 
 # One bench at one corner while designing, e.g. make bench BENCH=pattern CORNER=tt
-bench: stimulus
+bench: stimulus layout
 	$(SIGNOFF) sim signoff/konvel.toml $(BENCH) --corner $(CORNER)
 
 # The pattern's parts run side by side, and their progress is followed in the command's log
 PATTERN_OUT = build/pattern/$(CORNER)
 
-pattern: stimulus
+pattern: stimulus layout
 	@rm -rf $(PATTERN_OUT); \
 	$(SIGNOFF) sim signoff/konvel.toml pattern --corner $(CORNER) --out $(PATTERN_OUT) & sim=$$!; \
 	tail -F -n +1 --pid=$$sim $(PATTERN_OUT)/spec/pattern/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^pattern:'; \

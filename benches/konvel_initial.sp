@@ -6,6 +6,9 @@
 * so every latch starts from a defined state without uic.
 
 * Driver latches start unselected and the cells at 0, so the DC point is defined.
+* Nodes inside the critical column are named differently in its schematic and
+* its extraction, so they are left to the DC point here. The pattern sets its
+* cells in each part's stimulus.
 .ic v(xmacro.xword0.xdriver.q)=0 v(xmacro.xword0.xdriver.qb)={vdd}
 .ic v(xmacro.xword1.xdriver.q)=0 v(xmacro.xword1.xdriver.qb)={vdd}
 .ic v(xmacro.xword4.xdriver.q)=0 v(xmacro.xword4.xdriver.qb)={vdd}
@@ -35,26 +38,7 @@
 .ic v(xmacro.xaddress_c1.xdriver.q)=0 v(xmacro.xaddress_c1.xdriver.qb)={vdd}
 .ic v(xmacro.xaddress_c2.xdriver.q)=0 v(xmacro.xaddress_c2.xdriver.qb)={vdd}
 .ic v(xmacro.xaddress_c3.xdriver.q)=0 v(xmacro.xaddress_c3.xdriver.qb)={vdd}
-.ic v(xmacro.xcolumn.xdriver.dq)=0 v(xmacro.xcolumn.xdriver.dqb)={vdd}
 .ic v(xmacro.xdriver_other.dq)=0 v(xmacro.xdriver_other.dqb)={vdd}
-.ic v(xmacro.xcolumn.xcell0.Q)=0 v(xmacro.xcolumn.xcell0.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell1.Q)=0 v(xmacro.xcolumn.xcell1.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell4.Q)=0 v(xmacro.xcolumn.xcell4.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell15.Q)=0 v(xmacro.xcolumn.xcell15.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell16.Q)=0 v(xmacro.xcolumn.xcell16.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell21.Q)=0 v(xmacro.xcolumn.xcell21.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell22.Q)=0 v(xmacro.xcolumn.xcell22.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell25.Q)=0 v(xmacro.xcolumn.xcell25.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell37.Q)=0 v(xmacro.xcolumn.xcell37.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell42.Q)=0 v(xmacro.xcolumn.xcell42.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell43.Q)=0 v(xmacro.xcolumn.xcell43.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell46.Q)=0 v(xmacro.xcolumn.xcell46.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell51.Q)=0 v(xmacro.xcolumn.xcell51.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell58.Q)=0 v(xmacro.xcolumn.xcell58.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell60.Q)=0 v(xmacro.xcolumn.xcell60.QB)={vdd}
-.ic v(xmacro.xcolumn.xcell63.Q)=0 v(xmacro.xcolumn.xcell63.QB)={vdd}
-.ic v(xmacro.xcells_zero.Q)=0 v(xmacro.xcells_zero.QB)={vdd}
-.ic v(xmacro.xcells_one.Q)={vdd} v(xmacro.xcells_one.QB)=0
 .ic v(xmacro.xcells_other_0.Q)=0 v(xmacro.xcells_other_0.QB)={vdd}
 .ic v(xmacro.xcells_other_1.Q)={vdd} v(xmacro.xcells_other_1.QB)=0
 
@@ -83,4 +67,4 @@
 .ic v(xmacro.xdecoder63.dyn)={vdd} v(xmacro.sel63)=0
 
 * Sense-amplifier output latch
-.ic v(q)=0 v(xmacro.xcolumn.xsense.qb)={vdd}
+.ic v(q)=0

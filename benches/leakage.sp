@@ -34,7 +34,7 @@ XC3   bl blb 0 vdd 0 bitcell
 .include circuits/wordline_load.spice
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
-.include circuits/column_slice.spice
+.include circuits/column_load.spice
 .include circuits/wl_driver.spice
 .include circuits/addr_driver.spice
 .include circuits/konvel.spice
@@ -69,7 +69,7 @@ Cq q 0 5f
 .include benches/konvel_initial.sp
 
 .option method=gear reltol=1e-4
-.save v(vdd_macro) v(vddh_macro) i(vcell) i(vbl) i(vmacro) i(vmacroh) v(xmacro.xcolumn.xdriver.iso_bl) v(xmacro.xcolumn.xdriver.iso_blb)
+.save v(vdd_macro) v(vddh_macro) i(vcell) i(vbl) i(vmacro) i(vmacroh) v(xmacro.xdriver_other.iso_bl) v(xmacro.xdriver_other.iso_blb)
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -90,8 +90,8 @@ meas tran idle_vdd    avg i(vmacro)  from=45n to=60n
 meas tran idle_vddh   avg i(vmacroh) from=45n to=60n
 meas tran armed_vdd   avg i(vmacro)  from=85n to=100n
 meas tran armed_vddh  avg i(vmacroh) from=85n to=100n
-meas tran iso_idle_bl  find v(xmacro.xcolumn.xdriver.iso_bl)  at=60n
-meas tran iso_idle_blb find v(xmacro.xcolumn.xdriver.iso_blb) at=60n
+meas tran iso_idle_bl  find v(xmacro.xdriver_other.iso_bl)  at=60n
+meas tran iso_idle_blb find v(xmacro.xdriver_other.iso_blb) at=60n
 let standby_vdd_na = -1e9*idle_vdd
 let standby_vddh_na = -1e9*idle_vddh
 let armed_vdd_na = -1e9*armed_vdd

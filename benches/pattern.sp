@@ -13,7 +13,9 @@ Konvel read-back pattern on the critical column, one part
 .include circuits/wordline_load.spice
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
-.include circuits/column_slice.spice
+.include circuits/column_load.spice
+.include circuits/wl_driver.spice
+.include circuits/addr_driver.spice
 .include circuits/konvel.spice
 
 * ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ Konvel write energy per column from the ideal sources
 .include circuits/wordline_load.spice
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
-.include circuits/column_slice.spice
+.include circuits/column_load.spice
 .include circuits/wl_driver.spice
 .include circuits/addr_driver.spice
 .include circuits/konvel.spice

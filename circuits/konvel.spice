@@ -119,11 +119,9 @@ xcolumn D wr ws wqb PHI1_COL PHI2 phi2b pcb sae
 + wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 + wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63
 + Q bl blb VDD_COL VDDH_COL VSS column_slice
-xcolumn_wire bl blb VSS bitline_wire
 
-* other 48 cells, half holding each value
-xcells_zero bl blb VSS VDD_COL VSS bitcell m=24
-xcells_one  bl blb VSS VDD_COL VSS bitcell m=24
+* other 48 cells, three times the extracted load of the drawn 16
+xcolumn_load bl blb VSS column_load
 
 * ----------------------------------------------------------------------------
 * Other 63 columns, toggling with the critical column

@@ -30,8 +30,39 @@ class RunError(Exception):
     pass
 
 
-def deck(part, template_text, header, netlist, stimulus, root):
+# A node inside the critical column as the schematic names it; the extracted
+# slice is flat, so xmacro.xcolumn.xcell4.QB becomes xmacro.xcolumn.xcell4_qb
+COLUMN_NODE = re.compile(r"\b(xmacro\.xcolumn\.x\w+)\.(\w+)")
+
+
+def flatten(text):
+    """Nodes inside the critical column renamed as the extracted slice has them."""
+    return COLUMN_NODE.sub(lambda match: f"{match.group(1)}_{match.group(2).lower()}", text)
+
+
+def slice_is_extracted(netlist_text):
+    """True when the netlist's column_slice is flat (extracted), False when it instantiates bl_driver."""
+    inside, found = False, False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "column_slice":
+            inside, found = True, True
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside and keyword == "xdriver":
+            return False
+    if not found:
+        raise RunError("the netlist defines no column_slice")
+    return True
+
+
+def deck(part, template_text, header, netlist, stimulus, root, extracted=False):
     """One part's deck: the template with its includes made absolute, and the part's section of the stimulus."""
+    if extracted:
+        template_text = flatten(template_text)
     lines = template_text.splitlines()
     if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
         raise RunError(f"{TEMPLATE}: the first line must be the deck's title")
@@ -151,9 +182,15 @@ def main(argv=None):
         definition = pattern.load(args.definition)
         current_stimulus(definition, STIMULUS)
         template = Path(TEMPLATE).read_text()
+        extracted = slice_is_extracted(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        say("critical column " + ("extracted" if extracted else "schematic"))
         parts = definition.parts
+        stimulus = STIMULUS
+        if extracted:
+            stimulus = folder / Path(STIMULUS).name
+            stimulus.write_text(flatten(Path(STIMULUS).read_text()))
         decks = {part.name: deck(part, template, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                 STIMULUS, Path.cwd()) for part in parts}
+                                 stimulus, Path.cwd(), extracted) for part in parts}
         codes, elapsed = run(parts, folder, decks, args.minutes)
         results = evaluate(parts, folder, codes, args.minutes)
         figures = check_pattern.combine(results)

@@ -137,3 +137,32 @@ def test_command_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert pattern_run.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case, extracted", [("netlist_slice_schematic.spice", False),
+                                             ("netlist_slice_extracted.spice", True)])
+def test_slice_form_is_read_from_the_netlist(case, extracted):
+    text = Path("tests/cases", case).read_text()
+    assert pattern_run.slice_is_extracted(text) is extracted
+
+
+def test_netlist_without_the_slice_fails():
+    with pytest.raises(pattern_run.RunError, match="column_slice"):
+        pattern_run.slice_is_extracted(Path("tests/cases/netlist_no_slice.spice").read_text())
+
+
+def test_driver_probes_follow_the_slice_form(parts):
+    template = Path("benches/pattern.sp").read_text()
+    schematic = pattern_run.deck(parts[0], template, "h", "n", "benches/pattern_stimulus.sp", ".", extracted=False)
+    extracted = pattern_run.deck(parts[0], template, "h", "n", "benches/pattern_stimulus.sp", ".", extracted=True)
+    assert "v(xmacro.xcolumn.xdriver.iso_bl)" in schematic and "xcolumn.xdriver_" not in schematic
+    assert "v(xmacro.xcolumn.xdriver_iso_bl)" in extracted and "xcolumn.xdriver." not in extracted
+    assert extracted.count("xmacro.xcolumn.xdriver_") == schematic.count("xmacro.xcolumn.xdriver.")
+
+
+def test_cells_of_the_stimulus_follow_the_slice_form():
+    text = ".ic v(xmacro.xcolumn.xcell4.Q)={1*vdd} v(xmacro.xcolumn.xcell4.QB)={0*vdd}\nv(xmacro.xword4.xdriver.iso)"
+    flat = pattern_run.flatten(text)
+    assert flat == (".ic v(xmacro.xcolumn.xcell4_q)={1*vdd} v(xmacro.xcolumn.xcell4_qb)={0*vdd}\n"
+                    "v(xmacro.xword4.xdriver.iso)")
+    assert pattern_run.flatten(flat) == flat
