@@ -7,6 +7,10 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
+# Each pattern run starts three ngspice, so three benches at a time keep the
+# eight cores busy without slowing the pattern's parts past their time limit.
+SIGNOFF_JOBS ?= 3
+
 .PHONY: all stimulus layout column_load test signoff check pattern bench crossings clean
 
 all: stimulus layout
@@ -37,7 +41,7 @@ test: stimulus
 signoff: stimulus layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	  name=$$(basename $$config .toml); \
 	  test -f build/signoff/$$name/report.json || { echo "no report for $$config"; status=1; }; \
 	done; exit $$status

@@ -122,3 +122,149 @@ it held for the plan and what now covers it.
        start of the write window to 95% bit-line swing at typical, on the
        same loads, with the lowest-energy conventional driver that meets it.
      - Not built yet: the conventional reference drivers.
+
+3 Review of the First Cut
+-------------------------
+
+The first cut of the macro was run and read at its review, and the plan was
+then read once more by a reviewer with no part in it. The findings below
+changed the drivers, the control, the energy budget and three benches. Each
+names the bench or run that now covers it, or the part not built yet that
+will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A changed write cost 108.8 fJ per column, 63.5 fJ of it from VDDH.
+       Each level-shifter toggle of bl_driver cost about 45 fJ, of which 18
+       to 20 fJ was contention between the thick-oxide pull-down and the
+       cross-coupled PMOS.
+     - serious
+     - Level shifters with no static fight, at most 12 fJ a toggle at tt,
+       still complete in the PHI2 flat top at ss and sf.
+     - Bench write_energy at tt with its breakdown (row
+       column_write_energy), and bench bl_driver with the energy of each
+       kind of cycle.
+   * - R11
+     - A write after a CS = 0 cycle recharges the isolation node and
+       toggles the write-state shifter twice, 175 fJ with the data unchanged
+       and 226 fJ with it changed.
+     - serious
+     - Penalty budget of 39 fJ. A project row holds a changed write after a
+       CS = 0 cycle to the specification's 100 fJ.
+     - Bench write_energy, figure changed_after_idle_fj (row
+       write_after_idle). The model's burst-length figures are not built.
+   * - R12
+     - With the phases stopped and the drivers left armed, every charged
+       isolation node's bleeder draws current from VDDH, about 42 uW for the
+       macro at ff and 85 C.
+     - serious
+     - A CS = 0 cycle before the phases stop empties every isolation node.
+     - Bench leakage, standby currents from VDD and VDDH after a CS = 0
+       cycle and with the drivers armed, at ff.
+   * - R13
+     - Bench read_margin drove its word line from PHI1 through 2 kohm, so
+       the bit-line differential was judged on a word line that no block of
+       the macro makes.
+     - serious
+     - The bench drives its word line through wl_driver and the word-line
+       load.
+     - Bench read_margin at five corners with 30 samples (row
+       bitline_differential).
+   * - R14
+     - PCB reached 0.9 VDD only at 10.375 ns at ss, after PHI1 of the next
+       cycle had begun to rise, so a write after a read fought the
+       precharge.
+     - minor
+     - PCB released before PHI1 rises at every corner.
+     - Bench control at five corners, judged at 10.0 ns (row
+       control_windows).
+   * - R15
+     - A row holding the energy ratio after a CS = 0 cycle to 0.8 cannot
+       pass with the budget's own figures.
+     - serious
+     - The specification's ratio stays on writes that follow writes. The
+       ratio after a CS = 0 cycle is a stretch row with the break-even burst
+       length.
+     - Not built yet: the model bench.
+   * - R16
+     - The control's clock loads cost 9.1 fJ per column in every cycle,
+       more than the plan gave to the address path, decoder and control
+       together.
+     - serious
+     - The control has its own budget line of 4 fJ per column.
+     - Bench write_energy, with the control as its own block on its own
+       supply.
+   * - R17
+     - The breakdown of the first cut added up to 101.2 fJ against
+       108.8 fJ measured, so about 7.6 fJ belonged to no block.
+     - serious
+     - Every budget line is a partition of the bench's sources.
+     - Bench write_energy, whose blocks and source resistance add up to
+       column_fj, and the unit test of that partition.
+   * - R18
+     - A write leaves both bit lines at 0 V, so the next read precharges
+       both, 187 fJ per column against 94 fJ for a conventional driver.
+     - serious for the datasheet
+     - The datasheet gives read energy after a write and after a read, and
+       the model prints the cost of a write-to-read turn.
+     - Not built yet: the model bench and the datasheet.
+   * - R19
+     - A cascoded level shifter keeps the fight between its pull-down and
+       the cross-coupled PMOS, so its toggle energy need not fall.
+     - serious
+     - A pull-up weakened while the node flips, or a stage with no static
+       fight, at most 12 fJ a toggle.
+     - Bench bl_driver, energy by kind of cycle at tt, with the toggle's
+       completion checked at ss and sf.
+
+4 Review of the Shared Write State
+----------------------------------
+
+The write-enable latch and the write-state level shifter moved from every
+bl_driver into control after the review above, so that a CS = 0 cycle or a
+read toggles one shifter for the macro. The change was read and simulated
+by a reviewer with no part in it, on a deck of control with 64 real
+bl_driver gate loads at ss and sf (schematic) and on the extracted slice at
+ss. The input-latch rule, the absence of glitches on WS and WQB, the
+sequences of writes, reads and CS = 0 cycles, the empty isolation nodes with
+the phases stopped and the standby current of the new stages were found
+sound. The tt, ff and fs corners of that deck and mismatch between columns
+were not run. The two faults found are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A write after a CS = 0 cycle at ss, on the extracted slice with the
+       load of the other 48 cells. Bench slice_write_read drives WS with an
+       ideal edge at 6.4 to 6.7 ns, but control makes it at 7.19 to 7.57 ns.
+       With the control's edges the written bit line reaches 95.15% of the
+       phase instead of 96.29%, so the margin to 95% falls to 0.15 points.
+     - serious
+     - Not fixed. An earlier WS (a stronger shifter pull-down and buffer),
+       and the slice benches driven with the control's edges and the column
+       load, are listed as open.
+     - The pattern bench at ss on the extracted slice, which has the real
+       control and column load (row bitline_swing).
+   * - C2
+     - A read after a write at ss. PCB asserts at 6.785 ns, but the clamp of
+       the line written to 0 is released only at 7.005 ns, so for 0.22 ns
+       (0.11 ns at sf) the precharge fights the clamp in every column. The
+       precharge still completes.
+     - minor
+     - Not fixed. Releasing the clamps before PCB asserts is listed as open.
+     - The pattern bench (read-back after writes) at every corner.

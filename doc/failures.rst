@@ -126,6 +126,59 @@ is now in the design. Figures are from schematic runs of the named bench.
    (write_energy at tt) the column's VDDH in the CS = 0 cycle after a write is
    1.27 fJ. Not fixed, because a later WQB also releases the clamps later.
 
+1.15 Drawn bit-line driver short of swing at ss
+   column slice, bench slice_write_read at ss on the extracted slice: with M3
+   at 1.5 um the written bit line reached 86.6% of VDD before PHI1 fell,
+   against 100% on the schematic. The isolation node started at 1.30 V and
+   rose to only 1.83 V (alpha 0.49), where about 1.94 V (alpha 0.59) is
+   needed. The drawn node carries 1.4 fF of wiring, 0.7 fF of it to VSS, and
+   the extracted M3 has none of the kit's pre-layout overlap and fringe
+   estimate. With that estimate put back on M3 alone in the extracted netlist
+   the line reached 92.1%, so a good part of the schematic's margin was that
+   estimate. M3's gate of about 3.1 fF and alpha 0.49 put about 3.2 fF beside
+   the channel, so M3 at 2.2 um was expected to give alpha 0.59 and a boot to
+   1.94 V. M3 is now wider (1.18).
+
+1.16 Coupling capacitor on each isolation node
+   column slice, bench slice_write_read at ss, with the capacitors added to
+   the extracted netlist by hand: a thick-oxide MOS capacitor of 1.0/0.45 um
+   on each isolation node (gate on the node, source and drain on PHI1) lifted
+   the line to 98.7%, but the slice's write of 0 rose from 201.6 to 207.0 fJ.
+   M3 at 2.2 um in the same netlist reached 99.1% for 203.8 fJ, because its
+   channel couples just as well and it also lowers the ramp loss, where the
+   capacitor only loads PHI1. Not drawn.
+
+1.17 M3 at 1.8 to 2.2 um short with the full column
+   column slice, bench slice_write_read at ss: with M3 widened in the
+   extracted netlist the line reached 93.6% at 1.8 um and 97.1% at 2.0 um.
+   Drawn at 2.2 um it reached 98.9% (BL) and 98.6% (BLB) with the node at
+   1.99 V. With the extracted load of the other 48 cells of the column
+   (column_load) added to both lines, the same netlist reached only 94.4% and
+   92.9%, because the full line charges slowly through a switch with little
+   overdrive left. At tt on the schematic a changed write cost 66.4 fJ (bench
+   bl_driver), and bench write_energy gave column_fj 71.6 and
+   changed_after_idle_fj 95.5. M3 is now wider still.
+
+1.18 M3 at 2.5 um
+   column slice, benches slice_write_read, bl_driver and write_energy: M3 is
+   2.5/0.45 um in each rail, drawn. On the extracted slice the written lines
+   reach 99.8% at ss, and 96.3% with the other 48 cells' load added. At sf
+   (the ss deck with the sf device models) they reach 99.98%, and 99.5% with
+   that load. The isolation node boots from 1.29 to 2.03 V at ss
+   (alpha 0.68) and peaks at 2.59 V at ff and 2.56 V at fs, and at 2.81 V at
+   ff on the schematic. Bench bl_driver gives r1_errors 0 at all five
+   corners. At tt on the schematic (bench bl_driver) a changed write costs
+   67.0 fJ against 67.8 fJ at 1.5 um, a write of unchanged data 14.8 against
+   22.8 fJ and a changed write after a CS = 0 cycle 60.0 against 61.5 fJ,
+   because the lower ramp loss (phase 21.5 to 12.9 fJ) outweighs the larger
+   isolation-node charge (20.7 to 28.2 fJ). Bench write_energy on the
+   schematic gives column_fj 72.9 against 70.7 and changed_after_idle_fj 96.7
+   against 94.6, because there the phases save less.
+   The slice's write of 0 at tt costs 244.6 fJ extracted against 239.7 fJ,
+   and bitline_64_cells is 64.13 fF at ss against 63.50 fF. M3 at 2.7 um
+   reached 97.8% with the full column load, but changed_after_idle_fj rose to
+   97.6, so it is not kept.
+
 2 Read Path
 -----------
 
@@ -144,6 +197,18 @@ is now in the design. Figures are from schematic runs of the named bench.
    4/0.3 um and the input pair 4/0.26 um, each in four fingers, with the tail
    at 0.4/0.26 um. Sigma is now about 9 mV at ss and 12 mV at ff, at the cost
    of a 917 ps decision with 120 mV of input at ss.
+
+2.3 Word line short of the phase under mismatch
+   read_margin at ss with 30 mismatch samples, its word line driven through
+   the first cut's wl_driver with the select at 7.7 ns: in two samples the
+   far end of the word line reached only 56.7% and 60.1% of VDD, so the
+   differential at the sense edge was 33.5 and 71.5 mV against 120 mV. The
+   level shifter (a 1 um thick-oxide NMOS on a 1.08 V gate against a 0.3 um
+   PMOS) flipped about 3.4 ns after the latch, inside PHI1, so the isolation
+   node was charged late and did not bootstrap. With the select at 6.5 ns, as
+   the decoder gives it at ss, one sample still reached only 76.4%. Through
+   boot_driver, whose shifter has a series PMOS switched by its input, every
+   sample reaches 99.98% and the worst differential is 986 mV.
 
 3 Decoder and Control
 ---------------------
@@ -222,3 +287,61 @@ is now in the design. Figures are from schematic runs of the named bench.
    In a 45 ns run of the pattern deck at ss the write state now flips at
    27.8 ns and the first write after the idle cycles reaches 100% of the
    phase.
+
+5 Layout
+--------
+
+Figures in this section are extracted (capacitance only) unless a run is
+named schematic.
+
+5.1 Bootstrap nodes on long tracks
+   column_slice, bench slice_write_read at tt: the first drawing of bl_driver
+   by the row generator, one track a net with its risers at the edge, put 10 fF
+   on each isolation node and 9 to 15 fF on ls, lsb and ws, and the written
+   bit line reached 54% of VDD. Metal1 bridges between facing columns, local
+   gate links, risers placed by each net's span and a hand order of the
+   thick-oxide row brought it to 85%.
+
+5.2 Coupling between packed tracks
+   column_slice, bench slice_write_read at tt: with the tracks at a 0.42 um
+   pitch the write-state latch missed PHI2 and the bit line reached 73%. At a
+   0.63 um pitch in bl_driver it reached 99.5% at tt, but only 62% at ss,
+   where the long-L write-state shifter raised ws too late on its drawn load.
+
+5.3 Bit line over 65 fF
+   column_slice, bench slice_bitline at tt, ss and ff: the 64-cell bit line
+   read 65.8 to 67.1 fF against the 65 fF of Konvel Architecture, section 10,
+   from about 16 fF of periphery and drawn access drains (ad 0.1005p, pd
+   1.34u, the PCell's least at w = 0.15 um) twice the schematic's. The BL and
+   BLB bus moved to Metal5 over the input pair, supply straps to the array
+   edge, empty tracks beside the lines, a shorter driver and Metal1 supply
+   rails on every periphery row bring it to 62.7 fF at tt and 63.5 fF at ss.
+   The schematic cell now carries the drawn junctions.
+
+5.4 Hand-placed bl_driver core
+   column_slice, bench slice_write_read: with the bootstrap core drawn by hand
+   in five rows (VDD latch and clamp select, VDDH shifter PMOS, one
+   thick-oxide row with M3A and M3B sharing PHI1, M4 and the bleeders), the
+   isolation nodes carry 1.36 and 1.38 fF of wiring and ls and lsb 1.96 and
+   2.15 fF, against 2.28, 1.42, 4.07 and 3.65 fF drawn by the generator. The
+   latch nodes dq and dqb stay at 8.3 and 9.6 fF, because dq reaches gates in
+   four rows. At ss the bit line rose from 83.7% to 86.6%, still short of
+   95%, because the isolation node's wiring couples mostly to VSS. Ordering
+   the latch rows by annealing, moving the dqb clamp to the row end, and
+   wider spacing of BL and BLB did not help.
+
+5.5 Changed writes short of swing at ss in the macro
+   konvel, pattern bench at ss with the extracted slice (M3 at 2.5 um): every
+   write whose data differed from the previous write lifted its bit line to
+   only 51.6 to 70.1% of the phase, while writes of unchanged data reached
+   99.1 to 100% and every read came back right. The new rail's isolation
+   node started only at 0.46 to 0.90 V when PHI1 rose, against about 1.3 V,
+   because the data level shifter began to flip only about 3 ns after PHI2
+   rose. The drawn latch nodes dq and dqb carry 8.3 and 9.6 fF against about
+   2 fF on the schematic, and the shifter's pull-up is current-limited by
+   design, so the latch and the shifter are slow on the drawn load. The slice
+   bench did not show it, because its writes follow reads. Not fixed. A
+   stronger shifter pull-up costs about 1.4 fJ a changed write at tt, which
+   the write after a CS = 0 cycle (99.85 fJ extracted against 100 fJ) cannot
+   take, so the latch nodes must be drawn shorter first.
+

@@ -20,10 +20,11 @@ Konvel is an energy-recovery write path for a 4-kbit (64 x 64) 6T SRAM macro on 
  D ----------------> bl_driver x64 --> BL / BLB ---- 6T array (sg13_lv) 64 x 64
  control: op latch,  dual-rail bootstrapped,   |
  WR, RD, PRE, PCB,   input PHI2, output PHI1   +--> precharge (PCB) + StrongARM sense_amp --> Q
- SAE, PHI1B, PHI2B
+ SAE, PHI1B, PHI2B,
+ write state WS (VDDH) and WQB for all 64 bl_driver
 ```
 
-The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 to 2.52 V, level-shifting latches and the bootstrap charging devices). Each bootstrapped driver samples its input while its input phase is above VDD/2, holds it in a VDD latch that also drives the clamp, shifts it into VDDH, and charges the isolation node on the gate of the sg13_hv switch M3 through the sg13_hv device M2. When the output phase rises, the isolation node bootstraps to about twice the phase amplitude and the line follows the phase.
+The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 to 2.52 V, level-shifting latches and the bootstrap charging devices). Each bootstrapped driver samples its input while its input phase is above VDD/2, holds it in a VDD latch that also drives the clamp, shifts it into VDDH, and charges the isolation node on the gate of the sg13_hv switch M3 through the sg13_hv device M2. When the output phase rises, the isolation node bootstraps to about twice the phase amplitude and the line follows the phase. wl_driver and addr_driver are one leaf, boot_driver, with M3's width as a parameter. The write state of bl_driver (whether the next PHI1 writes at all) is latched once in control, in PHI2, and reaches the M2 gates of every column as the VDDH line WS, so a CS = 0 cycle or a read toggles one level shifter for the macro rather than one in each column.
 
 ## 2 Results
 
@@ -64,9 +65,9 @@ The write_energy bench at tt in the same run splits the 108.8 fJ per written col
 
 ## 3 Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and GNU Make. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and GNU Make. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
-Run the read-back pattern at the typical corner and print its figures:
+Run the read-back pattern at the typical corner and print its figures. Its three parts (checkerboard, inverse checkerboard, walking one) run side by side, about 11 minutes at tt, and each part's progress is printed while it runs:
 
     make pattern CORNER=tt
 
@@ -74,7 +75,15 @@ Run the project's tests, then the whole sign-off of every configuration in signo
 
     make check
 
-`make test` runs the unit tests alone, and `make bench BENCH=NAME CORNER=ss` runs one bench at one corner while designing.
+The other targets are listed below.
+
+| Target | What it does |
+|--------|--------------|
+| `make test` | the unit tests alone |
+| `make bench BENCH=NAME CORNER=ss` | one bench at one corner, while designing |
+| `make layout` | draws the column slice into build/layout/column_slice.gds (never committed) |
+| `make column_load` | writes circuits/column_load.spice, the load of the other 48 cells, from the slice's extraction, after a layout change |
+| `make crossings` | runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst |
 
 ## 4 Files
 
@@ -82,9 +91,10 @@ The files of the project are listed below.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice and konvel, and the estimated wire and row loads |
+| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the estimated wire and row loads, and the generated load of the other 48 cells of the critical column |
 | benches/ | ngspice decks, one a bench, and the pattern's definition with its generated stimulus |
-| konvel/ | Python: the pattern generator and the waveform measurements of the pattern and write-energy benches |
-| tests/ | unit tests of the Python, with their inputs in tests/cases |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table and the design failure notes |
+| layout/ | KLayout Python that draws the column slice from the kit's PCells, its picture, and the generator of the column load |
+| konvel/ | Python: the pattern generator and runner, the waveform measurements of the pattern and write-energy benches, and the crossed-corner runner |
+| tests/ | unit tests of the Python, with their inputs in tests/cases, and the planted layout fault in tests/faults |
+| signoff/ | the sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the copy of the locked limits and the pending list |
+| doc/ | the design review table, the design failure notes, the crossed-corner results and the layout picture |
