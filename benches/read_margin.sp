@@ -4,6 +4,7 @@ read_margin: worst-case column read at the far cell
 * ============================================================================
 
 .include circuits/wordline_load.spice
+.include circuits/wl_driver.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, phases and clocks
