@@ -28,40 +28,49 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. All figures below come from the sign-off run of signoff/konvel.toml made by .ci/run on a clean clone (SIGNOFF OPEN, 25 minutes on 8 cores). Every figure is schematic: no block is drawn yet, so the rows that the specification asks after extraction are held on the schematic until the column slice is drawn.
+The table below gives the state of every row of the specification and of the project's own rows. Unless a row says otherwise, the figures come from the sign-off run of signoff/konvel.toml and signoff/column_slice.toml made by .ci/run on a clean clone with an empty HOME (SIGNOFF PASS for column_slice; the konvel run ended with the read-margin deck unable to find wl_driver, which the next commit mends, so its bitline_differential figure is from the design run named in the row). In the macro benches the critical column is the extracted slice (capacitance only) and every other block is its schematic, so "extracted" below means the extracted slice in a schematic macro.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
-| pattern_typical, read-back errors | 0 | 0 | tt | schematic | met |
-| pattern, read-back errors | 0 | 0 | all five corners | schematic | met |
-| bitline_swing | at least 95% | 99.81% | ss | schematic | met, extraction open |
-| clamped_rail | at most 10% | 3.13% | ff | schematic | met, extraction open |
-| bootstrap_peak | at most 3.3 V | 2.84 V | ff | schematic | met, extraction open |
-| column_write_energy | at most 100 fJ | 108.8 fJ | tt | schematic | not met, pending |
+| pattern_typical, read-back errors | 0 | 0 | tt | extracted | met |
+| pattern, read-back errors | 0 | 0 | all five corners | extracted | met |
+| bitline_swing | at least 95% | 51.6% | ss (sf 90.9%) | extracted | not met, pending |
+| clamped_rail | at most 10% | 4.12% | ff | extracted | met |
+| bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
+| column_write_energy | at most 100 fJ | 76.3 fJ | tt | extracted | met |
 | energy_ratio | at most 0.8 | none | | model | model not built, pending |
 | model_agreement | at most 10% | none | | model | model not built, pending |
-| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met, extraction open |
-| bitline_differential, 30 samples | at least 120 mV | 967 mV | ss | schematic | met, extraction open |
+| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice |
+| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met in the design run of read_margin at ss with 30 samples, through wl_driver; pending on the extracted slice |
 | energy_ratio_stretch | at most 0.55 | none | | model | stretch, model not built |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
-| idle_cycles_quiet (own) | 0 lines | 0 | all five corners | schematic | met |
+| write_after_idle (own) | at most 100 fJ | 99.85 fJ | tt | extracted | met |
+| idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
 | driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
-| bootstrap_after_idle (own) | at most 3.3 V | 2.85 V | ff | schematic | met |
+| bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met |
 | decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met |
 | control_windows (own) | 0 errors | 0 | all five corners | schematic | met |
 | cell_write (own) | 1 | 1 | all five corners | schematic | met |
+| bitline_64_cells (slice) | at most 65 fF | 64.1 fF | ss | extracted | met |
+| slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
 
 The pattern bench prints these figures at each corner in the same run.
 
 | Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles |
 |--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|
-| tt, 1.20 V, 27 C | 0 | 99.996 | 99.997 | 2.63 | 2.62 | 0 |
-| ss, 1.08 V, 0 C | 0 | 99.815 | 99.983 | 2.39 | 2.37 | 0 |
-| ff, 1.32 V, 85 C | 0 | 99.954 | 99.976 | 3.13 | 2.84 | 0 |
-| sf, 1.08 V, 0 C | 0 | 99.991 | 99.990 | 2.79 | 2.41 | 0 |
-| fs, 1.32 V, 85 C | 0 | 99.970 | 99.983 | 2.64 | 2.84 | 0 |
+| tt, 1.20 V, 27 C | 0 | 99.97 | 99.99 | 3.63 | 2.61 | 0 |
+| ss, 1.08 V, 0 C | 0 | 51.65 | 99.97 | 3.44 | 2.36 | 0 |
+| ff, 1.32 V, 85 C | 0 | 99.96 | 99.97 | 4.12 | 2.83 | 0 |
+| sf, 1.08 V, 0 C | 0 | 90.93 | 99.98 | 3.95 | 2.38 | 0 |
+| fs, 1.32 V, 85 C | 0 | 99.96 | 99.98 | 3.70 | 2.82 | 0 |
 
-The write_energy bench at tt in the same run splits the 108.8 fJ per written column as follows: phases 14.7 fJ (1.8 fJ of it in the 5 ohm source resistance), VDD 30.6 fJ and VDDH 63.5 fJ, or by block, column 90.5 fJ, address path and control 13.8 fJ, rows 2.4 fJ and latch clocks 0.3 fJ. A write after a CS = 0 cycle costs 175 fJ per column with its data unchanged and 226 fJ with it changed, and an idle cycle 9.1 fJ. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+At ss and sf the writes whose data changed from the previous write fall short, while writes of unchanged data reach 99.1 to 100% of the phase. The drawn data-latch nodes of bl_driver carry 8 to 10 fF of wiring, so the latch and its current-limited level shifter flip about 3 ns after PHI2 rises and the new rail's isolation node is only partly charged when PHI1 rises. On the schematic the same bench reached 99.77% at ss.
+
+The write_energy bench at tt in the same run splits the 76.3 fJ per written column as follows: phases 13.4 fJ (2.5 fJ of it in the 5 ohm source resistance), VDD 17.9 fJ and VDDH 44.9 fJ, or by block, column 65.3 fJ, control 4.9 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks 0.2 fJ and source resistance 2.5 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 99.85 fJ per column, an unchanged one 77.4 fJ, and an idle cycle 4.1 fJ. The first cut cost 108.8 fJ for a changed write and 226 fJ for a changed write after a CS = 0 cycle (schematic). The leakage bench at ff and 85 C in the same run gives a macro standby of 8.40 uA from VDD and 5.1 nA from VDDH with the phases stopped after a CS = 0 cycle (11.1 uW), and 18.7 uA from VDDH with the drivers left armed (57.9 uW, extracted slice). The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+
+The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3010 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
+
+![Column slice](doc/column_slice.png)
 
 ## 3 Use
 
@@ -74,6 +83,8 @@ Run the read-back pattern at the typical corner and print its figures. Its three
 Run the project's tests, then the whole sign-off of every configuration in signoff/ (this is the test command that CI runs):
 
     make check
+
+The sign-off runs three benches at a time, because each pattern corner starts three ngspice; on 8 cores `make check` takes about 40 minutes.
 
 The other targets are listed below.
 
