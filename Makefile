@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.tom
 # eight cores busy without slowing the pattern's parts past their time limit.
 SIGNOFF_JOBS ?= 3
 
-.PHONY: all stimulus layout column_load test signoff check pattern bench crossings clean
+.PHONY: all stimulus layout loads test signoff check pattern bench crossings clean
 
 all: stimulus layout
 
@@ -28,10 +28,13 @@ build/layout/column_slice.gds: layout/column_slice.py circuits/bitcell.spice cir
                                circuits/sense_amp.spice circuits/bl_driver.spice
 	$(PYTHON) layout/column_slice.py $@
 
-# Load of the other 48 cells from the slice's extraction, after a layout change
-column_load: layout
-	$(SIGNOFF) extract signoff/column_slice.toml column_array
+# Loads from the slice's extraction, after a layout change: the other 48
+# cells, and the drawn wiring of the other 63 columns' drivers and sense amplifiers
+loads: layout
+	$(SIGNOFF) extract signoff/column_slice.toml column_array column_slice
 	$(PYTHON) layout/column_load.py build/extracted/column_array.spice circuits/column_load.spice
+	$(PYTHON) layout/drawn_wiring.py build/extracted/column_slice.spice bl_driver xdriver circuits/bl_driver_drawn.spice
+	$(PYTHON) layout/drawn_wiring.py build/extracted/column_slice.spice sense_amp xsense circuits/sense_amp_drawn.spice
 
 # Unit tests of the measurements and the pattern
 test: stimulus

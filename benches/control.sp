@@ -37,11 +37,12 @@ Xdut  cs we phi1 phi2  wr rd pre pcb sae phi1b phi2b  ws wqb  vdd vddh vss  cont
 * gates and 256 clamp-select gates, each over 160 um of wire. The 150 fF on WS
 * is an estimate above the 1.6 fF a column that the bl_driver bench draws
 * (about 105 fF for 64 columns).
+* SAE carries 64 drawn sense amplifiers, each drawing 11.2 fF x VDD on a rising edge (tt, 10.8 at ss, 10.1 at ff), and 32 fF of wire.
 Cwr     wr     0  70f
 Crd     rd     0  5f
 Cpre    pre    0  80f
 Cpcb    pcb    0  200f
-Csae    sae    0  5f
+Csae    sae    0  746f
 Cphi1b  phi1b  0  10f
 Cphi2b  phi2b  0  50f
 Cws     ws     0  150f
@@ -49,7 +50,7 @@ Cwqb    wqb    0  175f
 
 .ic v(xdut.cs_hold)=0  v(xdut.we_hold)=0  v(xdut.read_hold2)=0  v(xdut.read_bar3)={vdd}
 .ic v(xdut.flag)=0  v(xdut.flag_bar)={vdd}
-.ic v(xdut.ws_hold)=0  v(xdut.ws_bar)={vdd}
+.ic v(xdut.ws_hold)=0  v(xdut.ws_low)={vdd}  v(xdut.ws_bar)={vdd}
 
 * ----------------------------------------------------------------------------
 * Sequence and checks

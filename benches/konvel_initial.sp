@@ -39,6 +39,7 @@
 .ic v(xmacro.xaddress_c2.xdriver.q)=0 v(xmacro.xaddress_c2.xdriver.qb)={vdd}
 .ic v(xmacro.xaddress_c3.xdriver.q)=0 v(xmacro.xaddress_c3.xdriver.qb)={vdd}
 .ic v(xmacro.xdriver_other.dq)=0 v(xmacro.xdriver_other.dqb)={vdd}
+.ic v(xmacro.q_other)=0 v(xmacro.xsense_other.QB)={vdd}
 .ic v(xmacro.xcells_other_0.Q)=0 v(xmacro.xcells_other_0.QB)={vdd}
 .ic v(xmacro.xcells_other_1.Q)={vdd} v(xmacro.xcells_other_1.QB)=0
 
@@ -46,7 +47,7 @@
 .ic v(xmacro.xcontrol.cs_hold)=0 v(xmacro.xcontrol.we_hold)=0
 .ic v(xmacro.xcontrol.read_hold2)=0 v(xmacro.xcontrol.read_bar3)={vdd}
 .ic v(xmacro.xcontrol.flag)=0 v(xmacro.xcontrol.flag_bar)={vdd}
-.ic v(xmacro.xcontrol.ws_hold)=0 v(xmacro.xcontrol.ws_bar)={vdd}
+.ic v(xmacro.xcontrol.ws_hold)=0 v(xmacro.xcontrol.ws_low)={vdd} v(xmacro.xcontrol.ws_bar)={vdd}
 
 * Row decoders precharged
 .ic v(xmacro.xdecoder0.dyn)={vdd} v(xmacro.sel0)=0

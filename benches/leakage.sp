@@ -35,6 +35,8 @@ XC3   bl blb 0 vdd 0 bitcell
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
 .include circuits/column_load.spice
+.include circuits/bl_driver_drawn.spice
+.include circuits/sense_amp_drawn.spice
 .include circuits/wl_driver.spice
 .include circuits/addr_driver.spice
 .include circuits/konvel.spice

@@ -14,6 +14,8 @@ Konvel read-back pattern on the critical column, one part
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
 .include circuits/column_load.spice
+.include circuits/bl_driver_drawn.spice
+.include circuits/sense_amp_drawn.spice
 .include circuits/wl_driver.spice
 .include circuits/addr_driver.spice
 .include circuits/konvel.spice

@@ -8,6 +8,8 @@ Konvel write energy per column from the ideal sources
 .include circuits/predecoded_wire.spice
 .include circuits/decoder_load.spice
 .include circuits/column_load.spice
+.include circuits/bl_driver_drawn.spice
+.include circuits/sense_amp_drawn.spice
 .include circuits/wl_driver.spice
 .include circuits/addr_driver.spice
 .include circuits/konvel.spice

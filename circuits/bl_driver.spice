@@ -16,8 +16,8 @@ XMWRP wrb   WR      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p 
 XMDEN D     WR      dg    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series with phase gate
 XMDEP D     wrb     dg    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series with phase gate
 XMDGN dg    PHI2    dq    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; phase load, overrides keeper
-XMDGP dg    PHI2B   dq    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, each PHI2B load costs VDD every cycle
-XMDIN dqb   dq      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, drives only gates
+XMDGP dg    PHI2B   dq    VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; passes the high level soon after the real PHI2B falls at ss
+XMDIN dqb   dq      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the drawn dqb and XMLB gate
 XMDIP dqb   dq      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2x NMOS for rise = fall
 XMDKN dq    dqb     dkn   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
 XMDKC dkn   PHI2B   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
@@ -32,11 +32,11 @@ XMDKD dkp   PHI2    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * VDDH - VDD of gate drive while that side is pulled down and the fight stays
 * small.
 
-XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, beats the limited pull-up at ss
-XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, beats the limited pull-up at ss
-XMSA  nla   dq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L limits the fight current
+XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=1u    l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; empties lsb and the old isolation node in time at ss
+XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=1u    l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; empties ls and the old isolation node in time at ss
+XMSA  nla   dq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.6u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, still lifts lsb in time at ss
 XMPA  lsb   ls      nla   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
-XMSB  nlb   dqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L limits the fight current
+XMSB  nlb   dqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.6u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, still lifts ls in time at ss
 XMPB  ls    lsb     nlb   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
 
 * ----------------------------------------------------------------------------
@@ -55,7 +55,7 @@ XMCH  clamp_blb dqb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * ----------------------------------------------------------------------------
 * BL rail
 * ----------------------------------------------------------------------------
-XM2A  ls    WS      iso_bl  VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
+XM2A  ls    WS      iso_bl  VSS  sg13_hv_nmos w=0.5u  l=0.45u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; brings iso within 50 mV of V_init before PHI1 at ss
 XMRA  iso_bl WQB    VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
 XM3A  PHI1  iso_bl  BL      VSS  sg13_hv_nmos w=2.5u  l=0.45u as=0.85p  ad=0.85p  ps=5.68u pd=5.68u ; channel share of the drawn iso sets the ss boot
 XM4A  BL    clamp_bl VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; holds only coupling, line stays below VDD
@@ -68,7 +68,7 @@ XBA3  nba2  nba2    VSS     VSS  sg13_lv_nmos w=0.15u l=2u    as=0.051p ad=0.051
 * ----------------------------------------------------------------------------
 * BLB rail
 * ----------------------------------------------------------------------------
-XM2B  lsb   WS      iso_blb VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, keeps iso parasitics low
+XM2B  lsb   WS      iso_blb VSS  sg13_hv_nmos w=0.5u  l=0.45u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; brings iso within 50 mV of V_init before PHI1 at ss
 XMRB  iso_blb WQB   VSS     VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties iso for a read
 XM3B  PHI1  iso_blb BLB     VSS  sg13_hv_nmos w=2.5u  l=0.45u as=0.85p  ad=0.85p  ps=5.68u pd=5.68u ; channel share of the drawn iso sets the ss boot
 XM4B  BLB   clamp_blb VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; holds only coupling, line stays below VDD

@@ -77,14 +77,19 @@ XMrdop  RD          rd_bar      VDD         VDD  sg13_lv_pmos  w=0.8u   l=0.13u 
 * The write state of operation k is held from PHI2(k) through PHI1(k+1) and
 * shared by the 64 bit-line drivers. WS drives the M2 gates of both rails of
 * every column, WQB their clamp select and isolation-node dump devices.
-XMwstn  WR          PHI2        ws_hold     VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; overpowers the feedback early in the ramp
-XMwstp  WR          PHI2B       ws_hold     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; passes the high level
-XMwsin  ws_bar      ws_hold     VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; storage inverter, drives the shifter
+* Both sides of the latch are pulled down through NMOS on PHI2, so either
+* edge of the write state starts as PHI2 crosses a threshold, without waiting
+* for PHI2B. The cross-coupled pair is small, so a pass device overpowers it.
+XMwstn  WR          PHI2        ws_hold     VSS  sg13_lv_nmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; end of a write, early in the ramp
+XMwstb  wr_bar      PHI2        ws_low      VSS  sg13_lv_nmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; start of a write, early in the ramp
+XMwlan  ws_low      ws_hold     VSS         VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; latch
+XMwlap  ws_low      ws_hold     VDD         VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; a seventh of the pass device, loses to it
+XMwlbn  ws_hold     ws_low      VSS         VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; latch
+XMwlbp  ws_hold     ws_low      VDD         VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; a seventh of the pass device, loses to it
+XMwsin  ws_bar      ws_hold     VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; drives the shifter
 XMwsip  ws_bar      ws_hold     VDD         VDD  sg13_lv_pmos  w=1.6u   l=0.13u  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u   ; 2x NMOS for rise = fall
-XMwsfn  ws_hold     ws_bar      VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
-XMwsfp  ws_hold     ws_bar      VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
-XMwsbn  ws_true     ws_bar      VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; drives the WQB stage and the shifter
-XMwsbp  ws_true     ws_bar      VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS for rise = fall
+XMwsbn  ws_true     ws_low      VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; drives the WQB stage and the shifter
+XMwsbp  ws_true     ws_low      VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS for rise = fall
 
 * WQB, VDD level
 XMwqn   WQB         ws_true     VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; 175 fF of dump and clamp-select gates and wire
@@ -137,14 +142,6 @@ XMr2ip  read_bar2   read_hold2  VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u 
 XMr2fn  read_hold2  read_bar2   VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
 XMr2fp  read_hold2  read_bar2   VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
 
-* Read carried into the next cycle, open while PHI1 is high
-XMr3tn  read_bar2   PHI1        read_bar3   VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; overpowers the feedback
-XMr3tp  read_bar2   PHI1B       read_bar3   VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; passes the high level
-XMr3in  read3       read_bar3   VSS         VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; storage inverter
-XMr3ip  read3       read_bar3   VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2x NMOS for rise = fall
-XMr3fn  read_bar3   read3       VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
-XMr3fp  read_bar3   read3       VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
-
 * Phase flag, set while PHI1 is high and cleared while PHI2 is high
 * The flag marks the gap after PHI1 has fallen. Both phases are also low from
 * PHI2 falling to PHI1 rising, and the flag keeps SAE low in that gap.
@@ -157,18 +154,48 @@ XMf2n2  flag_mid2   flag        VSS         VSS  sg13_lv_nmos  w=0.4u   l=0.13u 
 XMf2p1  flag_bar    PHI2B       VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; one of two in parallel
 XMf2p2  flag_bar    flag        VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; one of two in parallel
 
-* SAE = read3 and flag and not PHI2 and not PHI1
-* The window closes on the first PHI2 stage rather than on PHI2B, so SAE
-* falls two gate delays before PCB can start the next precharge.
-XMsgn1  sense_bar   read3       sense_mid1  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 3-high stack
-XMsgn2  sense_mid1  flag        sense_mid2  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 3-high stack
-XMsgn3  sense_mid2  phi2_bar1   VSS         VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 3-high stack
-XMsgp1  sense_bar   read3       VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; one of three in parallel
-XMsgp2  sense_bar   flag        VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; one of three in parallel
-XMsgp3  sense_bar   phi2_bar1   VDD         VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; fast end of the sense window
-XMsen1  SAE         phi1_true   VSS         VSS  sg13_lv_nmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; one of two in parallel
-XMsen2  SAE         sense_bar   VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; fast end of the sense window
-XMsep1  sae_mid     sense_bar   VDD         VDD  sg13_lv_pmos  w=1.6u   l=0.13u  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u   ; 2-high stack, fast sense edge
-XMsep2  SAE         phi1_true   sae_mid     VDD  sg13_lv_pmos  w=1.6u   l=0.13u  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u   ; late input next to the output
+* Read carried into the next cycle, open while the flag is clear
+* The latch is closed from the flag setting in PHI1 to its clearing in PHI2,
+* so read3 is settled before the flag rises and sense_bar never glitches low.
+XMr3tn  read_bar2   flag_bar    read_bar3   VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; overpowers the feedback
+XMr3tp  read_bar2   flag        read_bar3   VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; passes the high level
+XMr3in  read3       read_bar3   VSS         VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; storage inverter
+XMr3ip  read3       read_bar3   VDD         VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; 2x NMOS for rise = fall
+XMr3fn  read_bar3   read3       VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
+XMr3fp  read_bar3   read3       VDD         VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak feedback
+
+* SAE = read3 and flag and not PHI1 and not PHI2
+* The first stage takes PHI1 straight from the phase and is gated by
+* sense_bar at the rail, so in a cycle that is not a read nothing on this
+* path switches but the gates that the phases drive. Its PMOS starts to
+* conduct once PHI1 has fallen by one threshold, and four stages taper up to
+* the 64 sense amplifiers. PHI2 ends the window in the third stage, whose
+* PHI2 PMOS cuts the pull-up while the PHI2 NMOS pulls the stage down.
+XMsgn1  sense_bar   read3       sense_mid   VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; 2-high stack, settles in PHI1
+XMsgn2  sense_mid   flag        VSS         VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; 2-high stack, settles in PHI1
+XMsgp1  sense_bar   read3       VDD         VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; one of two in parallel
+XMsgp2  sense_bar   flag        VDD         VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; one of two in parallel
+
+* Start of the window, PHI1 falling
+XMs1p1  start_top   sense_bar   VDD         VDD  sg13_lv_pmos  w=14u    l=0.13u  as=3.71p   ad=2.66p   ps=23.12u  pd=15.52u  ng=4   ; settled input at the rail, off outside reads
+XMs1p2  start       PHI1        start_top   VDD  sg13_lv_pmos  w=14u    l=0.13u  as=3.71p   ad=2.66p   ps=23.12u  pd=15.52u  ng=4   ; sense edge, sized for the ss window
+XMs1n1  start       PHI1        VSS         VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u   ; weak, little fight in the PHI1 fall
+XMs1n2  start       sense_bar   VSS         VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u   ; holds SAE low outside reads
+XMs2n   start_bar   start       VSS         VSS  sg13_lv_nmos  w=5u     l=0.13u  as=1.7p    ad=1.7p    ps=10.68u  pd=10.68u  ; sense edge, low trip
+XMs2p   start_bar   start       VDD         VDD  sg13_lv_pmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; restores before PHI2 falls
+
+* End of the window, PHI2 rising
+XMs3p1  window_top  PHI2        VDD         VDD  sg13_lv_pmos  w=10u    l=0.13u  as=3.4p    ad=1.9p    ps=21.36u  pd=10.76u  ng=2   ; 2-high stack
+XMs3p2  window      start_bar   window_top  VDD  sg13_lv_pmos  w=10u    l=0.13u  as=3.4p    ad=1.9p    ps=21.36u  pd=10.76u  ng=2   ; 2-high stack, sense edge
+XMs3n1  window      start_bar   VSS         VSS  sg13_lv_nmos  w=0.5u   l=0.13u  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; holds SAE low outside the window
+XMs3n2  window      PHI2        VSS         VSS  sg13_lv_nmos  w=4u     l=0.13u  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; SAE low before PCB falls at ff
+
+* SAE buffer, 64 sense amplifiers
+* The wide devices are drawn in fingers, because one sg13_lv_pmos finger of
+* 30 um carries less than half the current of the same width in 3 um fingers.
+XMs4n   sae_bar     window      VSS         VSS  sg13_lv_nmos  w=10u    l=0.13u  as=3.4p    ad=1.9p    ps=21.36u  pd=10.76u  ng=2   ; sense edge
+XMs4p   sae_bar     window      VDD         VDD  sg13_lv_pmos  w=6u     l=0.13u  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u  ; end of the window
+XMsbn   SAE         sae_bar     VSS         VSS  sg13_lv_nmos  w=12u    l=0.13u  as=3.18p   ad=2.28p   ps=20.12u  pd=13.52u  ng=4   ; end of the window, before PCB falls
+XMsbp   SAE         sae_bar     VDD         VDD  sg13_lv_pmos  w=48u    l=0.13u  as=10.6p   ad=9.12p   ps=62u     pd=51.8u   ng=10  ; 750 fF of sense amplifiers and wire by 4.8 ns at ss
 
 .ends control

@@ -12,11 +12,14 @@
 
 xcontrol CS WE PHI1_CTL PHI2_CTL wr rd pre pcb sae phi1b phi2b ws wqb VDD_CTL VDDH_CTL VSS control
 
-* WR, WS and WQB run across the 64 columns, 160 um of Metal2 each (1.6 times
-* the 100 um predecoded-line wire)
-xwire_wr  wr  VSS predecoded_wire m=1.6
-xwire_ws  ws  VSS predecoded_wire m=1.6
-xwire_wqb wqb VSS predecoded_wire m=1.6
+* WR, WS, WQB, PHI2B, PCB and SAE run across the 64 columns, 160 um of
+* Metal2 each (1.6 times the 100 um predecoded-line wire)
+xwire_wr    wr    VSS predecoded_wire m=1.6
+xwire_ws    ws    VSS predecoded_wire m=1.6
+xwire_wqb   wqb   VSS predecoded_wire m=1.6
+xwire_phi2b phi2b VSS predecoded_wire m=1.6
+xwire_pcb   pcb   VSS predecoded_wire m=1.6
+xwire_sae   sae   VSS predecoded_wire m=1.6
 
 * predecoders
 xpredecoder_a A0 A1 CS qa0 qa1 qa2 qa3 VDD VSS predecoder
@@ -129,8 +132,12 @@ xcolumn_load bl blb VSS column_load
 
 * D_OTHER carries the same data as D through the source resistance of 63 pins.
 
-xdriver_other    D_OTHER wr ws wqb PHI1_COL PHI2 phi2b bl_other blb_other VDD_COL VDDH_COL VSS bl_driver m=63
+* The drivers and sense amplifiers carry the wiring that the slice extracts
+* on their internal nets. Each output Q drives its own 5 fF pin load.
+xdriver_other    D_OTHER wr ws wqb PHI1_COL PHI2 phi2b bl_other blb_other VDD_COL VDDH_COL VSS bl_driver_drawn m=63
 xprecharge_other pcb bl_other blb_other VDD_COL precharge m=63
+xsense_other     bl_other blb_other sae q_other VDD_COL VSS sense_amp_drawn m=63
+cq_other         q_other VSS 315f
 xwire_other      bl_other blb_other VSS bitline_wire m=63
 xcells_other_0   bl_other blb_other VSS VDD_COL VSS bitcell m=2016
 xcells_other_1   bl_other blb_other VSS VDD_COL VSS bitcell m=2016

@@ -179,6 +179,63 @@ is now in the design. Figures are from schematic runs of the named bench.
    reached 97.8% with the full column load, but changed_after_idle_fj rose to
    97.6, so it is not kept.
 
+1.19 Shifter too slow for changed writes on the drawn latch
+   column slice at ss, a copy of the slice_write_read deck with three
+   back-to-back writes of changed data (no column load, ideal PHI2B edge, not
+   kept): the latch nodes of 8 to 10 fF made dqb rise 1.1 ns after PHI2's
+   midpoint, and the 0.3 um thick-oxide pull-down, which sees only 1.08 V of
+   gate drive, took 2.2 ns more to pull ls below the cross-coupled PMOS's
+   threshold while it also emptied the old isolation node through M2. The
+   lines reached 71.2% and 61.1%. The steps below were each run on that copy.
+
+   ========================================  ==============  =============
+   Change                                    Swing (%)       VDDH (fJ, ss)
+   ========================================  ==============  =============
+   first cut (XMLA, XMLB 0.3 um)             71.2 / 61.1     54.7
+   XMLA, XMLB 0.6 um                         95.6 / 90.3     53.8
+   and XMDGP, XMDIN 0.3 um                   95.7 / 92.8     53.6
+   and XMSA, XMSB at L = 0.6 um              97.9 / 95.6     57.9
+   XMLA, XMLB 1 um, L = 0.6 um               98.7 / 98.2     58.3
+   XMLA, XMLB 1 um, L = 1 um                 97.6 / 96.5     54.4
+   XMLA, XMLB 1 um in two fingers, L = 1 um  98.5 / 93.6     57.1
+   ========================================  ==============  =============
+
+   The two-finger pull-down drew ls and lsb longer (3.0 and 3.6 fF against
+   2.1 and 2.4 fF) and was not kept. The pattern bench at ss with the
+   one-finger 1 um pull-down and L = 1 um (extracted slice, design run)
+   reached only 83.5%, so the slice deck missed what the macro adds (1.20).
+
+1.20 Changed writes with the full column and the control's PHI2B
+   column slice at ss, the copy of 1.19 with the other 48 cells' load added
+   and, from the third row of the table on, PHI2B falling 0.54 ns after
+   PHI2's midpoint as the control makes it (bench slice_changed now keeps
+   this set-up, with its reads moved off the written cycles): with the 1 um
+   pull-down and L = 0.6 um the
+   lines reached 92.0% (ideal PHI2B) and the isolation node only 1.24 V of
+   its 1.32 V when PHI1 rose, because M2 charges it as a source follower
+   whose last 100 mV take about 1 ns. A write of 1 waits for PHI2B, since
+   the NMOS of the input gate passes only PHI2 - Vth.
+
+   ==================================  ===========  ======================
+   Change                              Swing (%)    Changed write (fJ, tt,
+                                                    bench bl_driver)
+   ==================================  ===========  ======================
+   M2 0.3 um, ideal PHI2B              92.0         71.8
+   M2 0.5 um, ideal PHI2B              95.4         75.6
+   M2 0.5 um, control's PHI2B          93.2         75.6
+   and XMDGP 0.6 um                    94.6         75.8
+   M2 0.8 um                           95.6         81.1
+   ==================================  ===========  ======================
+
+   M2 at 0.8 um adds 5.5 fJ a changed write for one point of swing and was
+   not kept. The design keeps M2 at 0.5 um and XMDGP at 0.6 um. At tt on the
+   schematic (bench bl_driver) a changed write now costs 75.8 fJ against 67.0
+   fJ before 1.19, a changed write after a CS = 0 cycle 66.6 against 60.0 fJ,
+   a data toggle 17.6 against 13.5 fJ and the isolation-node charge 31.2
+   against 28.2 fJ. The pattern bench at ss (extracted slice, design run)
+   reaches 95.4% on changed writes of 1 and 99.0% on those of 0, with every
+   read right.
+
 2 Read Path
 -----------
 
@@ -256,6 +313,48 @@ is now in the design. Figures are from schematic runs of the named bench.
    whose trip well above VDD/2 releases it earlier, and the runs at all five
    corners meet 10.0 ns.
 
+3.8 SAE sized for one sense amplifier
+   control, bench control: SAE was loaded with 5 fF, but it clocks 64 sense
+   amplifiers. One drawn amplifier takes 11.2 fF of charge on its SAE edge
+   at tt (10.8 at ss, 10.1 at ff, sense_amp_drawn alone), so SAE carries
+   746 fF with its wire. The first SAE buffer for that load (a NAND3 of PHI1
+   through a high-trip inverter, PHI2 and the read flag, then an inverter of
+   6/24 um) failed three windows at ss (SAE at half 699 ps after PHI1's
+   midpoint) and one at ff, and raised the idle cycle from 383.8 to 425.5 fJ
+   (tt), because the 24 um PMOS in one finger carries at ss less than half
+   the current of the same width in fingers, the NAND3 stack is slow, and
+   the new gates on the phases switch in every cycle. A NOR3 of PHI1, PHI2
+   and the read flag with two inverters, wider, and then a five-stage path
+   with one-finger outputs, still failed three windows at ss (SAE at half
+   5.00 to 5.03 ns, because a PMOS on PHI1 conducts only once PHI1 is a
+   threshold below VDD) and one at ff (SAE fell after PCB at 6.21 ns, with a
+   PHI2 NMOS of 0.3 to 1 um). With fingered outputs and stages too small for
+   746 fF, SAE reached 0.8 VDD at 4.93 and 4.90 ns at ss. With a 48 um
+   output PMOS in ten fingers, a 10 um fourth-stage NMOS, a 4 um PHI2 NMOS
+   and a 14 um first stack every window was met, but the idle cycle at ss
+   rose from 292.9 to 307.2 fJ, because read3 fell 0.65 ns after the flag
+   set and sense_bar glitched in the first idle cycle after a read. The
+   read3 latch is now open while the flag is clear, and the first stage is
+   gated by sense_bar at the rail, so nothing on the path switches in a
+   cycle that is not a read. Every window is met at all five corners, SAE
+   reaches half 416 ps after PHI1's midpoint at ss, and the idle cycle costs
+   352.2 fJ at tt against 383.8 fJ before. A read after a read now costs
+   2280 fJ of VDD at tt against 764 fJ, 1074 fJ of it SAE's own charge.
+
+3.9 Write state waiting for PHI2B
+   control, bench control at ss: the write-state latch passed WR through an
+   NMOS on PHI2 and a PMOS on PHI2B, so the start of a write, a rising edge,
+   waited for PHI2B, which falls 0.54 ns after PHI2's midpoint, and WS
+   reached half 1.89 ns after that midpoint. Both sides of the latch are now
+   pulled down through 2 um NMOS on PHI2 (WR on one side, its complement on
+   the other) into a cross-coupled pair of 0.3 um devices, so either edge
+   starts as PHI2 crosses a threshold. WS reaches half 1.54 ns after the
+   midpoint at ss (1.03 ns at tt), WQB rises at the end of a write when it
+   did before, and WS falls 0.18 ns earlier, so the isolation node is fed
+   through M2 while it is emptied for 0.48 ns instead of 0.67 ns. Every
+   window is met at all five corners. A write cycle costs 540 fJ of VDD in
+   the control at tt against 524 fJ.
+
 4 Macro
 -------
 
@@ -287,6 +386,22 @@ is now in the design. Figures are from schematic runs of the named bench.
    In a 45 ns run of the pattern deck at ss the write state now flips at
    27.8 ns and the first write after the idle cycles reaches 100% of the
    phase.
+
+4.4 Other 63 columns without their drawn wiring
+   konvel, bench write_energy at tt: the copy that stands for the other 63
+   columns held bl_driver and precharge as bare schematics, with no wire on
+   their internal nets, and no sense amplifier, so the figure of 81.7 fJ a
+   written column counted the drawn wiring of one column in 64. With the
+   capacitance that the slice extracts on the internal nets of bl_driver and
+   sense_amp added to the copy (circuits/bl_driver_drawn.spice and
+   circuits/sense_amp_drawn.spice, written by layout/drawn_wiring.py) and the
+   63 sense amplifiers added, the same circuit gives 140.8 fJ, and a changed
+   write after a CS = 0 cycle 178.0 fJ against 106.1 fJ. The sense
+   amplifiers account for 2.5 fJ of it (run without them, 143.4 against
+   145.8 fJ, final sizes). The rest is the drawn driver: latch nodes of 7 to
+   10 fF at VDD, shifter nodes of 2.1 to 2.4 fF and a bleeder node of 5.2 fF
+   at VDDH. The copy keeps the drawn wiring, so column_write_energy and
+   write_after_idle are no longer met (signoff/pending).
 
 5 Layout
 --------
@@ -340,8 +455,90 @@ named schematic.
    rose. The drawn latch nodes dq and dqb carry 8.3 and 9.6 fF against about
    2 fF on the schematic, and the shifter's pull-up is current-limited by
    design, so the latch and the shifter are slow on the drawn load. The slice
-   bench did not show it, because its writes follow reads. Not fixed. A
-   stronger shifter pull-up costs about 1.4 fJ a changed write at tt, which
-   the write after a CS = 0 cycle (99.85 fJ extracted against 100 fJ) cannot
-   take, so the latch nodes must be drawn shorter first.
+   bench did not show it, because its writes follow reads. The shifter's
+   pull-down, M2 and the input gate are now wider (1.19, 1.20), the latch is
+   drawn as a compact block (5.10), and bench slice_changed holds back-to-back
+   changed writes with the full column load.
 
+
+5.6 Latch drawn between the core and the clamps
+   column slice, a copy of the slice_write_read deck with three changed
+   writes at ss (1.19): with the VDD latch drawn above the thick-oxide core,
+   the bleeder diodes moved farther from their devices, nba1 rose from 5.16
+   to 6.87 fF and nbb1 from 2.57 to 3.61 fF, the bleeder nodes took charge
+   from the isolation node in the boot (1.865 V against 1.939 V at 32 ns)
+   and the changed write reached 91.9% against 97.7%. With those two nets'
+   wiring scaled by 0.7 in the extracted netlist it reached 95.7%. The latch
+   is now a two-row block at the bottom of the driver, with the diodes kept
+   beside the core.
+
+5.7 Mirrored latch block
+   Same deck at ss: with dq on the right of the latch block, the riser of
+   clamp_blb was pushed to the row end on 9 to 10 um tracks (6.24 fF) and the
+   changed write took 32.5 fJ from VDD against 28.5 fJ. The block is drawn
+   unmirrored, with dq and dqb leaving from their gate lines.
+
+5.8 Gate tracks of fixed height
+   column slice, DRC and LVS: the first hand-drawn latch placed its gate
+   lines at fixed heights, so with XMDGP widened to 0.6 um DRC failed
+   (Gat.c, Gat.f, Cnt.f, Cnt.j, M1.a, M1.b) and LVS lost one PMOS. The gate
+   lines are now placed from each row's tallest device.
+
+5.9 Shifter nodes taken from the bottom of the core row
+   Same deck at ss: ls and lsb taken down from the bridges at the bottom of
+   the core row grew ls from 2.12 to 2.67 fF and the isolation nodes from
+   1.47 to 1.52 fF, and the changed write's VDDH rose from 58.2 to 65.7 fJ.
+   The cause was not found, and the change was reverted.
+
+5.10 Compact latch block, wiring left
+   column slice, signoff run of signoff/column_slice.toml (SIGNOFF PASS) and
+   the same deck at tt: the hand-drawn latch block (PMOS row under NMOS row,
+   each pair's gates on one poly line, outputs joined by short Metal2 lines)
+   cut dg from 2.40 to 1.16 fF, wrb from 3.40 to 1.24 fF, dq from 7.24 to
+   5.03 fF, dqb from 9.59 to 6.29 fF and the clamp nodes from 4.63 and 4.16
+   to 3.82 and 3.58 fF, and the changed write's VDD from 46.5 to 41.5 fJ
+   (tt). dq and dqb keep about 2 fF in their poly and gate lines and an 8 um
+   riser across the shifter row, the clamp nodes climb 16 um to M4, and ls,
+   lsb and the bleeder nodes were not redrawn.
+
+5.11 Shifter output dropped at its column
+   column slice, DRC: ls taken down from XMLB's drain column came 0.18 um
+   from XMLB's gate stub in Metal2, against the 0.21 um of rule M2.b. It now
+   leaves from the middle of the Metal1 bridge between XMLB and XM2A. Unlike
+   5.9 it takes no track, so ls fell from 2.12 to 1.81 fF and the changed
+   write of bench slice_changed at tt from 106.38 to 100.88 fJ.
+
+5.12 lsb joined beside ls
+   column slice, bench slice_changed at tt: lsb alone in Metal2, with XMPB's
+   gate taken in Metal2 over the Metal1 link of ls and beside ls up to its
+   jog, raised the ls-lsb coupling from 0.32 to 0.43 fF, and the changed
+   write rose from 100.88 to 101.65 fJ though lsb fell from 2.05 to 1.83 fF.
+   The Metal2 now passes below the link and lsb turns away just above the
+   shifter (0.34 fF, 100.32 fJ).
+
+5.13 Both shifter outputs turning early
+   column slice, bench slice_changed at tt: turning ls early as well put it
+   0.18 um from the VDDH tap stub and raised its coupling to VDDH from 0.32
+   to 0.43 fF, for 100.94 fJ. Only lsb turns early.
+
+5.14 Clamp riser pushed to the block's edge
+   column slice, bench slice_changed at tt: while lsb still had a riser
+   between the bit-line buses, clamp_bl found no room there and rose at the
+   block's edge, so it grew from 3.15 to 5.70 fF and the changed write to
+   103.5 fJ. With lsb joined directly the clamp risers are searched outwards
+   from M4's gate, and the coupling between the clamp nodes fell from 0.77
+   to 0.25 fF.
+
+5.15 Changed write of the slice still over 100 fJ
+   column slice, bench slice_changed at tt: with the bleeder diodes drawn
+   directly above their devices (nba1 from 5.17 to 1.58 fF, nbb1 from 2.65
+   to 1.21 fF), ls and lsb taken straight to the shifter (1.76 and 1.84 fF)
+   and the clamp nodes at 3.03 and 2.95 fF, the changed write costs
+   100.35 fJ (phase 18.67, VDD 17.83, VDDH 63.85) against 110.03 fJ, and the
+   lines reach 98.98% at ss against 95.24%. dq and dqb still carry 4.9 and
+   6.2 fF in the latch block and its riser, and the clamp nodes climb 16 um
+   to M4. The gaps above the bleeders widen the slice from 27.55 to
+   31.30 um. With this drawing and the write-state latch of 3.9, the pattern
+   bench at ss reaches 99.4% on every write (extracted slice in the macro,
+   design run), against 95.9% with the latch block of 5.10 alone. The
+   energy rows are still missed (4.4).

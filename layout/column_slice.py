@@ -53,6 +53,11 @@ def launch():
 # Netlist of one block
 # ----------------------------------------------------------------------------
 
+# Nets of bl_driver that swing in opposite directions in one write. Side by
+# side on a track their coupling is charged through twice the swing.
+COMPLEMENTS = (("dq", "dqb"), ("clamp_bl", "clamp_blb"), ("ls", "lsb"), ("iso_bl", "iso_blb"), ("WS", "WQB"),
+               ("dq", "clamp_bl"), ("dqb", "clamp_blb"), ("dq", "lsb"), ("dqb", "ls"))
+
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
@@ -157,15 +162,18 @@ def draw(output):
     # Device with its gate contact and pin vias
     # ------------------------------------------------------------------------
 
-    def device(cell, unit, x, y, flip=False, left=None, bare=(), rail=None, right=None, under=None):
+    def device(cell, unit, x, y, flip=False, left=None, bare=(), rail=None, right=None, under=None, diode=False,
+               drop=()):
         """One PCell with its activ corner at (x, y), with a gate contact below and a via on every
         source and drain. Left is (net, x, gate x) of the neighbour's last column: a column that faces
         it on the same net is bridged in Metal1, and so is a gate on that net where the gate pad
         clears the neighbour's. Returns the pins as (net, x, y of the stub end, side), the size and
         the last column. A column on the net of rail, given as (net, top), joins that Metal1 rail
-        above the row instead. Right is (net, x, gate x, gate net) of the next device's first column, which
-        takes the gate the same way as left. A column on a net of under drops to that net's Metal1
-        line below the row and notes its x there. With no cell, draws nothing."""
+        above the row instead. Right is (net, x, gate x, gate net) of the next device's first column,
+        which takes the gate the same way as left, or in Metal2 from a cross-coupled neighbour. A
+        column on a net of under drops to that net's Metal1 line below the row and notes its x there.
+        A column on a net of drop takes its via at the foot of the row and leaves downwards. With
+        diode, a column on the gate's net joins the gate pad in Metal1. With no cell, draws nothing."""
         shape = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])
         if cell is not None:
             cell.insert(pya.CellInstArray(shape["index"], pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
@@ -173,12 +181,32 @@ def draw(output):
 
         # source and drain columns, alternating
         top = max(shape["metal_top"], 0.30)
+        tied = left is not None and left[0] == unit["g"]
+        joined = None
         for column, cx in enumerate(shape["contacts"]):
             net = (unit["s"], unit["d"])[(column + flip) % 2]
             px = x + cx
             if column == 0 and left is not None and left[0] == net:
                 if cell is not None:
                     box(cell, "m1", left[1], y + 0.03, px, y + 0.28)
+                # a dropped net leaves from the middle of the bridge, clear of both gates
+                if net in drop:
+                    centre = round((left[1] + px) * 100) / 200
+                    if cell is not None and net not in bare:
+                        box(cell, "via1", centre - 0.095, y + 0.055, centre + 0.095, y + 0.245)
+                    pins.append((net, centre, y + 0.295, "down"))
+                continue
+            if net in drop and right is not None and right[0] == net and column == len(shape["contacts"]) - 1:
+                continue
+            if diode and not tied and joined is None and net == unit["g"]:
+                joined = px
+                continue
+            if net in drop:
+                if cell is not None:
+                    box(cell, "m1", px - 0.155, y, px + 0.155, y + 0.30)
+                    if net not in bare:
+                        box(cell, "via1", px - 0.095, y + 0.055, px + 0.095, y + 0.245)
+                pins.append((net, px, y + 0.295, "down"))
                 continue
             if rail is not None and net == rail[0]:
                 if cell is not None:
@@ -208,8 +236,18 @@ def draw(output):
             if cell is not None:
                 box(cell, "m1", right[1] - 0.08, y - 0.62, right[1] + 0.08, y + 0.03)
                 box(cell, "m1", gx, y - 0.62, right[1] + 0.08, y - 0.26)
+        # A cross-coupled neighbour takes this gate from its first column in Metal2. The Metal2
+        # passes below the Metal1 link of the other gate, because the two nets swing apart.
+        crossed = not routed and right is not None and right[0] == unit["g"] and right[3] == last
+        if crossed and cell is not None:
+            box(cell, "m2", gx - 0.10, y - 1.05, gx + 0.10, y - 0.295)
+            box(cell, "m2", gx - 0.10, y - 1.05, right[1] + 0.10, y - 0.85)
+            box(cell, "m2", right[1] - 0.10, y - 1.05, right[1] + 0.10, y + top)
         if cell is not None:
-            box(cell, "poly", min(x + fingers[0][0], gx - 0.15), y - 0.60, max(x + fingers[-1][1], gx + 0.15), y - 0.07)
+            # a long single gate takes a strap only as wide as its contact
+            long = unit["ng"] == 1 and fingers[0][1] - fingers[0][0] > 1.0
+            poly = (gx - 0.15, gx + 0.15) if long else (min(x + fingers[0][0], gx - 0.15), max(x + fingers[-1][1], gx + 0.15))
+            box(cell, "poly", poly[0], y - 0.60, poly[1], y - 0.07)
             box(cell, "cont", gx - 0.08, y - 0.52, gx + 0.08, y - 0.36)
             box(cell, "m1", gx - 0.13, y - 0.62, gx + 0.13, y - 0.26)
             if routed and left is not None:
@@ -217,7 +255,10 @@ def draw(output):
                 box(cell, "m1", left[1] - 0.08, y - 0.62, gx, y - 0.26)
             elif not routed and unit["g"] not in bare:
                 box(cell, "via1", gx - 0.095, y - 0.535, gx + 0.095, y - 0.345)
-        if not routed:
+            if joined is not None:
+                box(cell, "m1", joined - 0.08, y - 0.62, joined + 0.08, y + 0.15)
+                box(cell, "m1", min(joined, gx) - 0.08, y - 0.62, max(joined, gx) + 0.08, y - 0.26)
+        if not routed and not crossed:
             pins.append((unit["g"], gx, y - 0.295, "down"))
         last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
         return pins, shape["width"], max(shape["height"], 0.30), (last, x + shape["contacts"][-1], gx)
@@ -253,7 +294,161 @@ def draw(output):
     PITCH = 0.42
     GAP = 0.30
 
+    # ------------------------------------------------------------------------
+    # VDD latch and clamp select drawn by hand
+    # ------------------------------------------------------------------------
+    # Two rows, PMOS below and NMOS above, with each column's two gates on one
+    # vertical. A shared gate is one poly line across the gap between the rows.
+    # Gate contacts sit on four Metal1 tracks in the gap, and every output
+    # joins its two rows in one short Metal2 line. Only the ports, the latch
+    # nodes towards the shifter and the clamp nodes leave the latch.
+
+    LATCH_TRACKS = (0.32, 0.77, 1.22, 1.67)   # gate tracks over the tallest PMOS, 0.18 um clear in Metal1
+
+    def latch_pins(row, x, base, cell=None):
+        """Columns of (pmos, nmos, gate tracks) left to right, drawn in local x from the taps' well
+        edge at x. Returns the pins, the right edge and the height like row_pins."""
+        columns = row["columns"]
+        placed, gx = [], 0.0
+        for index, (pmos, nmos, tracks) in enumerate(columns):
+            units = []
+            for unit, flip in (pmos, nmos):
+                shape = variant(unit["kind"], unit["w"], unit["l"], 1)
+                offset = (shape["fingers"][0][0] + shape["fingers"][0][1]) / 2
+                units.append((unit, flip, shape, offset))
+            if index:
+                gx += max(previous[2]["width"] - previous[3] + GAP + current[3]
+                          for previous, current in zip(placed[-1]["units"], units))
+            placed.append(dict(gx=round(gx * 200) / 200, units=units, tracks=tracks))
+        extent = placed[-1]["gx"] + max(unit[2]["width"] - unit[3] for unit in placed[-1]["units"]) + 0.31
+        tall = [max(max(column["units"][side][2]["height"], 0.30) for column in placed) for side in (0, 1)]
+        tracks = [tall[0] + track for track in LATCH_TRACKS]
+        top = tracks[-1] + 0.32
+
+        def X(value):
+            return x + 1.64 + value
+
+        def rect(layer, x0, y0, x1, y1):
+            if cell is not None:
+                box(cell, layer, X(x0), base + y0, X(x1), base + y1)
+
+        def via(vx, vy):
+            rect("via1", vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
+
+        rows_y = (0.0, top)
+        rails = ((-0.48, -0.18), (top + tall[1] + 0.18, top + tall[1] + 0.48))
+        supplies = (row["bulk"][0], row["bulk"][1])
+        pins, outputs, bridged = [], {}, set()
+
+        # devices, their source and drain columns and the rails
+        for side in (0, 1):
+            y = rows_y[side]
+            last = None
+            for column in placed:
+                unit, flip, shape, offset = column["units"][side]
+                dx = column["gx"] - offset
+                if cell is not None:
+                    transform = pya.Trans(pya.Point(round(X(dx) * 1000), round((base + y) * 1000)))
+                    cell.insert(pya.CellInstArray(shape["index"], transform))
+                nets = [(unit["s"], unit["d"])[(k + flip) % 2] for k in range(2)]
+                xs = [dx + shape["contacts"][0], dx + shape["contacts"][-1]]
+                if last is not None and last[0] == nets[0]:
+                    rect("m1", last[1], y + 0.03, xs[0], y + 0.28)
+                    if nets[0] != supplies[side]:
+                        outputs.setdefault(nets[0], {})[side] = (last[1] + xs[0]) / 2
+                        bridged.add((nets[0], side))
+                for net, px in zip(nets, xs):
+                    if net == supplies[side]:
+                        rail = rails[side]
+                        rect("m1", px - 0.08, min(rail[0], y + 0.15), px + 0.08, max(rail[1], y + 0.15))
+                    elif side not in outputs.get(net, {}):
+                        outputs.setdefault(net, {})[side] = px
+                last = (nets[1], xs[1])
+
+        # rails and their taps at the left end
+        for side, kind in ((0, "n"), (1, "p")):
+            y, rail = rows_y[side], rails[side]
+            rect("m1", -1.375, rail[0], extent - 0.31, rail[1])
+            rect("activ", -1.40, y, -1.04, y + 0.36)
+            rect("cont", -1.30, y + 0.10, -1.14, y + 0.26)
+            if kind == "p":
+                rect("psd", -1.475, y - 0.075, -0.965, y + 0.435)
+            rect("m1", -1.375, min(rail[0], y + 0.03), -1.065, max(rail[1], y + 0.33))
+            via(-1.22, y + 0.18)
+            pins.append((supplies[side], X(-1.22), base + y + (0.325 if side == 0 else 0.035), "down" if side == 0 else "up"))
+        first = placed[0]["units"][0]
+        rect("nwell", -1.64, -0.31, extent, tall[0] + 0.40)
+        rect("psd", placed[0]["gx"] - first[3] - 0.18, -0.30, extent - 0.13, tall[0] + 0.30)
+
+        # outputs: a via in each row and one Metal2 line between them
+        for net, ends in outputs.items():
+            if len(ends) < 2 and net not in row["ports"] and net not in row["leave"]:
+                continue
+            for side, vx in ends.items():
+                y = rows_y[side]
+                if (net, side) not in bridged:
+                    rect("m1", vx - 0.155, y, vx + 0.155, y + 0.30)
+                via(vx, y + 0.15)
+            if len(ends) == 2:
+                low, high = ends[0], ends[1]
+                rect("m2", high - 0.10, 0.0, high + 0.10, top + 0.30)
+                rect("m2", min(low, high) - 0.15, 0.05, max(low, high) + 0.15, 0.25)
+            if (net in row["ports"] or net in row["leave"]) and net not in row["gate_exits"]:
+                down = net in row["down"]
+                side = 0 if down and 0 in ends else 1 if 1 in ends else 0
+                vy = rows_y[side] + 0.15
+                pins.append((net, X(ends[side]), base + vy + (0.145 if down else -0.145), "down" if down else "up"))
+
+        # gates: poly to the track, contacts, Metal1 along the track, vias to leave
+        lines = {}
+        for column in placed:
+            gx = column["gx"]
+            (pmos, _, pshape, _), (nmos, _, _, _) = column["units"]
+            above = max(pshape["height"], 0.30)
+            half = pmos["l"] / 2
+            shared = pmos["g"] == nmos["g"]
+            for side, unit, track in ((0, pmos, column["tracks"][0]), (1, nmos, column["tracks"][-1])):
+                if shared and side == 1:
+                    continue
+                ty = tracks[track]
+                if shared:
+                    rect("poly", gx - half, above, gx + half, top)
+                elif side == 0:
+                    rect("poly", gx - half, above, gx + half, ty)
+                else:
+                    rect("poly", gx - half, ty, gx + half, top)
+                rect("poly", gx - max(half, 0.15), ty - 0.15, gx + max(half, 0.15), ty + 0.15)
+                rect("cont", gx - 0.08, ty - 0.08, gx + 0.08, ty + 0.08)
+                lines.setdefault((unit["g"], track), []).append(gx)
+        for (net, track), xs in lines.items():
+            ty = tracks[track]
+            stops = list(xs)
+            # a net with an output joins its Metal2 line; a port leaves on its own via
+            spot = None
+            if net in row["gate_exits"]:
+                exit_x = placed[row["gate_exits"][net]]["gx"]
+                rect("m1", exit_x - 0.18, ty - 0.13, exit_x + 0.18, ty + 0.13)
+                via(exit_x, ty)
+                pins.append((net, X(exit_x), base + ty - 0.145, "up"))
+            if net in outputs and len(outputs[net]) == 2:
+                spot = outputs[net][1]
+            elif net in row["ports"]:
+                column, offset = row["gate_vias"].get((net, track), (None, 0.0))
+                spot = sum(xs) / len(xs) if column is None else placed[column]["gx"] + offset
+            if spot is not None:
+                stops.append(spot)
+                rect("m1", spot - 0.18, ty - 0.13, spot + 0.18, ty + 0.13)
+                via(spot, ty)
+                if net in row["ports"] and not (net in outputs and len(outputs[net]) == 2):
+                    down = track == 0 or net in row["down"] or (net, track) in row["down"]
+                    pins.append((net, X(spot), base + ty + (0.145 if down else -0.145), "down" if down else "up"))
+            rect("m1", min(stops) - 0.13, ty - 0.08, max(stops) + 0.13, ty + 0.08)
+
+        return pins, X(extent), rails[1][1]
+
     def row_pins(row, x, base, cell=None, bare=()):
+        if row["kind"] == "cmos":
+            return latch_pins(row, x + row.get("shift", 0.0), base, cell)
         well = "n" if row["kind"] in ("pmos", "pmosHV") else "p"
         x += row.get("shift", 0.0)
         # The supply columns of a railed row join a Metal1 rail above the row,
@@ -271,13 +466,18 @@ def draw(output):
         tall = 0.36
         left = None
         flips = row.get("flips", [False] * len(row["units"]))
+        gaps = row.get("gaps", {})
         for index, (unit, flip) in enumerate(zip(row["units"], flips)):
+            if index in gaps:
+                x, left = x + gaps[index], None
             right = None
             if row.get("reach") and index + 1 < len(row["units"]):
                 width = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])["width"]
-                right = first_column(row["units"][index + 1], x + width + GAP, flips[index + 1]) \
+                right = first_column(row["units"][index + 1], x + width + GAP + gaps.get(index + 1, 0.0),
+                                     flips[index + 1]) \
                     + (row["units"][index + 1]["g"],)
-            unit_pins, width, height, left = device(cell, unit, x, base, flip, left, bare, rail, right, under)
+            unit_pins, width, height, left = device(cell, unit, x, base, flip, left, bare, rail, right, under,
+                                                    row.get("diodes", False), row.get("drop", ()))
             pins += unit_pins
             tall = max(tall, height)
             x += width + GAP
@@ -289,10 +489,18 @@ def draw(output):
                 box(cell, "m1", min(xs) - 0.08, base - 1.05, max(xs) + 0.08, base - 0.85)
         return pins, x + 0.36, tall
 
-    def block(name, rows, device_x0, buses, ports, pitch=PITCH, first=()):
+    def block(name, rows, device_x0, buses, ports, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=()):
         """Rows bottom first, each dict(kind, bulk, units, flips). Buses map a net to (x, layer) of its
-        vertical bus through the periphery. Returns the cell, its height and its channels."""
+        vertical bus through the periphery. Nets paired in apart never take neighbouring tracks, and
+        their risers keep 2.1 um apart. A net in direct joins one pin above a row to one pin below the
+        next row in Metal2 alone, with one jog between the two channels, or just above the lower pin
+        for a net in early. A net in far places its riser near its pin in the highest channel.
+        Returns the cell, its height and its channels."""
         cell = layout.create_cell(name)
+        partner = {}
+        for pair in apart:
+            for a, b in (pair, pair[::-1]):
+                partner.setdefault(a, set()).add(b)
 
         # channels from the pins' x alone
         channels = []
@@ -311,7 +519,7 @@ def draw(output):
                 pins[net] = pins.get(net, 0) + len(xs)
         bare = {net for net in pins if pins[net] < 2 and net not in buses and net not in ports}
         for channel in channels:
-            for net in bare & set(channel["nets"]):
+            for net in (bare | set(direct)) & set(channel["nets"]):
                 del channel["nets"][net]
 
         # risers near the median pin, clear of the buses and of each other
@@ -326,10 +534,12 @@ def draw(output):
             present = [index for index, channel in enumerate(channels) if net in channel["nets"]]
             low, high = min(present), max(present)
             xs = sorted(px for channel in channels for px in channel["nets"].get(net, []))
+            start = min(channels[high]["nets"][net]) if net in far else xs[len(xs) // 2]
             for step in range(800):
-                x = round((xs[len(xs) // 2] + (step + 1) // 2 * 0.21 * (1 if step % 2 else -1)) * 200) / 200
+                x = round((start + (step + 1) // 2 * 0.21 * (1 if step % 2 else -1)) * 200) / 200
                 if all(abs(x - bx) >= (0.60 if other in ("BL", "BLB") else 0.45) for other, (bx, _) in buses.items()) \
-                        and all(abs(x - risers[other]) >= (1.26 if min(high, reaches[other][1]) - max(low, reaches[other][0]) > 2 else 0.84)
+                        and all(abs(x - risers[other]) >= (2.10 if other in partner.get(net, ()) else
+                                                           1.26 if min(high, reaches[other][1]) - max(low, reaches[other][0]) > 2 else 0.84)
                                 or high < reaches[other][0] or low > reaches[other][1]
                                 for other in risers):
                     risers[net], reaches[net] = x, (low, high)
@@ -345,11 +555,19 @@ def draw(output):
                 xs = xs + [x for x in (risers.get(net), buses.get(net, (None,))[0]) if x is not None]
                 x0, x1 = min(xs) - 0.145, max(xs) + 0.145
                 spans[net] = (x0, max(x1, x0 + 0.80))
+            def beside(net, k):
+                # a net never runs on the track next to its complement where their spans overlap
+                tracks = [channel["tracks"][other] for other in partner.get(net, ()) if other in channel["tracks"]]
+                return any(abs(track[0] - k) == 1 and track[1] < spans[net][1] and spans[net][0] < track[2]
+                           for track in tracks)
+
             def pack(net):
                 x0, x1 = spans[net]
-                index = next((k for k, end in enumerate(ends) if end + 0.25 <= x0), len(ends))
-                if index == len(ends):
-                    ends.append(-1e9)
+                index = next((k for k, end in enumerate(ends) if end + 0.25 <= x0 and not beside(net, k)),
+                             None)
+                if index is None:
+                    index = len(ends) + beside(net, len(ends))
+                    ends.extend([-1e9] * (index + 1 - len(ends)))
                 ends[index] = x1
                 channel["tracks"][net] = [index, x0, x1]
 
@@ -389,9 +607,12 @@ def draw(output):
         height = y + 0.20
 
         # devices, wells, implant and thick oxide
+        links = {}
         for index, row in enumerate(rows):
             pins, right, tall = row_pins(row, device_x0, row["base"], cell, bare)
             for net, px, py, side in pins:
+                if net in direct:
+                    links.setdefault(net, []).append((index, side, px, py))
                 channel = channels[2 * index + (side == "up")]
                 if net in channel["nets"]:
                     channel.setdefault("stubs", {}).setdefault(net, []).append((px, py))
@@ -403,6 +624,20 @@ def draw(output):
             if row["kind"] in ("nmosHV", "pmosHV"):
                 margin = 0.93 if row["kind"] == "pmosHV" else 0.58
                 box(cell, "tgo", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+        # direct nets: up from the lower row, across between the channels, up to the next row
+        for net in direct:
+            ends = sorted(links.get(net, []))
+            if len(ends) != 2 or [end[:2] for end in ends] != [(ends[0][0], "up"), (ends[0][0] + 1, "down")]:
+                fail(f"{name}: {net} is not one pin above a row and one below the next")
+            (index, _, x0, y0), (_, _, x1, y1) = ends
+            lower, upper = channels[2 * index + 1], channels[2 * index + 2]
+            jog = round((lower["y0"] + 0.20 + pitch * (lower["count"] - 1) + upper["y0"]) / 2 * 200) / 200
+            if net in early:
+                jog = round((y0 + 0.40) * 200) / 200
+            box(cell, "m2", x0 - 0.10, y0, x0 + 0.10, jog + 0.10)
+            box(cell, "m2", min(x0, x1) - 0.10, jog - 0.10, max(x0, x1) + 0.10, jog + 0.10)
+            box(cell, "m2", x1 - 0.10, jog - 0.10, x1 + 0.10, y1)
 
         # tracks, stubs, vias and risers
         reach = {}
@@ -561,8 +796,8 @@ def draw(output):
             rows.append(dict(kind=kind, bulk=bulk, units=row, rail=True))
         return rows
 
-    def build(name, rows, ports, start=device_x0, pitch=PITCH, first=()):
-        return block(name, rows, start, buses, ports, pitch, first)
+    def build(name, rows, ports, start=device_x0, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=()):
+        return block(name, rows, start, buses, ports, pitch, first, apart, direct, far, early)
 
     def centred(rows):
         """Start of the rows that puts their bit-line pins under the bit-line buses."""
@@ -627,36 +862,72 @@ def draw(output):
         if "VDDH" in (unit["d"], unit["s"], unit["b"]) and unit["kind"] not in ("nmosHV", "pmosHV"):
             fail(f"bl_driver: {unit['name']} is a thin-oxide device on VDDH")
 
-    # Rows bottom first, placed by hand: the VDD latch and clamp select with
-    # their PMOS over their NMOS, the data shifter on VDDH, then the charging,
-    # dump and bleeder devices with the switches between the rails, then the
-    # clamps. Each name ending in ^ is flipped, so the columns that two
-    # neighbours share face each other and are bridged in Metal1. In the
-    # thick-oxide rows a gate on the net of the column beside it is joined to
-    # that column in Metal1: each switch to its isolation node, and in the
-    # shifter one cross-coupled gate to the other side's output. Each
-    # isolation node is one Metal1 line under its row, with no track, because
-    # its every femtofarad lowers the bootstrap of the switch's gate.
-    plan = [("pmos",   "VDD",  "XMWRP XMDEP^ XMDGP^ XMDKP^ XMDKD^ XMDIP XMCB XMCA XMCE^ XMCF^"),
-            ("nmos",   "VSS",  "XMWRN XMDEN^ XMDGN^ XMDKN^ XMDKC^ XMDIN XMCD XMCC^ XMCG XMCH^"),
+    # Rows bottom first, placed by hand: the VDD latch and clamp select, the
+    # data shifter's PMOS on VDDH, then the charging, dump and bleeder devices
+    # with the switches between the rails, then the clamps and the bleeders'
+    # diodes. The latch lies under the shifter it drives, so dq and dqb rise
+    # to it over short risers, and the clamp nodes are the only latch nets
+    # that cross the thick-oxide rows. Each name ending in ^ is flipped, so
+    # the columns that two neighbours share face each other and are bridged
+    # in Metal1. In the thick-oxide rows a gate on the net of the column
+    # beside it is joined to that column in Metal1: each switch to its
+    # isolation node, and in the shifter one cross-coupled gate to the other
+    # side's output. Each isolation node is one Metal1 line under its row,
+    # with no track, because its every femtofarad lowers the bootstrap of the
+    # switch's gate. A word +N leaves N um empty before the next device.
+    #
+    # The bleeder node charges from VDDH through M2 whenever its isolation
+    # node is charged, and the shifter outputs swing the full VDDH, so these
+    # nets take no tracks. Each diode pair sits right above its bleeder's
+    # column, and the diodes tie their gates to their drains in Metal1, so
+    # the bleeder node is one straight Metal2 line. ls and lsb leave the
+    # thick-oxide row from its foot and reach the shifter in Metal2 alone.
+    plan = [("cmos",   "VDD VSS", "XMWRP XMDEP^ XMDGP^ XMDKP^ XMDKD^ XMDIP XMCB XMCA XMCE^ XMCF^ / "
+                                  "XMWRN XMDEN^ XMDGN^ XMDKN^ XMDKC^ XMDIN XMCD XMCC^ XMCG XMCH^"),
             ("pmosHV", "VDDH", "XMSB XMPB XMPA^ XMSA^"),
             ("nmosHV", "VSS",  "XBA1 XMRA^ XMLB XM2A^ XM3A XM3B^ XM2B XMLA^ XMRB XBB1^"),
-            ("nmos",   "VSS",  "XBA3 XBA2 XM4A^ XM4B XBB2^ XBB3^")]
+            ("nmos",   "VSS",  "XBA3 XBA2 +5.77 XM4A^ XM4B +5.77 XBB2^ XBB3^")]
+    # Gate tracks of the latch columns, counted up from the PMOS row: one for a
+    # shared gate, else the PMOS track and the NMOS track. dq and dqb run on
+    # tracks 0 and 2 so that they never lie side by side, and each leaves the
+    # latch from its gate line above the column nearest its shifter gates.
+    latch_tracks = [(3,), (0, 3), (0, 3), (2,), (1, 3), (0,), (0,), (1,), (1,), (2,)]
     named = {unit["name"].upper(): unit for unit in devices}
     placed, driver_rows = set(), []
+
+    def take(word, kind, bulk):
+        unit = named.get(word.rstrip("^"))
+        if unit is None:
+            fail(f"bl_driver: the layout places {word.rstrip('^')}, which the schematic does not hold")
+        if (unit["kind"], unit["b"], unit["m"], unit["ng"]) != (kind, bulk, 1, 1):
+            fail(f"bl_driver: {unit['name']} does not fit its row ({kind} on {bulk}, single finger)")
+        placed.add(word.rstrip("^"))
+        return unit, word.endswith("^")
+
     for kind, bulk, names in plan:
+        if kind == "cmos":
+            pmos_names, nmos_names = (part.split() for part in names.split("/"))
+            columns = [(take(p, "pmos", "VDD"), take(n, "nmos", "VSS"), tracks)
+                       for p, n, tracks in zip(pmos_names, nmos_names, latch_tracks)]
+            if len(columns) != len(latch_tracks) or len(pmos_names) != len(nmos_names):
+                fail("bl_driver: the latch columns and their gate tracks differ in number")
+            driver_rows.append(dict(kind="cmos", bulk=bulk.split(), columns=columns,
+                                    ports=("D", "WR", "WQB", "PHI2", "PHI2B"),
+                                    leave=("dq", "dqb", "clamp_bl", "clamp_blb"), down=("D", "WR", ("PHI2B", 3)),
+                                    gate_vias={("WR", 3): (0, -0.50), ("PHI2", 1): (4, -0.50), ("PHI2B", 3): (4, 0.50)},
+                                    gate_exits={"dq": 6, "dqb": 3}))
+            continue
         thick = kind in ("nmosHV", "pmosHV")
-        row = dict(kind=kind, bulk=bulk, units=[], flips=[], rail=True, reach=thick,
-                   under=("iso_bl", "iso_blb") if kind == "nmosHV" else ())
+        row = dict(kind=kind, bulk=bulk, units=[], flips=[], rail=True, reach=thick, diodes=kind == "nmos",
+                   under=("iso_bl", "iso_blb") if kind == "nmosHV" else (),
+                   drop=("ls", "lsb") if kind == "nmosHV" else ())
         for word in names.split():
-            unit = named.get(word.rstrip("^"))
-            if unit is None:
-                fail(f"bl_driver: the layout places {word.rstrip('^')}, which the schematic does not hold")
-            if (unit["kind"], unit["b"], unit["m"], unit["ng"]) != (kind, bulk, 1, 1):
-                fail(f"bl_driver: {unit['name']} does not fit its row ({kind} on {bulk}, single finger)")
+            if word.startswith("+"):
+                row.setdefault("gaps", {})[len(row["units"])] = float(word[1:])
+                continue
+            unit, flip = take(word, kind, bulk)
             row["units"].append(unit)
-            row["flips"].append(word.endswith("^"))
-            placed.add(word.rstrip("^"))
+            row["flips"].append(flip)
         driver_rows.append(row)
     if set(named) - placed:
         fail(f"bl_driver: no place for {' '.join(sorted(set(named) - placed))}")
@@ -677,9 +948,14 @@ def draw(output):
     driver_ports = [port for port in "D WR WS WQB PHI1 PHI2 PHI2B VDDH".split()
                     if any(port in (unit["d"], unit["g"], unit["s"]) for unit in devices)]
     # The isolation and shifter nodes take the tracks nearest their rows and
-    # place their risers first, then the latch nodes.
+    # place their risers first, then the latch nodes. No net runs beside its
+    # complement. lsb turns away from ls just above the shifter. Each clamp
+    # node's riser is sought from its M4 gate outwards, which keeps the two
+    # clamp tracks from running side by side over the M4 row.
     driver, driver_height, driver_channels = build("bl_driver", driver_rows, driver_ports, 0.0,
-                                                   first=("iso_bl", "iso_blb", "ls", "lsb", "dq", "dqb"))
+                                                   first=("iso_bl", "iso_blb", "ls", "lsb", "dq", "dqb"),
+                                                   apart=COMPLEMENTS, direct=("nba1", "nbb1", "ls", "lsb"),
+                                                   far=("clamp_bl", "clamp_blb"), early=("lsb",))
     blocks.insert(0, ("bl_driver", driver, driver_height, driver_channels, driver_ports))
 
     # ------------------------------------------------------------------------

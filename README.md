@@ -28,47 +28,46 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. Unless a row says otherwise, the figures come from the sign-off run of signoff/konvel.toml and signoff/column_slice.toml made by .ci/run on a clean clone with an empty HOME (SIGNOFF PASS for column_slice; the konvel run ended with the read-margin deck unable to find wl_driver, which the next commit mends, so its bitline_differential figure is from the design run named in the row). In the macro benches the critical column is the extracted slice (capacitance only) and every other block is its schematic, so "extracted" below means the extracted slice in a schematic macro.
+The table below gives the state of every row of the specification and of the project's own rows. The figures of the pattern, write_energy, leakage, control, bl_driver and slice benches come from design runs (`signoff sim`, one bench at one corner) of the revision that holds this README; the sign-off run of CI on a clean clone runs the same decks at the same corners. The sense_offset and bitline_differential figures come from the previous revision, whose decks and blocks they use are unchanged. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
 | pattern_typical, read-back errors | 0 | 0 | tt | extracted | met |
 | pattern, read-back errors | 0 | 0 | all five corners | extracted | met |
-| bitline_swing | at least 95% | 51.6% | ss (sf 90.9%) | extracted | not met, pending |
-| clamped_rail | at most 10% | 4.12% | ff | extracted | met |
+| bitline_swing | at least 95% | 99.40% | ss | extracted | met |
+| clamped_rail | at most 10% | 4.13% | ff | extracted | met |
 | bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
-| column_write_energy | at most 100 fJ | 76.3 fJ | tt | extracted | met |
+| column_write_energy | at most 100 fJ | 128.8 fJ | tt | extracted | not met, pending |
 | energy_ratio | at most 0.8 | none | | model | model not built, pending |
 | model_agreement | at most 10% | none | | model | model not built, pending |
-| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice |
-| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met in the design run of read_margin at ss with 30 samples, through wl_driver; pending on the extracted slice |
+| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck (CI run of commit 779bb2e), pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
+| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met in a design run of read_margin at ss through wl_driver (commit a0996d9), pending on the extracted slice |
 | energy_ratio_stretch | at most 0.55 | none | | model | stretch, model not built |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
-| write_after_idle (own) | at most 100 fJ | 99.85 fJ | tt | extracted | met |
+| write_after_idle (own) | at most 100 fJ | 164.9 fJ | tt | extracted | not met, pending |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
-| driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
-| bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met |
-| decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met |
+| driver_previous_operation (own) | 0 pulses | 0 | tt, ss | schematic | met |
+| bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met (CI run of commit 779bb2e, block unchanged) |
+| decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met (CI run of commit 779bb2e, blocks unchanged) |
 | control_windows (own) | 0 errors | 0 | all five corners | schematic | met |
-| cell_write (own) | 1 | 1 | all five corners | schematic | met |
-| bitline_64_cells (slice) | at most 65 fF | 64.1 fF | ss | extracted | met |
+| cell_write (own) | 1 | 1 | all five corners | schematic | met (CI run of commit 779bb2e, block unchanged) |
+| bitline_64_cells (slice) | at most 65 fF | 63.9 fF | ss | extracted | met |
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
+| slice_changed_swing (slice) | at least 95% | 98.98% | ss | extracted | met |
 
-The pattern bench prints these figures at each corner in the same run.
+The pattern bench prints these figures at each corner.
 
 | Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles |
 |--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|
-| tt, 1.20 V, 27 C | 0 | 99.97 | 99.99 | 3.63 | 2.61 | 0 |
-| ss, 1.08 V, 0 C | 0 | 51.65 | 99.97 | 3.44 | 2.36 | 0 |
-| ff, 1.32 V, 85 C | 0 | 99.96 | 99.97 | 4.12 | 2.83 | 0 |
-| sf, 1.08 V, 0 C | 0 | 90.93 | 99.98 | 3.95 | 2.38 | 0 |
-| fs, 1.32 V, 85 C | 0 | 99.96 | 99.98 | 3.70 | 2.82 | 0 |
+| tt, 1.20 V, 27 C | 0 | 99.99 | 99.99 | 3.74 | 2.61 | 0 |
+| ss, 1.08 V, 0 C | 0 | 99.40 | 99.96 | 3.47 | 2.36 | 0 |
+| ff, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 4.13 | 2.83 | 0 |
+| sf, 1.08 V, 0 C | 0 | 99.96 | 99.98 | 3.96 | 2.38 | 0 |
+| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.62 | 2.82 | 0 |
 
-At ss and sf the writes whose data changed from the previous write fall short, while writes of unchanged data reach 99.1 to 100% of the phase. The drawn data-latch nodes of bl_driver carry 8 to 10 fF of wiring, so the latch and its current-limited level shifter flip about 3 ns after PHI2 rises and the new rail's isolation node is only partly charged when PHI1 rises. On the schematic the same bench reached 99.77% at ss.
+The write_energy bench at tt splits the 128.8 fJ per written column as follows: phases 17.3 fJ (2.9 fJ of it in the 5 ohm source resistance), VDD 37.9 fJ and VDDH 73.6 fJ, or by block, column 114.8 fJ, control 7.7 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.1 fJ and source resistance 2.9 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 164.9 fJ per column, an unchanged one 109.4 fJ, and an idle cycle 6.2 fJ. With bare schematics in the copy of the other 63 columns the macro gave 81.7 fJ at the sizes before Design Failures, section 1.20; the drawn driver's wiring accounts for the difference (Design Failures, sections 4.4 and 5.15). Bench slice_changed gives 100.35 fJ for a changed write of the drawn column alone at tt (phase 18.7, VDD 17.8, VDDH 63.8 fJ). The leakage bench at ff and 85 C gives a macro standby of 10.0 uA from VDD and 5 nA from VDDH with the phases stopped after a CS = 0 cycle (13.2 uW), and 18.8 uA from VDDH with the drivers left armed (60.3 uW). The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
-The write_energy bench at tt in the same run splits the 76.3 fJ per written column as follows: phases 13.4 fJ (2.5 fJ of it in the 5 ohm source resistance), VDD 17.9 fJ and VDDH 44.9 fJ, or by block, column 65.3 fJ, control 4.9 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks 0.2 fJ and source resistance 2.5 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 99.85 fJ per column, an unchanged one 77.4 fJ, and an idle cycle 4.1 fJ. The first cut cost 108.8 fJ for a changed write and 226 fJ for a changed write after a CS = 0 cycle (schematic). The leakage bench at ff and 85 C in the same run gives a macro standby of 8.40 uA from VDD and 5.1 nA from VDDH with the phases stopped after a CS = 0 cycle (11.1 uW), and 18.7 uA from VDDH with the drivers left armed (57.9 uW, extracted slice). The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
-
-The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3010 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
+The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3197 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
 
 ![Column slice](doc/column_slice.png)
 
@@ -93,7 +92,7 @@ The other targets are listed below.
 | `make test` | the unit tests alone |
 | `make bench BENCH=NAME CORNER=ss` | one bench at one corner, while designing |
 | `make layout` | draws the column slice into build/layout/column_slice.gds (never committed) |
-| `make column_load` | writes circuits/column_load.spice, the load of the other 48 cells, from the slice's extraction, after a layout change |
+| `make loads` | writes circuits/column_load.spice (the other 48 cells) and circuits/bl_driver_drawn.spice and circuits/sense_amp_drawn.spice (the other 63 columns' drivers and sense amplifiers with their drawn wiring) from the slice's extraction, after a layout change |
 | `make crossings` | runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst |
 
 ## 4 Files
@@ -102,9 +101,9 @@ The files of the project are listed below.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the estimated wire and row loads, and the generated load of the other 48 cells of the critical column |
+| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the estimated wire and row loads, and the files generated from the slice's extraction: the load of the other 48 cells of the critical column, and bl_driver and sense_amp with their drawn wiring for the other 63 columns |
 | benches/ | ngspice decks, one a bench, and the pattern's definition with its generated stimulus |
-| layout/ | KLayout Python that draws the column slice from the kit's PCells, its picture, and the generator of the column load |
+| layout/ | KLayout Python that draws the column slice from the kit's PCells, its picture, and the generators of the column load and of the blocks with their drawn wiring |
 | konvel/ | Python: the pattern generator and runner, the waveform measurements of the pattern and write-energy benches, and the crossed-corner runner |
 | tests/ | unit tests of the Python, with their inputs in tests/cases, and the planted layout fault in tests/faults |
 | signoff/ | the sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the copy of the locked limits and the pending list |
