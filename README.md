@@ -28,7 +28,7 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures of the pattern, write_energy, leakage, control, bl_driver and slice benches come from design runs (`signoff sim`, one bench at one corner) of the revision that holds this README; the sign-off run of CI on a clean clone runs the same decks at the same corners. The sense_offset and bitline_differential figures come from the previous revision, whose decks and blocks they use are unchanged. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from the sign-off run that .ci/run made on a clean clone with an empty HOME at commit 44f5956 (SIGNOFF PASS for column_slice, SIGNOFF OPEN for konvel with only the rows of signoff/pending open, 46 minutes on 8 cores), whose circuits, layout and benches this revision keeps. The leakage, bl_driver and slice_changed figures and the energy split below come from design runs (`signoff sim`, one bench at one corner) of the same circuits, which printed the same figures as CI wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
@@ -40,17 +40,17 @@ The table below gives the state of every row of the specification and of the pro
 | column_write_energy | at most 100 fJ | 128.8 fJ | tt | extracted | not met, pending |
 | energy_ratio | at most 0.8 | none | | model | model not built, pending |
 | model_agreement | at most 10% | none | | model | model not built, pending |
-| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck (CI run of commit 779bb2e), pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
-| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met in a design run of read_margin at ss through wl_driver (commit a0996d9), pending on the extracted slice |
+| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
+| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver, pending on the extracted slice |
 | energy_ratio_stretch | at most 0.55 | none | | model | stretch, model not built |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
 | write_after_idle (own) | at most 100 fJ | 164.9 fJ | tt | extracted | not met, pending |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
-| driver_previous_operation (own) | 0 pulses | 0 | tt, ss | schematic | met |
-| bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met (CI run of commit 779bb2e, block unchanged) |
-| decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met (CI run of commit 779bb2e, blocks unchanged) |
+| driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
+| bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met |
+| decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met |
 | control_windows (own) | 0 errors | 0 | all five corners | schematic | met |
-| cell_write (own) | 1 | 1 | all five corners | schematic | met (CI run of commit 779bb2e, block unchanged) |
+| cell_write (own) | 1 | 1 | all five corners | schematic | met |
 | bitline_64_cells (slice) | at most 65 fF | 63.9 fF | ss | extracted | met |
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
 | slice_changed_swing (slice) | at least 95% | 98.98% | ss | extracted | met |
@@ -65,7 +65,7 @@ The pattern bench prints these figures at each corner.
 | sf, 1.08 V, 0 C | 0 | 99.96 | 99.98 | 3.96 | 2.38 | 0 |
 | fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.62 | 2.82 | 0 |
 
-The write_energy bench at tt splits the 128.8 fJ per written column as follows: phases 17.3 fJ (2.9 fJ of it in the 5 ohm source resistance), VDD 37.9 fJ and VDDH 73.6 fJ, or by block, column 114.8 fJ, control 7.7 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.1 fJ and source resistance 2.9 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 164.9 fJ per column, an unchanged one 109.4 fJ, and an idle cycle 6.2 fJ. With bare schematics in the copy of the other 63 columns the macro gave 81.7 fJ at the sizes before Design Failures, section 1.20; the drawn driver's wiring accounts for the difference (Design Failures, sections 4.4 and 5.15). Bench slice_changed gives 100.35 fJ for a changed write of the drawn column alone at tt (phase 18.7, VDD 17.8, VDDH 63.8 fJ). The leakage bench at ff and 85 C gives a macro standby of 10.0 uA from VDD and 5 nA from VDDH with the phases stopped after a CS = 0 cycle (13.2 uW), and 18.8 uA from VDDH with the drivers left armed (60.3 uW). The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+The write_energy bench at tt splits the 128.8 fJ per written column as follows: phases 17.3 fJ (2.9 fJ of it in the 5 ohm source resistance), VDD 37.9 fJ and VDDH 73.6 fJ, or by block, column 114.8 fJ, control 7.7 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.1 fJ and source resistance 2.9 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 164.9 fJ per column, an unchanged one 109.4 fJ, and an idle cycle 6.2 fJ. With bare schematics in the copy of the other 63 columns the macro gave 81.7 fJ at the sizes before Design Failures, section 1.20; the drawn driver's wiring accounts for the difference (Design Failures, sections 4.4 and 5.15). Bench slice_changed gives 100.35 fJ for a changed write of the drawn column alone at tt (phase 18.7, VDD 17.8, VDDH 63.8 fJ). The leakage bench at ff and 85 C gives a macro standby of 10.0 uA from VDD and 5 nA from VDDH with the phases stopped after a CS = 0 cycle (13.2 uW), and 18.8 uA from VDDH with the drivers left armed (60.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on these circuits (doc/crossings.rst, schematic): all 162 runs met every row that uses their figures. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
 The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3197 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
 
@@ -83,7 +83,7 @@ Run the project's tests, then the whole sign-off of every configuration in signo
 
     make check
 
-The sign-off runs three benches at a time, because each pattern corner starts three ngspice; on 8 cores `make check` takes about 40 minutes.
+The sign-off runs three benches at a time, because each pattern corner starts three ngspice; on 8 cores `make check` takes about 46 minutes.
 
 The other targets are listed below.
 
