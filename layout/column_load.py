@@ -7,8 +7,10 @@
 # (build/signoff/column_slice/netlists/column_array.spice).
 
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist_text import NetlistError, logical_lines, number  # noqa: E402
 
 LINES = ("BL", "BLB")
 SECTIONS = 4
@@ -17,35 +19,13 @@ CELL_HEIGHT = 3.0           # um, one cell pitch along the line
 LINE_WIDTH = 0.20           # um, Metal4 bit line in the cell
 METAL4_SHEET = 0.089        # ohm per square
 
-
-class LoadError(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise LoadError(f"cannot read the value {text}")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}.get(match.group(2).lower())
-    if scale is None:
-        raise LoadError(f"cannot read the unit of {text}")
-    return float(match.group(1)) * scale
+LoadError = NetlistError
 
 
 def read_extracted(path):
     """Returns the capacitance of each line to fixed nets, the capacitance between the lines, and
     the access devices on each line as (model, w, l, ad, pd)."""
-    if not os.path.exists(path):
-        raise LoadError(f"no extracted netlist {path}")
-    lines, ports = [], None
-    for raw in open(path):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines, ports = logical_lines(path), None
     fixed = {net: 0.0 for net in LINES}
     between = 0.0
     devices = {net: [] for net in LINES}

@@ -6,42 +6,15 @@
 # e.g. python3 layout/drawn_wiring.py build/extracted/column_slice.spice bl_driver xdriver circuits/bl_driver_drawn.spice
 
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist_text import NetlistError, logical_lines, number  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SMALLEST = 1e-18            # F, couplings below this are dropped
 
-
-class WiringError(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise WiringError(f"cannot read the value {text}")
-    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}.get(match.group(2).lower())
-    if scale is None:
-        raise WiringError(f"cannot read the unit of {text}")
-    return float(match.group(1)) * scale
-
-
-def logical_lines(path):
-    if not os.path.exists(path):
-        raise WiringError(f"no netlist {path}")
-    lines = []
-    for raw in open(path):
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError(f"{path} starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+WiringError = NetlistError
 
 
 def read_block(path, block):
