@@ -336,3 +336,13 @@ reviewer with no part in the design.
      - Not covered yet: the rows sense_offset and bitline_differential are
        judged on column decks with the schematic sense amplifier (pending,
        extracted_read_rows).
+   * - D5
+     - The copy's devices and the access devices of the column load kept
+       the kit's default pre_layout = 1, so the models' own estimate of gate
+       overlap and fringe came on top of the extracted wiring that already
+       holds it. The copy's driver took 72.4 fJ of VDDH on a changed write
+       where the extracted slice's own driver took 62.9 fJ (tt).
+     - serious
+     - layout/drawn_wiring.py and layout/column_load.py write pre_layout = 0
+       on every MOS, as the extraction does (Design Failures, section 4.5).
+     - Unit tests of both generators, bench write_energy.

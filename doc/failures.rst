@@ -355,6 +355,58 @@ is now in the design. Figures are from schematic runs of the named bench.
    window is met at all five corners. A write cycle costs 540 fJ of VDD in
    the control at tt against 524 fJ.
 
+3.10 Smaller squaring stages that lost timing
+   control, bench control at tt and ss: before the stages of 3.14 were
+   kept, these were run and not kept. A PHI2 chain of 0.6/1.2 um (or
+   0.6/1.4 um) then 0.8/1.6 um cost 310.0 and 310.8 fJ an idle cycle at tt,
+   but PHI2B fell 26 and 31 ps later at ss. A chain of 0.7/1.4 then 0.9/1.8
+   um saved 1.4 fJ more at ss, but PHI2B fell 13 ps later. A PHI1 chain of
+   0.8/1.6 then 1.2/2.4 um with a PRE stage of 1.5/3 um left PRE 73 ps to
+   spare at 0.2 VDD at ss against 89 ps, and one of 0.6/1.2 then 1/2 um with
+   PRE at 1.8/3.6 um cost 305.6 fJ idle but left 78 ps. The PCB NAND with a
+   0.3 um PHI2 NMOS brought PCB to 0.2 VDD 18 ps after 7.0 ns at ss (three
+   window errors), so that device is 0.5 um.
+
+3.11 WS charged from VDD or from WQB
+   control, bench control at tt and ss: a 2 or 5 um thick-oxide NMOS from
+   VDD to WS, gated by ws_true, cut the VDDH of a write after an idle cycle
+   by 24 or 38 fJ but raised its VDD by 24 or 44 fJ, because its VDD gate
+   stops it near VDD - Vth, and ws_delay at ss grew from 1540 to 1550 and
+   1570 ps. Sharing WQB's charge into WS through a thin-oxide diode and a
+   3 um thick-oxide NMOS on ws_true gave 1544.9 against 1545.1 fJ, with
+   ws_delay at ss 1580 ps. A return path from WS to VDD through two
+   thick-oxide PMOS gated by wsh_b and wsh opened while ws2p was still on
+   and shorted VDDH to VDD: the VDDH at the end of a write rose from 194.7
+   to 304.3 and 414.8 fJ, and WS fell 98 and 201 ps later at tt. All three
+   were reverted.
+
+3.12 Narrower WS pull-down
+   control, bench control at tt and ss: ws2n at 2 or 1.5 um in place of 3
+   um saved 22 or 33 fJ of VDDH at the end of a write, but WS fell 190 ps
+   later at tt, which also lengthens the overlap of section 1.14, and at
+   1.5 um WS reached 0.1 VDDH 30 ps after 8.0 ns at ss (two window errors).
+   Not kept.
+
+3.13 Wide devices in one finger
+   control, bench control at ss: drawn as one finger, the 6 um wsh_b
+   pull-down brought WS to 0.9 VDDH 110 ps later (1530 against 1420 ps).
+   The wide devices are now in fingers. The PCB PMOS at 7 um in four
+   fingers brought PCB to 0.9 VDD 6 ps after 10.0 ns at ss (three window
+   errors), so it stays at 10 um.
+
+3.14 Control clock energy still over its budget
+   control, benches control (all five corners) and write_energy (tt): the
+   PCB NAND now takes PHI2 directly, the read flag is set only in reads,
+   the PHI2 chain is 0.8/1.6 then 1/2 um, the PHI1 chain 0.7/1.4 then
+   1.1/2.2 um with PRE at 1.8/3.6 um and PHI1B at 0.4/0.8 um, and the wide
+   devices are drawn in fingers. An idle cycle costs 308.4 fJ at tt against
+   351.5 fJ, a write after an idle cycle 495.9 fJ of VDD and 1014.8 fJ of
+   VDDH against 540.4 and 1047.3 fJ, and every window is met at all five
+   corners with no margin narrower than before. In bench write_energy the
+   control costs 6.37 fJ a column against 7.06 fJ (budget 4 fJ), and
+   column_fj fell from 115.4 to 114.65 fJ. Of the idle cycle, 202 fJ is the
+   fixed load of PRE, PHI1B and PHI2B.
+
 4 Macro
 -------
 
@@ -402,6 +454,19 @@ is now in the design. Figures are from schematic runs of the named bench.
    10 fF at VDD, shifter nodes of 2.1 to 2.4 fF and a bleeder node of 5.2 fF
    at VDDH. The copy keeps the drawn wiring, so column_write_energy and
    write_after_idle are no longer met (signoff/pending).
+
+4.5 Layout estimate of the kit's models counted twice in the copy
+   konvel, bench write_energy at tt: the devices of bl_driver_drawn and
+   sense_amp_drawn, and the access devices of column_load, kept the kit's
+   default pre_layout = 1, under which the MOS models add their own estimate
+   of gate overlap and fringe, while the extracted wiring on the same nets
+   already holds both. A copy of bl_driver_drawn driven beside the extracted
+   slice with the same edges (slice_changed deck, tt) took 72.4 fJ of VDDH on
+   a changed write where the slice's own driver took 62.9 fJ, and 49.9 fJ
+   with no wiring at all. With pre_layout = 0 written by both generators, as
+   the extraction writes it, column_fj fell from 128.76 to 115.45 fJ and
+   changed_after_idle_fj from 164.88 to 148.99 fJ (design runs on the
+   circuits of the time).
 
 5 Layout
 --------

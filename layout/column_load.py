@@ -95,6 +95,8 @@ def render(values, source):
             "* Four sections, each a quarter of three times the extracted load of the 16",
             "* drawn cells (Konvel Architecture, section 8). Only capacitance is",
             "* extracted, so each section's resistance is its Metal4 line as drawn.",
+            "* The access devices carry pre_layout=0, as the extraction does, so that",
+            "* the models' own overlap and fringe estimate is not counted twice.",
             "",
             ".subckt column_load BL BLB VSS",
             ""]
@@ -111,7 +113,7 @@ def render(values, source):
                 name = f"X{net}{index}{'abcdefgh'[group]}"
                 text.append(f"{name:8s}{node + str(index):7s}VSS VSS VSS {model} "
                             f"w={w * 1e6:.3f}u l={l * 1e6:.3f}u ad={area * 1e12:.4f}p pd={perimeter * 1e6:.3f}u "
-                            f"as={area * 1e12:.4f}p ps={perimeter * 1e6:.3f}u m={count}")
+                            f"as={area * 1e12:.4f}p ps={perimeter * 1e6:.3f}u m={count} pre_layout=0")
         text.append("")
     text.append(".ends column_load")
     return "\n".join(text) + "\n"

@@ -42,7 +42,7 @@ def test_written_load_names_its_generator(tmp_path):
     assert ".subckt column_load BL BLB VSS" in text
     assert "CBL4    bl4    VSS    2.250f" in text
     assert "CBLB1   blb1   VSS    1.125f" in text
-    assert text.count(" m=3") == 8
+    assert text.count(" m=3 pre_layout=0") == 8
 
 
 # Inputs that must fail
