@@ -136,7 +136,7 @@ meas tran boot_bl  max v(xdut.xdriver.iso_bl)
 meas tran boot_blb max v(xdut.xdriver.iso_blb)
 let boot_max_v = max(boot_bl, boot_blb)
 
-* column energy of the last write: PHI2(3) and PHI1(4)
+* column energy of the last write, of 1: PHI2(3) and PHI1(4)
 let p_phase = -(v(phi1_s) * i(vphi1) + v(phi2_s) * i(vphi2))
 let p_vdd   = -v(vdd) * i(vdd)
 let p_vddh  = -v(vddh) * i(vddh)
@@ -147,6 +147,15 @@ let write_phase_fj = 1e15 * e_phase
 let write_vdd_fj   = 1e15 * e_vdd
 let write_vddh_fj  = 1e15 * e_vddh
 let write_fj = write_phase_fj + write_vdd_fj + write_vddh_fj
+
+* the write before it, of 0: PHI2(2) and PHI1(3)
+meas tran e0_phase integ p_phase from=25n to=35n
+meas tran e0_vdd   integ p_vdd   from=25n to=35n
+meas tran e0_vddh  integ p_vddh  from=25n to=35n
+let zero_phase_fj = 1e15 * e0_phase
+let zero_vdd_fj   = 1e15 * e0_vdd
+let zero_vddh_fj  = 1e15 * e0_vddh
+let zero_fj = zero_phase_fj + zero_vdd_fj + zero_vddh_fj
 echo "errors = $&errors"
 echo "swing_pct = $&swing_pct"
 echo "boot_max_v = $&boot_max_v"
@@ -154,6 +163,10 @@ echo "write_fj = $&write_fj"
 echo "write_phase_fj = $&write_phase_fj"
 echo "write_vdd_fj = $&write_vdd_fj"
 echo "write_vddh_fj = $&write_vddh_fj"
+echo "zero_fj = $&zero_fj"
+echo "zero_phase_fj = $&zero_phase_fj"
+echo "zero_vdd_fj = $&zero_vdd_fj"
+echo "zero_vddh_fj = $&zero_vddh_fj"
 .endc
 
 .end

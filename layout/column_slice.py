@@ -209,8 +209,13 @@ def draw(output):
                 pins.append((net, px, y + 0.295, "down"))
                 continue
             if rail is not None and net == rail[0]:
+                # a column that the next device bridges below meets the bridge, leaving no notch
+                low = y + top - 0.30
+                if right is not None and right[0] == net and column == len(shape["contacts"]) - 1 \
+                        and low - (y + 0.28) < 0.18:
+                    low = y + 0.03
                 if cell is not None:
-                    box(cell, "m1", px - 0.155, y + top - 0.30, px + 0.155, rail[1])
+                    box(cell, "m1", px - 0.155, low, px + 0.155, rail[1])
                 continue
             if under is not None and net in under:
                 if cell is not None:
@@ -235,10 +240,13 @@ def draw(output):
             routed, left = True, None
             if cell is not None:
                 box(cell, "m1", right[1] - 0.08, y - 0.62, right[1] + 0.08, y + 0.03)
-                box(cell, "m1", gx, y - 0.62, right[1] + 0.08, y - 0.26)
+                box(cell, "m1", gx, y - 0.52, right[1] + 0.08, y - 0.36)
         # A cross-coupled neighbour takes this gate from its first column in Metal2. The Metal2
         # passes below the Metal1 link of the other gate, because the two nets swing apart.
         crossed = not routed and right is not None and right[0] == unit["g"] and right[3] == last
+        # the neighbour's Metal1 link drops beside this gate pad, so the pad moves 0.15 um away from it
+        if crossed:
+            gx = round((gx - 0.15) * 200) / 200
         if crossed and cell is not None:
             box(cell, "m2", gx - 0.10, y - 1.05, gx + 0.10, y - 0.295)
             box(cell, "m2", gx - 0.10, y - 1.05, right[1] + 0.10, y - 0.85)
@@ -250,14 +258,15 @@ def draw(output):
             box(cell, "poly", poly[0], y - 0.60, poly[1], y - 0.07)
             box(cell, "cont", gx - 0.08, y - 0.52, gx + 0.08, y - 0.36)
             box(cell, "m1", gx - 0.13, y - 0.62, gx + 0.13, y - 0.26)
+            # gate links are minimum lines level with the contact, clear of the pads around them
             if routed and left is not None:
                 box(cell, "m1", left[1] - 0.08, y - 0.62, left[1] + 0.08, y + 0.03)
-                box(cell, "m1", left[1] - 0.08, y - 0.62, gx, y - 0.26)
+                box(cell, "m1", left[1] - 0.08, y - 0.52, gx, y - 0.36)
             elif not routed and unit["g"] not in bare:
                 box(cell, "via1", gx - 0.095, y - 0.535, gx + 0.095, y - 0.345)
             if joined is not None:
                 box(cell, "m1", joined - 0.08, y - 0.62, joined + 0.08, y + 0.15)
-                box(cell, "m1", min(joined, gx) - 0.08, y - 0.62, max(joined, gx) + 0.08, y - 0.26)
+                box(cell, "m1", min(joined, gx) - 0.08, y - 0.52, max(joined, gx) + 0.08, y - 0.36)
         if not routed and not crossed:
             pins.append((unit["g"], gx, y - 0.295, "down"))
         last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
@@ -301,7 +310,8 @@ def draw(output):
     # vertical. A shared gate is one poly line across the gap between the rows.
     # Gate contacts sit on four Metal1 tracks in the gap, and every output
     # joins its two rows in one short Metal2 line. Only the ports, the latch
-    # nodes towards the shifter and the clamp nodes leave the latch.
+    # nodes towards the shifter and the clamp nodes leave the latch. The
+    # supply rails stand 0.38 um off the rows, clear of the output pads.
 
     LATCH_TRACKS = (0.32, 0.77, 1.22, 1.67)   # gate tracks over the tallest PMOS, 0.18 um clear in Metal1
 
@@ -336,7 +346,7 @@ def draw(output):
             rect("via1", vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
 
         rows_y = (0.0, top)
-        rails = ((-0.48, -0.18), (top + tall[1] + 0.18, top + tall[1] + 0.48))
+        rails = ((-0.68, -0.38), (top + tall[1] + 0.38, top + tall[1] + 0.68))
         supplies = (row["bulk"][0], row["bulk"][1])
         pins, outputs, bridged = [], {}, set()
 
@@ -380,7 +390,9 @@ def draw(output):
         rect("nwell", -1.64, -0.31, extent, tall[0] + 0.40)
         rect("psd", placed[0]["gx"] - first[3] - 0.18, -0.30, extent - 0.13, tall[0] + 0.30)
 
-        # outputs: a via in each row and one Metal2 line between them
+        # outputs: a via in each row and one Metal2 line between them. A net in
+        # turns rises at its PMOS column and turns at the NMOS row, away from a
+        # gate exit beside its NMOS column.
         for net, ends in outputs.items():
             if len(ends) < 2 and net not in row["ports"] and net not in row["leave"]:
                 continue
@@ -389,7 +401,12 @@ def draw(output):
                 if (net, side) not in bridged:
                     rect("m1", vx - 0.155, y, vx + 0.155, y + 0.30)
                 via(vx, y + 0.15)
-            if len(ends) == 2:
+            if len(ends) == 2 and net in row["turns"]:
+                low, high = ends[0], ends[1]
+                rect("m2", low - 0.10, 0.0, low + 0.10, top + 0.25)
+                rect("m2", min(low, high) - 0.15, top + 0.05, max(low, high) + 0.15, top + 0.25)
+                rect("m2", high - 0.10, top + 0.05, high + 0.10, top + 0.30)
+            elif len(ends) == 2:
                 low, high = ends[0], ends[1]
                 rect("m2", high - 0.10, 0.0, high + 0.10, top + 0.30)
                 rect("m2", min(low, high) - 0.15, 0.05, max(low, high) + 0.15, 0.25)
@@ -457,7 +474,7 @@ def draw(output):
         if row.get("rail"):
             tall = max([0.36] + [max(variant(unit["kind"], unit["w"], unit["l"], unit["ng"])["height"], 0.30)
                                  for unit in row["units"]])
-            rail = (row["bulk"], base + tall + 0.55)
+            rail = (row["bulk"], base + tall + row.get("rail_gap", 0.55))
         # Nets named under join in Metal1 below the gate pads, with no track.
         under = {net: [] for net in row.get("under", ())}
         start = x
@@ -468,8 +485,9 @@ def draw(output):
         flips = row.get("flips", [False] * len(row["units"]))
         gaps = row.get("gaps", {})
         for index, (unit, flip) in enumerate(zip(row["units"], flips)):
+            # a gap under 1 um keeps the links between the two devices
             if index in gaps:
-                x, left = x + gaps[index], None
+                x, left = x + gaps[index], left if gaps[index] < 1.0 else None
             right = None
             if row.get("reach") and index + 1 < len(row["units"]):
                 width = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])["width"]
@@ -486,21 +504,27 @@ def draw(output):
             box(cell, "m1", start + 0.025, rail[1] - 0.30, x + 0.335, rail[1])
         for net, xs in under.items():
             if len(xs) > 1 and cell is not None:
-                box(cell, "m1", min(xs) - 0.08, base - 1.05, max(xs) + 0.08, base - 0.85)
+                box(cell, "m1", min(xs) - 0.08, base - 1.05, max(xs) + 0.08, base - 0.89)
         return pins, x + 0.36, tall
 
-    def block(name, rows, device_x0, buses, ports, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=()):
+    def block(name, rows, device_x0, buses, ports, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=(),
+              quiet=(), rising=(), together=(), alone=()):
         """Rows bottom first, each dict(kind, bulk, units, flips). Buses map a net to (x, layer) of its
         vertical bus through the periphery. Nets paired in apart never take neighbouring tracks, and
         their risers keep 2.1 um apart. A net in direct joins one pin above a row to one pin below the
         next row in Metal2 alone, with one jog between the two channels, or just above the lower pin
-        for a net in early. A net in far places its riser near its pin in the highest channel.
-        Returns the cell, its height and its channels."""
+        for a net in early. A net in far places its riser near its pin in the highest channel. The riser
+        of a net in quiet keeps 0.70 um from the supply buses. A bus in rising starts at its lowest
+        channel here, so risers wholly below it keep no distance from it. Risers of two nets paired in
+        together, which swing the same way, may run 0.84 um apart over any length. A net in alone takes
+        the next track after those in first, and the tracks beside it stay empty along its span. Returns
+        the cell, its height and its channels."""
         cell = layout.create_cell(name)
-        partner = {}
-        for pair in apart:
-            for a, b in (pair, pair[::-1]):
-                partner.setdefault(a, set()).add(b)
+        partner, alike = {}, {}
+        for pairs, table in ((apart, partner), (together, alike)):
+            for pair in pairs:
+                for a, b in (pair, pair[::-1]):
+                    table.setdefault(a, set()).add(b)
 
         # channels from the pins' x alone
         channels = []
@@ -528,6 +552,17 @@ def draw(output):
             for net in channel["nets"]:
                 count[net] = count.get(net, 0) + 1
         risers, reaches = {}, {}
+        bottom = {net: min(index for index, channel in enumerate(channels) if net in channel["nets"])
+                  for net in rising if any(net in channel["nets"] for channel in channels)}
+
+        def clear(net, x, high):
+            for other, (bx, _) in buses.items():
+                if other in bottom and high < bottom[other]:
+                    continue
+                if abs(x - bx) < (0.60 if other in ("BL", "BLB") else 0.70 if net in quiet else 0.45):
+                    return False
+            return True
+
         for net in sorted(count, key=lambda n: (list(first).index(n) if n in first else len(first), -count[n])):
             if net in buses or count[net] < 2:
                 continue
@@ -537,9 +572,10 @@ def draw(output):
             start = min(channels[high]["nets"][net]) if net in far else xs[len(xs) // 2]
             for step in range(800):
                 x = round((start + (step + 1) // 2 * 0.21 * (1 if step % 2 else -1)) * 200) / 200
-                if all(abs(x - bx) >= (0.60 if other in ("BL", "BLB") else 0.45) for other, (bx, _) in buses.items()) \
+                if clear(net, x, high) \
                         and all(abs(x - risers[other]) >= (2.10 if other in partner.get(net, ()) else
-                                                           1.26 if min(high, reaches[other][1]) - max(low, reaches[other][0]) > 2 else 0.84)
+                                                           1.26 if min(high, reaches[other][1]) - max(low, reaches[other][0]) > 2
+                                                           and other not in alike.get(net, ()) else 0.84)
                                 or high < reaches[other][0] or low > reaches[other][1]
                                 for other in risers):
                     risers[net], reaches[net] = x, (low, high)
@@ -556,8 +592,9 @@ def draw(output):
                 x0, x1 = min(xs) - 0.145, max(xs) + 0.145
                 spans[net] = (x0, max(x1, x0 + 0.80))
             def beside(net, k):
-                # a net never runs on the track next to its complement where their spans overlap
-                tracks = [channel["tracks"][other] for other in partner.get(net, ()) if other in channel["tracks"]]
+                # a net never runs on the track next to its complement, or to a net in alone, where their spans overlap
+                tracks = [channel["tracks"][other] for other in partner.get(net, set()) | (set(alone) - {net})
+                          if other in channel["tracks"]]
                 return any(abs(track[0] - k) == 1 and track[1] < spans[net][1] and spans[net][0] < track[2]
                            for track in tracks)
 
@@ -574,6 +611,9 @@ def draw(output):
             # nets named first take the tracks nearest the row
             for net in sorted((net for net in first if net in spans), key=lambda n: (spans[n][0], n)):
                 pack(net)
+            for net in alone:
+                if net in spans:
+                    pack(net)
 
             # bit lines next, each with an empty track on both sides along its span
             index = len(ends) + 1
@@ -796,8 +836,10 @@ def draw(output):
             rows.append(dict(kind=kind, bulk=bulk, units=row, rail=True))
         return rows
 
-    def build(name, rows, ports, start=device_x0, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=()):
-        return block(name, rows, start, buses, ports, pitch, first, apart, direct, far, early)
+    def build(name, rows, ports, start=device_x0, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=(),
+              quiet=(), rising=(), together=(), alone=()):
+        return block(name, rows, start, buses, ports, pitch, first, apart, direct, far, early, quiet, rising,
+                     together, alone)
 
     def centred(rows):
         """Start of the rows that puts their bit-line pins under the bit-line buses."""
@@ -882,15 +924,20 @@ def draw(output):
     # column, and the diodes tie their gates to their drains in Metal1, so
     # the bleeder node is one straight Metal2 line. ls and lsb leave the
     # thick-oxide row from its foot and reach the shifter in Metal2 alone.
+    # The cross-coupled PMOS stand 0.6 um apart, because their facing
+    # columns, gate links and risers carry ls and lsb side by side, and the
+    # VDDH rail stands 1.15 um above the shifter, clear of their columns.
     plan = [("cmos",   "VDD VSS", "XMWRP XMDEP^ XMDGP^ XMDKP^ XMDKD^ XMDIP XMCB XMCA XMCE^ XMCF^ / "
                                   "XMWRN XMDEN^ XMDGN^ XMDKN^ XMDKC^ XMDIN XMCD XMCC^ XMCG XMCH^"),
-            ("pmosHV", "VDDH", "XMSB XMPB XMPA^ XMSA^"),
+            ("pmosHV", "VDDH", "XMSB XMPB +0.60 XMPA^ XMSA^"),
             ("nmosHV", "VSS",  "XBA1 XMRA^ XMLB XM2A^ XM3A XM3B^ XM2B XMLA^ XMRB XBB1^"),
             ("nmos",   "VSS",  "XBA3 XBA2 +5.77 XM4A^ XM4B +5.77 XBB2^ XBB3^")]
     # Gate tracks of the latch columns, counted up from the PMOS row: one for a
     # shared gate, else the PMOS track and the NMOS track. dq and dqb run on
     # tracks 0 and 2 so that they never lie side by side, and each leaves the
     # latch from its gate line above the column nearest its shifter gates.
+    # clamp_bl turns at the NMOS row, clear of the dq exit, and WQB leaves
+    # from the clamp_blb side to make room for it.
     latch_tracks = [(3,), (0, 3), (0, 3), (2,), (1, 3), (0,), (0,), (1,), (1,), (2,)]
     named = {unit["name"].upper(): unit for unit in devices}
     placed, driver_rows = set(), []
@@ -914,13 +961,14 @@ def draw(output):
             driver_rows.append(dict(kind="cmos", bulk=bulk.split(), columns=columns,
                                     ports=("D", "WR", "WQB", "PHI2", "PHI2B"),
                                     leave=("dq", "dqb", "clamp_bl", "clamp_blb"), down=("D", "WR", ("PHI2B", 3)),
-                                    gate_vias={("WR", 3): (0, -0.50), ("PHI2", 1): (4, -0.50), ("PHI2B", 3): (4, 0.50)},
-                                    gate_exits={"dq": 6, "dqb": 3}))
+                                    gate_vias={("WR", 3): (0, -0.50), ("PHI2", 1): (4, -0.50), ("PHI2B", 3): (4, 0.50),
+                                               ("WQB", 1): (8, -0.30)},
+                                    gate_exits={"dq": 6, "dqb": 3}, turns=("clamp_bl",)))
             continue
         thick = kind in ("nmosHV", "pmosHV")
         row = dict(kind=kind, bulk=bulk, units=[], flips=[], rail=True, reach=thick, diodes=kind == "nmos",
                    under=("iso_bl", "iso_blb") if kind == "nmosHV" else (),
-                   drop=("ls", "lsb") if kind == "nmosHV" else ())
+                   drop=("ls", "lsb") if kind == "nmosHV" else (), rail_gap=1.15 if kind == "pmosHV" else 0.55)
         for word in names.split():
             if word.startswith("+"):
                 row.setdefault("gaps", {})[len(row["units"])] = float(word[1:])
@@ -951,11 +999,17 @@ def draw(output):
     # place their risers first, then the latch nodes. No net runs beside its
     # complement. lsb turns away from ls just above the shifter. Each clamp
     # node's riser is sought from its M4 gate outwards, which keeps the two
-    # clamp tracks from running side by side over the M4 row.
+    # clamp tracks from running side by side over the M4 row. WS takes the
+    # track after the latch nodes, so its gate stubs beside ls and lsb stay
+    # short, and the tracks beside it stay empty. The risers of the latch
+    # and clamp nodes keep clear of the supply buses, and those of dqb and
+    # clamp_bl, which rise together, may run closer.
     driver, driver_height, driver_channels = build("bl_driver", driver_rows, driver_ports, 0.0,
                                                    first=("iso_bl", "iso_blb", "ls", "lsb", "dq", "dqb"),
                                                    apart=COMPLEMENTS, direct=("nba1", "nbb1", "ls", "lsb"),
-                                                   far=("clamp_bl", "clamp_blb"), early=("lsb",))
+                                                   far=("clamp_bl", "clamp_blb"), early=("lsb",),
+                                                   quiet=("dq", "dqb", "clamp_bl", "clamp_blb"), rising=("BL", "BLB"),
+                                                   together=(("dqb", "clamp_bl"),), alone=("WS",))
     blocks.insert(0, ("bl_driver", driver, driver_height, driver_channels, driver_ports))
 
     # ------------------------------------------------------------------------
