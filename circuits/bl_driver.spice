@@ -32,8 +32,8 @@ XMDKD dkp   PHI2    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * VDDH - VDD of gate drive while that side is pulled down and the fight stays
 * small.
 
-XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=0.6u  l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; empties lsb and the old isolation node in time at ss
-XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=0.6u  l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; empties ls and the old isolation node in time at ss
+XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=0.5u  l=0.45u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; empties lsb and the old isolation node in time at ss
+XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=0.5u  l=0.45u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; empties ls and the old isolation node in time at ss
 XMSA  nla   dq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.8u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, still lifts lsb in time at ss
 XMPA  lsb   ls      nla   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
 XMSB  nlb   dqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.8u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, still lifts ls in time at ss
@@ -41,6 +41,8 @@ XMPB  ls    lsb     nlb   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p 
 
 * The rising output starts from VDD - Vth, so that part of its charge comes
 * from VDD at half the voltage. Each is off once its output passes VDD.
+XMQA  VDD   dqb     lsb   VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, lifts lsb and its isolation node from VDD
+XMQB  VDD   dq      ls    VSS  sg13_hv_nmos w=0.3u  l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, lifts ls and its isolation node from VDD
 
 * ----------------------------------------------------------------------------
 * Clamp select

@@ -236,6 +236,93 @@ is now in the design. Figures are from schematic runs of the named bench.
    reaches 95.4% on changed writes of 1 and 99.0% on those of 0, with every
    read right.
 
+1.21 Driver sized for the changed write of 0
+   konvel, bench write_energy at tt, and bench slice_changed at tt on the
+   extracted slice: the steady cycle of write_energy writes a 0 over a 1, and
+   this direction costs most, because the VDD latch charges dqb and the clamp
+   node clamp_bl from VDD while dq gives its charge back to the data pin.
+   With the slice redrawn for less coupling (5.16) and its loads
+   regenerated, column_fj was 110.31 fJ. The driver was then resized in two
+   steps. The first (M2 0.4 um, XMLA and XMLB 0.8 um, bleeder XBA1 and XBB1
+   at L = 0.45 um) gave 106.30 fJ. The second, which the design keeps, gives
+   101.39 fJ (changed_after_idle_fj 132.74, same_after_idle_fj 93.32):
+
+   ======================  ==============  ==============================
+   Device                  Before          Now
+   ======================  ==============  ==============================
+   XMLA, XMLB              1 um            0.6 um
+   XM2A, XM2B              0.5 um          0.3 um
+   XMSA, XMSB              L = 0.6 um      L = 0.8 um
+   XBA1, XBB1              L = 2 um        L = 1 um
+   XMDIN                   0.3 um          0.15 um
+   XMDKN, XMDKP            L = 0.5 um      L = 0.13 um
+   XMCA, XMCB, XMCE, XMCF  0.3 um          0.15 um
+   ======================  ==============  ==============================
+
+   In the slice_changed deck the write of 0 (figure zero_fj) fell to
+   101.64 fJ and the write of 1 to 89.75 fJ at tt, and the lines reach
+   98.84% at ss. The changes below were each run on a copy of the extracted
+   slice's netlist with only the device sizes edited, so the wiring is the
+   slice's, and each figure is the change of the write of 0 at tt against
+   the sizes of the time. None was kept.
+
+   ====================================  ==================================
+   Change                                Result
+   ====================================  ==================================
+   M3 2.2 um                             no change
+   M3 2.7 um                             +0.2 fJ, swing at ss +0.7 points
+   M3 3.0 um                             +0.8 fJ
+   XMSA, XMSB at L = 1 um                no change
+   third bleeder diode, L = 0.5 um       -0.56 fJ, but the isolation node
+                                         creeps 0.19 V above V_init at ss,
+                                         against 0.1 V
+   XBA1 at L = 0.45 um, 0.5 um diodes    unchanged write at ff (bench
+                                         bl_driver) 25.5 to 54.6 fJ, from
+                                         the bleeder current
+   M4 0.35 um                            no gain, clamped rail 4.9%
+   XMDIP 0.22 um                         no gain
+   WS 0.2 V and 0.3 V below VDDH         more phase loss, swing at ss 77%
+                                         and 67%
+   bleeders removed                      -8.2 fJ, a bound only, since then
+                                         nothing holds the node with the
+                                         phases stopped
+   ====================================  ==================================
+
+   XBA1 at L = 1 um lies between the two bleeder trials: -1.5 fJ at tt and
+   +1.9 fJ of unchanged write at ff against L = 2 um, with the same DC creep
+   (0.04, 0.13 and 0.006 V at tt, ss and ff, bench bl_driver). The write is
+   still over 100 fJ with these sizes (1.22).
+
+1.22 Shifter outputs lifted from VDD first
+   bl_driver, bench slice_changed at tt on the extracted slice: in a changed
+   write the rising shifter output and the isolation node behind it were
+   charged from VDDH alone. Two minimum thick-oxide NMOS (XMQA, XMQB), each
+   with its gate on a latch node and its drain on VDD, now lift the rising
+   output to VDD - Vth before the cross-coupled PMOS take over, so that part
+   of the charge comes from VDD at half the voltage. Added to the extracted
+   netlist with no wiring of their own, they lowered the write of 0 from
+   101.64 to 98.30 fJ (VDDH 53.99 to 47.02 fJ, VDD 30.47 to 34.21 fJ) and
+   the write of 1 from 89.75 to 86.18 fJ, and the lines reached 99.08% at ss
+   against 98.84%. The trials below were run on the same netlist with the
+   pre-lift devices in it.
+
+   ===========================  ===============  ===========================
+   Change                       Write of 0 (fJ)  Kept
+   ===========================  ===============  ===========================
+   XMQA, XMQB 0.5 um            98.24            no, 0.06 fJ less
+   XMSA, XMSB at L = 1 um       98.31            no
+   XMDIP 0.22 um                98.30            no
+   M3 2.2 um                    98.62            no
+   XMLA, XMLB 0.5 um            97.98            yes
+   ===========================  ===============  ===========================
+
+   With XMLA and XMLB at 0.5 um the lines reach 98.94% at ss on that
+   netlist, and in bench bl_driver (schematic) the isolation node comes
+   within 47.7 mV (ss) and 48.3 mV (sf) of its steady level before PHI1,
+   against 50 mV. Drawn, the pre-lift devices carry wiring of their own
+   (5.18), and bench write_energy at tt (design run, drawn column in the
+   macro) gives 98.40 fJ a changed write, within the limit of 100 fJ.
+
 2 Read Path
 -----------
 
@@ -607,3 +694,69 @@ named schematic.
    bench at ss reaches 99.4% on every write (extracted slice in the macro,
    design run), against 95.9% with the latch block of 5.10 alone. The
    energy rows are still missed (4.4).
+
+5.16 Coupling between the latch, clamp and shifter nets
+   column slice, bench slice_changed at tt and signoff run of
+   signoff/column_slice.toml (SIGNOFF PASS): the risers and tracks of the
+   latch, clamp and shifter nets were redrawn for less coupling between
+   nets that swing apart. The clamp line takes its via clear of the
+   endcap, the WQB via moved, the latch and clamp risers keep 0.70 um from
+   the supply buses, WS takes the track after the latch nodes with the
+   tracks beside it empty, and dqb and clamp_bl, which rise together, may
+   run 0.84 um apart. With the devices of the time the write of 0 fell from
+   114.16 to 110.68 fJ and the write of 1 from 100.00 to 97.13 fJ, the lines
+   reached 99.26% at ss, and the slice measures 3203.4 um2. These variants
+   were drawn and measured in the same way and not kept: dq paired with
+   clamp_blb, risers 0.85 um from the buses, the riser of dq taken from
+   XMLA, WS on the track nearest its row, the cross-coupled PMOS 0.9 um
+   apart, and wider track pitches. Their figures were not carried into
+   this record.
+
+5.17 Notch between a rail column and its bridge
+   column slice, DRC: with XMLA at 0.6 um the Metal1 column that joins its
+   VSS drain to the rail above the row started 0.02 um above the Metal1
+   bridge to XMRB's VSS column, a notch against the 0.18 um of rule M1.b. A
+   rail column that the next device bridges now reaches down to the
+   bridge.
+
+5.18 Pre-lift devices in the thick-oxide row
+   column slice, bench slice_changed at tt and ss and signoff run of
+   signoff/column_slice.toml: XMQA and XMQB share a drain column with the
+   shifter outputs, but a column of the row joins only two devices, and ls
+   and lsb now have three each. A plan word A/B stands device B over
+   device A with their shared column joined in Metal1, so XMQB stands over
+   XM2A and XMLA over XM2B. Their dq gates meet on a Metal3 line inside the
+   row, dqb reaches XMQA on the gate channel with an empty track on each
+   side, both take VDD from the track that feeds the bleeder gates, and the
+   latch and clamp risers keep 0.95 um from the supply buses. Runs of the
+   extracted netlist with one net's capacitance raised put the cost of each
+   fF to ground in the write of 0 at 6.1 fJ on lsb, 5.6 fJ on iso_blb,
+   1.48 fJ on dqb and 1.46 fJ on clamp_bl, and about none on dq, ls and
+   clamp_blb, while each fF between dq and VDD costs about 1.4 fJ, since dq
+   falls and VDD recharges the coupling. The drawings below were not kept
+   (write of 0 and write of 1 at tt, XMLA and XMLB at 0.6 um).
+
+   ===========================================  =============  ===========
+   Drawing                                      Write of 0     Write of 1
+                                                (fJ)           (fJ)
+   ===========================================  =============  ===========
+   dq gates dropped to the gate channel, dqb    102.39         86.38
+   beside WS (WS to dqb +1.0 fF, WS to dq
+   +1.1 fF)
+   dqb gates joined in the row, dq beside the   102.29         84.60
+   VDD track (dq to VDD +1.7 fF); its first
+   drawing failed Metal2 minimum area
+   both crossings in the row, 0.70 um apart     100.97         87.22
+   (dq to dqb +0.35 fF)
+   shifter PMOS 0.80 um apart, with the other   99.76          88.54
+   changes of the kept drawing (lsb +0.02 fF)
+   clamp_bl rising at its PMOS column, WQB via  99.08          88.69
+   at column 8
+   ===========================================  =============  ===========
+
+   The kept drawing gave 99.13 and 88.53 fJ and 98.77% at ss. Against the
+   slice before the pre-lift devices, the wiring of dq rose from 4.38 to
+   5.19 fF, dqb from 5.47 to 6.39 fF, ls from 1.52 to 1.67 fF and lsb from
+   1.64 to 1.81 fF, and the slice grew from 3203.4 to 3216.5 um2 for the
+   extra track. With XMLA and XMLB at 0.5 um the write of 0 is 98.54 fJ,
+   the write of 1 88.16 fJ and the swing at ss 98.59%.

@@ -202,11 +202,16 @@ def draw(output):
                 joined = px
                 continue
             if net in drop:
+                # A lone column steps 0.25 um away from its own gate before it drops,
+                # because its stub and the gate stub would stand too close for Metal2.
+                middle = shape["fingers"][unit["ng"] // 2]
+                sx = px + (0.25 if cx > (middle[0] + middle[1]) / 2 else -0.25)
                 if cell is not None:
                     box(cell, "m1", px - 0.155, y, px + 0.155, y + 0.30)
                     if net not in bare:
                         box(cell, "via1", px - 0.095, y + 0.055, px + 0.095, y + 0.245)
-                pins.append((net, px, y + 0.295, "down"))
+                        box(cell, "m2", min(px, sx) - 0.10, y + 0.005, max(px, sx) + 0.10, y + 0.295)
+                pins.append((net, sx, y + 0.295, "down"))
                 continue
             if rail is not None and net == rail[0]:
                 # a column that the next device bridges below meets the bridge, leaving no notch
@@ -443,7 +448,8 @@ def draw(output):
             # a net with an output joins its Metal2 line; a port leaves on its own via
             spot = None
             if net in row["gate_exits"]:
-                exit_x = placed[row["gate_exits"][net]]["gx"]
+                column, offset = row["gate_exits"][net]
+                exit_x = placed[column]["gx"] + offset
                 rect("m1", exit_x - 0.18, ty - 0.13, exit_x + 0.18, ty + 0.13)
                 via(exit_x, ty)
                 pins.append((net, X(exit_x), base + ty - 0.145, "up"))
@@ -462,6 +468,53 @@ def draw(output):
             rect("m1", min(stops) - 0.13, ty - 0.08, max(stops) + 0.13, ty + 0.08)
 
         return pins, X(extent), rails[1][1]
+
+    def stacked(cell, unit, flip, host, host_flip, x, base, height, rail, drop):
+        """A device over its host in a thick-oxide row, columns aligned, with its gate contact above it.
+        A column on the host's net below it joins that column in Metal1, a column on the rail's net
+        runs up to the rail, and a column on a net of drop leaves downwards in Metal2 through the gap
+        beside it. The gate pin is an over pin, which block joins in Metal3 inside the row.
+        Returns the pins."""
+        shape = variant(unit["kind"], unit["w"], unit["l"], unit["ng"])
+        under = variant(host["kind"], host["w"], host["l"], host["ng"])
+        if shape["contacts"] != under["contacts"] or unit["ng"] != 1:
+            fail(f"{unit['name']} cannot stand on {host['name']}: their columns differ")
+        # 0.55 um keeps the two gates' poly ends 0.19 um apart
+        y = base + height + 0.55
+        top = y + max(shape["height"], 0.30)
+        if rail is None or top + 0.62 > rail[1] - 0.48:
+            fail(f"{unit['name']} does not fit under the rail of its row")
+        if cell is not None:
+            cell.insert(pya.CellInstArray(shape["index"], pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
+        pins = []
+        for column, cx in enumerate(shape["contacts"]):
+            net = (unit["s"], unit["d"])[(column + flip) % 2]
+            px = x + cx
+            if net == (host["s"], host["d"])[(column + host_flip) % 2]:
+                if cell is not None:
+                    box(cell, "m1", px - 0.08, base + height - 0.05, px + 0.08, y + 0.05)
+            elif net == rail[0]:
+                if cell is not None:
+                    box(cell, "m1", px - 0.08, top - 0.05, px + 0.08, rail[1])
+            elif net in drop:
+                sx = x + shape["width"] + GAP / 2 if column else x - GAP / 2
+                if cell is not None:
+                    box(cell, "m1", px - 0.155, y, px + 0.155, y + 0.30)
+                    box(cell, "via1", px - 0.095, y + 0.055, px + 0.095, y + 0.245)
+                    box(cell, "m2", min(px, sx) - 0.10, y + 0.005, max(px, sx) + 0.10, y + 0.295)
+                pins.append((net, sx, y + 0.295, "down"))
+            else:
+                fail(f"{unit['name']}: {net} has no way out of the stack")
+
+        # gate contact above the activ, like the strap below a row device
+        middle = shape["fingers"][0]
+        gx = round((x + (middle[0] + middle[1]) / 2) * 200) / 200
+        if cell is not None:
+            box(cell, "poly", min(x + middle[0], gx - 0.15), top + 0.07, max(x + middle[1], gx + 0.15), top + 0.60)
+            box(cell, "cont", gx - 0.08, top + 0.36, gx + 0.08, top + 0.52)
+            box(cell, "m1", gx - 0.13, top + 0.26, gx + 0.13, top + 0.62)
+            box(cell, "via1", gx - 0.095, top + 0.345, gx + 0.095, top + 0.535)
+        return pins + [(unit["g"], gx, top + 0.44, "over")]
 
     def row_pins(row, x, base, cell=None, bare=()):
         if row["kind"] == "cmos":
@@ -497,6 +550,9 @@ def draw(output):
             unit_pins, width, height, left = device(cell, unit, x, base, flip, left, bare, rail, right, under,
                                                     row.get("diodes", False), row.get("drop", ()))
             pins += unit_pins
+            if index in row.get("stacks", {}):
+                upper, upper_flip = row["stacks"][index]
+                pins += stacked(cell, upper, upper_flip, unit, flip, x, base, height, rail, row.get("drop", ()))
             tall = max(tall, height)
             x += width + GAP
         pins += tap(cell, row["bulk"], well, x, base, rail, pin=rail is None)
@@ -508,17 +564,18 @@ def draw(output):
         return pins, x + 0.36, tall
 
     def block(name, rows, device_x0, buses, ports, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=(),
-              quiet=(), rising=(), together=(), alone=()):
+              quiet=(), rising=(), together=(), alone=(), lines=()):
         """Rows bottom first, each dict(kind, bulk, units, flips). Buses map a net to (x, layer) of its
         vertical bus through the periphery. Nets paired in apart never take neighbouring tracks, and
         their risers keep 2.1 um apart. A net in direct joins one pin above a row to one pin below the
         next row in Metal2 alone, with one jog between the two channels, or just above the lower pin
         for a net in early. A net in far places its riser near its pin in the highest channel. The riser
-        of a net in quiet keeps 0.70 um from the supply buses. A bus in rising starts at its lowest
+        of a net in quiet keeps 0.95 um from the supply buses. A bus in rising starts at its lowest
         channel here, so risers wholly below it keep no distance from it. Risers of two nets paired in
-        together, which swing the same way, may run 0.84 um apart over any length. A net in alone takes
-        the next track after those in first, and the tracks beside it stay empty along its span. Returns
-        the cell, its height and its channels."""
+        together, which swing the same way, may run 0.84 um apart over any length. The nets in alone take
+        the tracks nearest the row, ahead of those in first, and the tracks beside them stay empty along
+        their spans. Gates over their hosts join on Metal3 lines inside their row, stacked in the order
+        of lines. Returns the cell, its height and its channels."""
         cell = layout.create_cell(name)
         partner, alike = {}, {}
         for pairs, table in ((apart, partner), (together, alike)):
@@ -532,6 +589,9 @@ def draw(output):
             pins, right, tall = row_pins(row, device_x0, 0.0)
             gate, drain = dict(nets={}, side="down"), dict(nets={}, side="up")
             for net, px, py, side in pins:
+                if side == "over":
+                    gate.setdefault("over", {}).setdefault(net, []).append(px)
+                    continue
                 (gate if side == "down" else drain)["nets"].setdefault(net, []).append(px)
             channels += [gate, drain]
             row.update(right=right, tall=tall)
@@ -539,17 +599,24 @@ def draw(output):
         # a net with one pin and no port needs no wire
         pins = {}
         for channel in channels:
-            for net, xs in channel["nets"].items():
+            for net, xs in list(channel["nets"].items()) + list(channel.get("over", {}).items()):
                 pins[net] = pins.get(net, 0) + len(xs)
         bare = {net for net in pins if pins[net] < 2 and net not in buses and net not in ports}
         for channel in channels:
             for net in (bare | set(direct)) & set(channel["nets"]):
                 del channel["nets"][net]
 
-        # risers near the median pin, clear of the buses and of each other
+        # Risers near the median pin, clear of the buses and of each other. A net
+        # joined inside a row counts as present in that row's gate channel.
+        def present_in(channel):
+            return list(channel["nets"]) + [net for net in channel.get("over", {}) if net not in channel["nets"]]
+
+        def xs_in(channel, net):
+            return channel["nets"].get(net, []) + channel.get("over", {}).get(net, [])
+
         count = {}
         for channel in channels:
-            for net in channel["nets"]:
+            for net in present_in(channel):
                 count[net] = count.get(net, 0) + 1
         risers, reaches = {}, {}
         bottom = {net: min(index for index, channel in enumerate(channels) if net in channel["nets"])
@@ -559,17 +626,17 @@ def draw(output):
             for other, (bx, _) in buses.items():
                 if other in bottom and high < bottom[other]:
                     continue
-                if abs(x - bx) < (0.60 if other in ("BL", "BLB") else 0.70 if net in quiet else 0.45):
+                if abs(x - bx) < (0.60 if other in ("BL", "BLB") else 0.95 if net in quiet else 0.45):
                     return False
             return True
 
         for net in sorted(count, key=lambda n: (list(first).index(n) if n in first else len(first), -count[n])):
             if net in buses or count[net] < 2:
                 continue
-            present = [index for index, channel in enumerate(channels) if net in channel["nets"]]
+            present = [index for index, channel in enumerate(channels) if net in present_in(channel)]
             low, high = min(present), max(present)
-            xs = sorted(px for channel in channels for px in channel["nets"].get(net, []))
-            start = min(channels[high]["nets"][net]) if net in far else xs[len(xs) // 2]
+            xs = sorted(px for channel in channels for px in xs_in(channel, net))
+            start = min(xs_in(channels[high], net)) if net in far else xs[len(xs) // 2]
             for step in range(800):
                 x = round((start + (step + 1) // 2 * 0.21 * (1 if step % 2 else -1)) * 200) / 200
                 if clear(net, x, high) \
@@ -608,12 +675,12 @@ def draw(output):
                 ends[index] = x1
                 channel["tracks"][net] = [index, x0, x1]
 
-            # nets named first take the tracks nearest the row
-            for net in sorted((net for net in first if net in spans), key=lambda n: (spans[n][0], n)):
-                pack(net)
+            # nets in alone, then those named first, take the tracks nearest the row
             for net in alone:
                 if net in spans:
                     pack(net)
+            for net in sorted((net for net in first if net in spans and net not in alone), key=lambda n: (spans[n][0], n)):
+                pack(net)
 
             # bit lines next, each with an empty track on both sides along its span
             index = len(ends) + 1
@@ -647,10 +714,13 @@ def draw(output):
         height = y + 0.20
 
         # devices, wells, implant and thick oxide
-        links = {}
+        links, overs = {}, {}
         for index, row in enumerate(rows):
             pins, right, tall = row_pins(row, device_x0, row["base"], cell, bare)
             for net, px, py, side in pins:
+                if side == "over":
+                    overs.setdefault((index, net), []).append((px, py))
+                    continue
                 if net in direct:
                     links.setdefault(net, []).append((index, side, px, py))
                 channel = channels[2 * index + (side == "up")]
@@ -702,6 +772,29 @@ def draw(output):
                     box(cell, "via4", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
                 if net in risers:
                     reach.setdefault(net, []).append(ty)
+
+        # Gates over their hosts meet on a Metal3 line inside their row, and the
+        # net's riser climbs to it. The lines of a row start level with its
+        # highest gate via and stand 0.70 um apart in the order of lines.
+        for index in sorted({row for row, _ in overs}):
+            nets = [net for net in lines if (index, net) in overs]
+            if len(nets) < len([key for key in overs if key[0] == index]):
+                fail(f"{name}: a gate over its host has no line in row {index}")
+            level = max(py for (row, _), ends in overs.items() if row == index for _, py in ends)
+            for order, net in enumerate(nets):
+                ly = round((level + 0.70 * order) * 200) / 200
+                xs = [px for px, _ in overs[(index, net)]]
+                for px, py in overs[(index, net)]:
+                    # a short piece is widened for the area rule
+                    half = max(0.10, round(0.075 / (ly - py + 0.29) * 200 + 0.5) / 200)
+                    box(cell, "m2", px - half, py - 0.145, px + half, ly + 0.145)
+                    box(cell, "via2", px - 0.095, ly - 0.095, px + 0.095, ly + 0.095)
+                if net in risers:
+                    xs.append(risers[net])
+                    box(cell, "via3", risers[net] - 0.095, ly - 0.095, risers[net] + 0.095, ly + 0.095)
+                    reach.setdefault(net, []).append(ly)
+                box(cell, "m3", min(xs) - 0.145, ly - 0.10, max(xs) + 0.145, ly + 0.10)
+
         for net, ys in reach.items():
             box(cell, "m4", risers[net] - 0.10, min(ys) - 0.145, risers[net] + 0.10, max(max(ys) + 0.145, min(ys) + 0.60))
         return cell, height, channels
@@ -837,9 +930,9 @@ def draw(output):
         return rows
 
     def build(name, rows, ports, start=device_x0, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=(),
-              quiet=(), rising=(), together=(), alone=()):
+              quiet=(), rising=(), together=(), alone=(), lines=()):
         return block(name, rows, start, buses, ports, pitch, first, apart, direct, far, early, quiet, rising,
-                     together, alone)
+                     together, alone, lines)
 
     def centred(rows):
         """Start of the rows that puts their bit-line pins under the bit-line buses."""
@@ -916,7 +1009,18 @@ def draw(output):
     # isolation node, and in the shifter one cross-coupled gate to the other
     # side's output. Each isolation node is one Metal1 line under its row,
     # with no track, because its every femtofarad lowers the bootstrap of the
-    # switch's gate. A word +N leaves N um empty before the next device.
+    # switch's gate. A word +N leaves N um empty before the next device, and
+    # a word A/B stands device B over device A, their shared column joined in
+    # Metal1.
+    #
+    # Each shifter output drives three thick-oxide devices, and a row column
+    # serves only two, so XMQB stands over XM2A and XMLA over XM2B. A third
+    # device in the row would lengthen lsb or iso_blb by a whole device, and
+    # each femtofarad there costs about 6 fJ per write. Both stacked gates are
+    # dq, which crosses the row on its own Metal3 line inside it, because dq
+    # is charged through the data input rather than from VDD. dqb crosses to
+    # XMQA on the gate channel instead, on a track with empty tracks beside
+    # it. The pre-lift devices take VDD from the VDD track of that channel.
     #
     # The bleeder node charges from VDDH through M2 whenever its isolation
     # node is charged, and the shifter outputs swing the full VDDH, so these
@@ -927,18 +1031,22 @@ def draw(output):
     # The cross-coupled PMOS stand 0.6 um apart, because their facing
     # columns, gate links and risers carry ls and lsb side by side, and the
     # VDDH rail stands 1.15 um above the shifter, clear of their columns.
-    plan = [("cmos",   "VDD VSS", "XMWRP XMDEP^ XMDGP^ XMDKP^ XMDKD^ XMDIP XMCB XMCA XMCE^ XMCF^ / "
-                                  "XMWRN XMDEN^ XMDGN^ XMDKN^ XMDKC^ XMDIN XMCD XMCC^ XMCG XMCH^"),
+    plan = [("cmos",   "VDD VSS", "XMWRP XMDEP^ XMDGP^ XMDKP^ XMDKD^ XMDIP XMCB XMCA XMCF XMCE / "
+                                  "XMWRN XMDEN^ XMDGN^ XMDKN^ XMDKC^ XMDIN XMCD XMCC^ XMCH XMCG^"),
             ("pmosHV", "VDDH", "XMSB XMPB +0.60 XMPA^ XMSA^"),
-            ("nmosHV", "VSS",  "XBA1 XMRA^ XMLB XM2A^ XM3A XM3B^ XM2B XMLA^ XMRB XBB1^"),
+            ("nmosHV", "VSS",  "XBA1 XMRA^ XMLB XM2A^/XMQB XM3A XM3B^ XM2B/XMLA XMQA XMRB XBB1^"),
             ("nmos",   "VSS",  "XBA3 XBA2 +5.77 XM4A^ XM4B +5.77 XBB2^ XBB3^")]
     # Gate tracks of the latch columns, counted up from the PMOS row: one for a
     # shared gate, else the PMOS track and the NMOS track. dq and dqb run on
     # tracks 0 and 2 so that they never lie side by side, and each leaves the
-    # latch from its gate line above the column nearest its shifter gates.
-    # clamp_bl turns at the NMOS row, clear of the dq exit, and WQB leaves
-    # from the clamp_blb side to make room for it.
-    latch_tracks = [(3,), (0, 3), (0, 3), (2,), (1, 3), (0,), (0,), (1,), (1,), (2,)]
+    # latch from its gate line above the column nearest its shifter gates. The
+    # dqb column of clamp_blb comes before its WQB column, which ends the dqb
+    # line one column earlier. clamp_bl turns at the NMOS row, clear of the dq
+    # exit, and WQB runs on track 3 and leaves from the clamp_blb side, so its
+    # via climbs beside the clamp_bl turn for the shortest length. The dqb exit
+    # and the PHI2 via stand off their columns to keep clear of dq and each
+    # other.
+    latch_tracks = [(3,), (0, 3), (0, 3), (2,), (1, 3), (0,), (0,), (3,), (2,), (3,)]
     named = {unit["name"].upper(): unit for unit in devices}
     placed, driver_rows = set(), []
 
@@ -961,18 +1069,21 @@ def draw(output):
             driver_rows.append(dict(kind="cmos", bulk=bulk.split(), columns=columns,
                                     ports=("D", "WR", "WQB", "PHI2", "PHI2B"),
                                     leave=("dq", "dqb", "clamp_bl", "clamp_blb"), down=("D", "WR", ("PHI2B", 3)),
-                                    gate_vias={("WR", 3): (0, -0.50), ("PHI2", 1): (4, -0.50), ("PHI2B", 3): (4, 0.50),
-                                               ("WQB", 1): (8, -0.30)},
-                                    gate_exits={"dq": 6, "dqb": 3}, turns=("clamp_bl",)))
+                                    gate_vias={("WR", 3): (0, -0.50), ("PHI2", 1): (4, -0.30), ("PHI2B", 3): (4, 0.50),
+                                               ("WQB", 3): (8, -0.30)},
+                                    gate_exits={"dq": (6, 0.0), "dqb": (3, 0.25)}, turns=("clamp_bl",)))
             continue
         thick = kind in ("nmosHV", "pmosHV")
         row = dict(kind=kind, bulk=bulk, units=[], flips=[], rail=True, reach=thick, diodes=kind == "nmos",
                    under=("iso_bl", "iso_blb") if kind == "nmosHV" else (),
-                   drop=("ls", "lsb") if kind == "nmosHV" else (), rail_gap=1.15 if kind == "pmosHV" else 0.55)
+                   drop=("ls", "lsb", "VDD") if kind == "nmosHV" else (), rail_gap=1.15 if kind == "pmosHV" else 0.55)
         for word in names.split():
             if word.startswith("+"):
                 row.setdefault("gaps", {})[len(row["units"])] = float(word[1:])
                 continue
+            word, _, upper = word.partition("/")
+            if upper:
+                row.setdefault("stacks", {})[len(row["units"])] = take(upper, kind, bulk)
             unit, flip = take(word, kind, bulk)
             row["units"].append(unit)
             row["flips"].append(flip)
@@ -1000,16 +1111,16 @@ def draw(output):
     # complement. lsb turns away from ls just above the shifter. Each clamp
     # node's riser is sought from its M4 gate outwards, which keeps the two
     # clamp tracks from running side by side over the M4 row. WS takes the
-    # track after the latch nodes, so its gate stubs beside ls and lsb stay
-    # short, and the tracks beside it stay empty. The risers of the latch
-    # and clamp nodes keep clear of the supply buses, and those of dqb and
-    # clamp_bl, which rise together, may run closer.
+    # track nearest its row, so its gate stubs beside ls and lsb stay short,
+    # and dqb the track after the next, and the tracks beside both stay empty.
+    # The risers of the latch and clamp nodes keep clear of the supply buses,
+    # and those of dqb and clamp_bl, which rise together, may run closer.
     driver, driver_height, driver_channels = build("bl_driver", driver_rows, driver_ports, 0.0,
                                                    first=("iso_bl", "iso_blb", "ls", "lsb", "dq", "dqb"),
                                                    apart=COMPLEMENTS, direct=("nba1", "nbb1", "ls", "lsb"),
                                                    far=("clamp_bl", "clamp_blb"), early=("lsb",),
                                                    quiet=("dq", "dqb", "clamp_bl", "clamp_blb"), rising=("BL", "BLB"),
-                                                   together=(("dqb", "clamp_bl"),), alone=("WS",))
+                                                   together=(("dqb", "clamp_bl"),), alone=("WS", "dqb"), lines=("dq",))
     blocks.insert(0, ("bl_driver", driver, driver_height, driver_channels, driver_ports))
 
     # ------------------------------------------------------------------------

@@ -24,27 +24,27 @@ Konvel is an energy-recovery write path for a 4-kbit (64 x 64) 6T SRAM macro on 
  write state WS (VDDH) and WQB for all 64 bl_driver
 ```
 
-The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 to 2.52 V, level-shifting latches and the bootstrap charging devices). Each bootstrapped driver samples its input while its input phase is above VDD/2, holds it in a VDD latch that also drives the clamp, shifts it into VDDH, and charges the isolation node on the gate of the sg13_hv switch M3 through the sg13_hv device M2. When the output phase rises, the isolation node bootstraps to about twice the phase amplitude and the line follows the phase. wl_driver and addr_driver are one leaf, boot_driver, with M3's width as a parameter. The write state of bl_driver (whether the next PHI1 writes at all) is latched once in control, in PHI2, and reaches the M2 gates of every column as the VDDH line WS, so a CS = 0 cycle or a read toggles one level shifter for the macro rather than one in each column.
+The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 to 2.52 V, level-shifting latches and the bootstrap charging devices). Each bootstrapped driver samples its input while its input phase is above VDD/2, holds it in a VDD latch that also drives the clamp, shifts it into VDDH (in bl_driver the rising shifter output is first lifted to VDD - Vth from VDD, so that part of its charge and of the isolation node's comes from the lower supply), and charges the isolation node on the gate of the sg13_hv switch M3 through the sg13_hv device M2. When the output phase rises, the isolation node bootstraps to about twice the phase amplitude and the line follows the phase. wl_driver and addr_driver are one leaf, boot_driver, with M3's width as a parameter. The write state of bl_driver (whether the next PHI1 writes at all) is latched once in control, in PHI2, and reaches the M2 gates of every column as the VDDH line WS, so a CS = 0 cycle or a read toggles one level shifter for the macro rather than one in each column.
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from the sign-off run that .ci/run made on a clean clone with an empty HOME at commit 44f5956 (SIGNOFF PASS for column_slice, SIGNOFF OPEN for konvel with only the rows of signoff/pending open, 46 minutes on 8 cores), whose circuits, layout and benches this revision keeps. The leakage, bl_driver and slice_changed figures and the energy split below come from design runs (`signoff sim`, one bench at one corner) of the same circuits, which printed the same figures as CI wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
+The table below gives the state of every row of the specification and of the project's own rows. The figures of the pattern, write_energy, leakage and bl_driver benches come from design runs (`signoff sim`, one bench at one corner) of this revision, and those of the slice from the sign-off run of signoff/column_slice.toml at this revision (SIGNOFF PASS). The rows sense_offset, bitline_differential, bootstrap_after_idle, decoder_selects and cell_write come from the sign-off run that .ci/run made on a clean clone with an empty HOME at commit 44f5956, because their benches hold only circuits that this revision keeps from that commit, and control_windows from design runs of the control at the five corners at commit 067f206, whose control this revision keeps. Design runs have printed the same figures as CI wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
 | pattern_typical, read-back errors | 0 | 0 | tt | extracted | met |
 | pattern, read-back errors | 0 | 0 | all five corners | extracted | met |
-| bitline_swing | at least 95% | 99.40% | ss | extracted | met |
-| clamped_rail | at most 10% | 4.13% | ff | extracted | met |
+| bitline_swing | at least 95% | 98.43% | ss | extracted | met |
+| clamped_rail | at most 10% | 4.17% | ff | extracted | met |
 | bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
-| column_write_energy | at most 100 fJ | 128.8 fJ | tt | extracted | not met, pending |
+| column_write_energy | at most 100 fJ | 98.4 fJ | tt | extracted | met |
 | energy_ratio | at most 0.8 | none | | model | model not built, pending |
 | model_agreement | at most 10% | none | | model | model not built, pending |
 | sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
 | bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver, pending on the extracted slice |
 | energy_ratio_stretch | at most 0.55 | none | | model | stretch, model not built |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
-| write_after_idle (own) | at most 100 fJ | 164.9 fJ | tt | extracted | not met, pending |
+| write_after_idle (own) | at most 100 fJ | 132.4 fJ | tt | extracted | not met, pending |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
 | driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
 | bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met |
@@ -53,21 +53,21 @@ The table below gives the state of every row of the specification and of the pro
 | cell_write (own) | 1 | 1 | all five corners | schematic | met |
 | bitline_64_cells (slice) | at most 65 fF | 63.9 fF | ss | extracted | met |
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
-| slice_changed_swing (slice) | at least 95% | 98.98% | ss | extracted | met |
+| slice_changed_swing (slice) | at least 95% | 98.59% | ss | extracted | met |
 
 The pattern bench prints these figures at each corner.
 
 | Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles |
 |--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|
-| tt, 1.20 V, 27 C | 0 | 99.99 | 99.99 | 3.74 | 2.61 | 0 |
-| ss, 1.08 V, 0 C | 0 | 99.40 | 99.96 | 3.47 | 2.36 | 0 |
-| ff, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 4.13 | 2.83 | 0 |
-| sf, 1.08 V, 0 C | 0 | 99.96 | 99.98 | 3.96 | 2.38 | 0 |
-| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.62 | 2.82 | 0 |
+| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.75 | 2.61 | 0 |
+| ss, 1.08 V, 0 C | 0 | 98.43 | 99.94 | 3.48 | 2.36 | 0 |
+| ff, 1.32 V, 85 C | 0 | 99.96 | 99.97 | 4.17 | 2.83 | 0 |
+| sf, 1.08 V, 0 C | 0 | 99.94 | 99.98 | 4.00 | 2.38 | 0 |
+| fs, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 3.67 | 2.82 | 0 |
 
-The write_energy bench at tt splits the 128.8 fJ per written column as follows: phases 17.3 fJ (2.9 fJ of it in the 5 ohm source resistance), VDD 37.9 fJ and VDDH 73.6 fJ, or by block, column 114.8 fJ, control 7.7 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.1 fJ and source resistance 2.9 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 164.9 fJ per column, an unchanged one 109.4 fJ, and an idle cycle 6.2 fJ. With bare schematics in the copy of the other 63 columns the macro gave 81.7 fJ at the sizes before Design Failures, section 1.20; the drawn driver's wiring accounts for the difference (Design Failures, sections 4.4 and 5.15). Bench slice_changed gives 100.35 fJ for a changed write of the drawn column alone at tt (phase 18.7, VDD 17.8, VDDH 63.8 fJ). The leakage bench at ff and 85 C gives a macro standby of 10.0 uA from VDD and 5 nA from VDDH with the phases stopped after a CS = 0 cycle (13.2 uW), and 18.8 uA from VDDH with the drivers left armed (60.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on these circuits (doc/crossings.rst, schematic): all 162 runs met every row that uses their figures. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+The write_energy bench at tt splits the 98.4 fJ per written column as follows: phases 16.7 fJ (2.8 fJ of it in the 5 ohm source resistance), VDD 33.6 fJ and VDDH 48.1 fJ, or by block, column 86.4 fJ, control 6.1 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.3 fJ and source resistance 2.8 fJ, with nothing unassigned. Its steady cycle writes a 0 over a 1, the costlier direction, because the latch charges dqb and a clamp node from VDD while dq returns its charge to the data pin (Design Failures, section 1.21). A changed write between two CS = 0 cycles costs 132.4 fJ per column, an unchanged one 95.4 fJ, and an idle cycle 5.2 fJ. Bench slice_changed gives 98.54 fJ for a changed write of 0 of the drawn column alone at tt (phase 17.2, VDD 33.9, VDDH 47.4 fJ) and 88.16 fJ for a write of 1. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 4.7 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.4 uW, against 18.8 uA at commit 44f5956, before the bleeders were shortened). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on these circuits (doc/crossings.rst, schematic): all 162 runs met every row that uses their figures. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
-The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3197 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
+The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3216.5 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
 
 ![Column slice](doc/column_slice.png)
 
@@ -75,7 +75,7 @@ The drawn column slice is shown below (doc/column_slice.png, written by layout/c
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and GNU Make. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
-Run the read-back pattern at the typical corner and print its figures. Its three parts (checkerboard, inverse checkerboard, walking one) run side by side, about 11 minutes at tt, and each part's progress is printed while it runs:
+Run the read-back pattern at the typical corner and print its figures. Its three parts (checkerboard, inverse checkerboard, walking one) run side by side, about 13 minutes at tt, and each part's progress is printed while it runs:
 
     make pattern CORNER=tt
 
