@@ -28,7 +28,7 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures of the pattern, write_energy, leakage and bl_driver benches come from design runs (`signoff sim`, one bench at one corner) of this revision, and those of the slice from the sign-off run of signoff/column_slice.toml at this revision (SIGNOFF PASS). The rows sense_offset, bitline_differential, bootstrap_after_idle, decoder_selects and cell_write come from the sign-off run that .ci/run made on a clean clone with an empty HOME at commit 44f5956, because their benches hold only circuits that this revision keeps from that commit, and control_windows from design runs of the control at the five corners at commit 067f206, whose control this revision keeps. Design runs have printed the same figures as CI wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from the sign-off run that .ci/run made on a clean clone with an empty HOME at commit 46cafcd (SIGNOFF PASS for column_slice, SIGNOFF OPEN for konvel with only the rows of signoff/pending open, 47 minutes on 8 cores), whose circuits, layout and benches this revision keeps. The leakage, bl_driver and slice_changed figures and the energy split below come from design runs (`signoff sim`, one bench at one corner) of the same circuits, which printed the same figures as CI wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
@@ -83,7 +83,7 @@ Run the project's tests, then the whole sign-off of every configuration in signo
 
     make check
 
-The sign-off runs three benches at a time, because each pattern corner starts three ngspice; on 8 cores `make check` takes about 46 minutes.
+The sign-off runs three benches at a time, because each pattern corner starts three ngspice; on 8 cores `make check` takes about 47 minutes.
 
 The other targets are listed below.
 
