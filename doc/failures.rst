@@ -736,23 +736,22 @@ named schematic.
    falls and VDD recharges the coupling. The drawings below were not kept
    (write of 0 and write of 1 at tt, XMLA and XMLB at 0.6 um).
 
-   ===========================================  =============  ===========
-   Drawing                                      Write of 0     Write of 1
-                                                (fJ)           (fJ)
-   ===========================================  =============  ===========
-   dq gates dropped to the gate channel, dqb    102.39         86.38
-   beside WS (WS to dqb +1.0 fF, WS to dq
-   +1.1 fF)
-   dqb gates joined in the row, dq beside the   102.29         84.60
-   VDD track (dq to VDD +1.7 fF); its first
-   drawing failed Metal2 minimum area
-   both crossings in the row, 0.70 um apart     100.97         87.22
-   (dq to dqb +0.35 fF)
-   shifter PMOS 0.80 um apart, with the other   99.76          88.54
-   changes of the kept drawing (lsb +0.02 fF)
-   clamp_bl rising at its PMOS column, WQB via  99.08          88.69
-   at column 8
-   ===========================================  =============  ===========
+   ============================  ==========  ==========  ====================================
+   Drawing                       Write of 0  Write of 1  Cause
+                                 (fJ)        (fJ)
+   ============================  ==========  ==========  ====================================
+   dq gates in the gate channel  102.39      86.38       dqb beside WS, WS to dqb +1.0 fF and
+                                                         WS to dq +1.1 fF
+   dqb gates joined in the row   102.29      84.60       dq beside the VDD track, dq to VDD
+                                                         +1.7 fF (its first drawing failed
+                                                         Metal2 minimum area)
+   both crossings in the row     100.97      87.22       lines 0.70 um apart, dq to dqb
+                                                         +0.35 fF
+   shifter PMOS 0.80 um apart    99.76       88.54       with the other changes of the kept
+                                                         drawing, lsb +0.02 fF
+   clamp_bl rising at its PMOS   99.08       88.69       WQB via at column 8, write of 1
+                                                         higher
+   ============================  ==========  ==========  ====================================
 
    The kept drawing gave 99.13 and 88.53 fJ and 98.77% at ss. Against the
    slice before the pre-lift devices, the wiring of dq rose from 4.38 to
