@@ -179,6 +179,9 @@ def draw(output):
             cell.insert(pya.CellInstArray(shape["index"], pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
         pins = []
 
+        fingers = shape["fingers"]
+        middle = fingers[unit["ng"] // 2]
+
         # source and drain columns, alternating
         top = max(shape["metal_top"], 0.30)
         tied = left is not None and left[0] == unit["g"]
@@ -204,13 +207,9 @@ def draw(output):
             if net in drop:
                 # A lone column steps 0.25 um away from its own gate before it drops,
                 # because its stub and the gate stub would stand too close for Metal2.
-                middle = shape["fingers"][unit["ng"] // 2]
                 sx = px + (0.25 if cx > (middle[0] + middle[1]) / 2 else -0.25)
                 if cell is not None:
-                    box(cell, "m1", px - 0.155, y, px + 0.155, y + 0.30)
-                    if net not in bare:
-                        box(cell, "via1", px - 0.095, y + 0.055, px + 0.095, y + 0.245)
-                        box(cell, "m2", min(px, sx) - 0.10, y + 0.005, max(px, sx) + 0.10, y + 0.295)
+                    drop_pad(cell, px, sx, y, net not in bare)
                 pins.append((net, sx, y + 0.295, "down"))
                 continue
             if rail is not None and net == rail[0]:
@@ -234,8 +233,6 @@ def draw(output):
             pins.append((net, px, y + top - 0.295, "up"))
 
         # gate strap below the activ, one contact
-        fingers = shape["fingers"]
-        middle = fingers[unit["ng"] // 2]
         gx = round((x + (middle[0] + middle[1]) / 2) * 200) / 200
         routed = left is not None and left[0] == unit["g"] and left[1] - 0.08 - (left[2] + 0.13) >= 0.18 - 1e-6
         last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
@@ -276,6 +273,13 @@ def draw(output):
             pins.append((unit["g"], gx, y - 0.295, "down"))
         last = (unit["s"], unit["d"])[(len(shape["contacts"]) - 1 + flip) % 2]
         return pins, shape["width"], max(shape["height"], 0.30), (last, x + shape["contacts"][-1], gx)
+
+    def drop_pad(cell, px, sx, y, via):
+        """Metal1 pad of a column that leaves downwards, with its via and a Metal2 jog to sx."""
+        box(cell, "m1", px - 0.155, y, px + 0.155, y + 0.30)
+        if via:
+            box(cell, "via1", px - 0.095, y + 0.055, px + 0.095, y + 0.245)
+            box(cell, "m2", min(px, sx) - 0.10, y + 0.005, max(px, sx) + 0.10, y + 0.295)
 
     def first_column(unit, x, flip):
         """Net, x and gate x of a device's first column, as device draws it at x."""
@@ -499,9 +503,7 @@ def draw(output):
             elif net in drop:
                 sx = x + shape["width"] + GAP / 2 if column else x - GAP / 2
                 if cell is not None:
-                    box(cell, "m1", px - 0.155, y, px + 0.155, y + 0.30)
-                    box(cell, "via1", px - 0.095, y + 0.055, px + 0.095, y + 0.245)
-                    box(cell, "m2", min(px, sx) - 0.10, y + 0.005, max(px, sx) + 0.10, y + 0.295)
+                    drop_pad(cell, px, sx, y, True)
                 pins.append((net, sx, y + 0.295, "down"))
             else:
                 fail(f"{unit['name']}: {net} has no way out of the stack")
@@ -929,10 +931,8 @@ def draw(output):
             rows.append(dict(kind=kind, bulk=bulk, units=row, rail=True))
         return rows
 
-    def build(name, rows, ports, start=device_x0, pitch=PITCH, first=(), apart=(), direct=(), far=(), early=(),
-              quiet=(), rising=(), together=(), alone=(), lines=()):
-        return block(name, rows, start, buses, ports, pitch, first, apart, direct, far, early, quiet, rising,
-                     together, alone, lines)
+    def build(name, rows, ports, start=device_x0, **options):
+        return block(name, rows, start, buses, ports, **options)
 
     def centred(rows):
         """Start of the rows that puts their bit-line pins under the bit-line buses."""
