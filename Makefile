@@ -7,11 +7,12 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-# Each pattern run starts three ngspice, so three benches at a time keep the
-# eight cores busy without slowing the pattern's parts past their time limit.
-SIGNOFF_JOBS ?= 3
+# signoff runs as many simulations at once as the machine has cores. Each
+# pattern corner and the model bench start up to three ngspice of their own,
+# which only queue on the cores, and each part keeps its own time limit.
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all stimulus layout loads test signoff check pattern bench crossings clean
+.PHONY: all stimulus layout loads test signoff check pattern pattern-step bench crossings clean
 
 all: stimulus layout
 
@@ -44,12 +45,14 @@ test: stimulus
 signoff: stimulus layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  $(PYTHON) -m konvel.cpu_time --label "signoff run $$config" -- $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	  name=$$(basename $$config .toml); \
 	  test -f build/signoff/$$name/report.json || { echo "no report for $$config"; status=1; }; \
 	done; exit $$status
 
-check: test signoff
+# Wall and CPU minutes of the whole check, because machines differ up to ten times
+check:
+	$(PYTHON) -m konvel.cpu_time --label "make check" -- $(MAKE) --no-print-directory test signoff
 
 # One bench at one corner while designing, e.g. make bench BENCH=pattern CORNER=tt
 bench: stimulus layout
@@ -63,6 +66,22 @@ pattern: stimulus layout
 	$(SIGNOFF) sim signoff/konvel.toml pattern --corner $(CORNER) --out $(PATTERN_OUT) & sim=$$!; \
 	tail -F -n +1 --pid=$$sim $(PATTERN_OUT)/spec/pattern/$(CORNER)/command.log 2>/dev/null | grep --line-buffered '^pattern:'; \
 	wait $$sim
+
+# The pattern at tt with its internal step capped at 50 ps, against the cap of
+# benches/pattern.toml; every figure must agree within its resolution
+STEP_OUT = build/pattern_step
+
+pattern-step: stimulus layout
+	@rm -rf $(STEP_OUT); mkdir -p $(STEP_OUT)/fine
+	sed 's/^step_cap_ps *=.*/step_cap_ps = 50/' benches/pattern.toml > $(STEP_OUT)/fine/pattern.toml
+	$(PYTHON) -m konvel.pattern $(STEP_OUT)/fine/pattern.toml $(STEP_OUT)/fine/pattern_stimulus.sp
+	$(PYTHON) -m konvel.cpu_time --label "pattern at the sign-off's cap" -- \
+	  $(SIGNOFF) sim signoff/konvel.toml pattern --corner tt --out $(STEP_OUT)/coarse
+	KONVEL_PATTERN_DEFINITION=$(STEP_OUT)/fine/pattern.toml KONVEL_PATTERN_STIMULUS=$(STEP_OUT)/fine/pattern_stimulus.sp \
+	  $(PYTHON) -m konvel.cpu_time --label "pattern at a 50 ps cap" -- \
+	  $(SIGNOFF) sim signoff/konvel.toml pattern --corner tt --out $(STEP_OUT)/fine/run
+	$(PYTHON) -m konvel.step_check $(STEP_OUT)/coarse/spec/pattern/tt/command.log \
+	  $(STEP_OUT)/fine/run/spec/pattern/tt/command.log
 
 # Block benches at the crossed corners, run by hand outside CI
 crossings: stimulus

@@ -23,8 +23,7 @@ Q_SAMPLE = 9.0
 # Storage node of a critical-column cell in the pattern deck
 CELL = "xmacro.xcolumn.xcell{row}"
 
-# The internal step is capped at 100 ps, which took more than a quarter off the ss run.
-TRAN = ".tran 50p {stop:g}n 0 100p"
+TRAN = ".tran 50p {stop:g}n 0 {cap:g}p"
 
 
 class PatternError(Exception):
@@ -58,6 +57,7 @@ class Part:
     rows: tuple
     operations: tuple
     initial: tuple
+    step_cap_ps: float = 100.0
 
     @property
     def cycles(self):
@@ -81,6 +81,7 @@ class Pattern:
     lead_cycles: int
     flush_cycles: int
     kinds: tuple
+    step_cap_ps: float = 100.0
 
     @property
     def parts(self):
@@ -120,7 +121,7 @@ def load(path):
 
 
 def parse(table, where="pattern"):
-    known = {"period_ns", "edge_ns", "rows", "lead_cycles", "flush_cycles", "part"}
+    known = {"period_ns", "edge_ns", "step_cap_ps", "rows", "lead_cycles", "flush_cycles", "part"}
     unknown = sorted(set(table) - known)
     if unknown:
         raise PatternError(f"{where}: unknown key {unknown[0]!r}")
@@ -134,6 +135,9 @@ def parse(table, where="pattern"):
             raise PatternError(f"{where}: {name} must be a positive number, not {value!r}")
     if edge >= period / 10:
         raise PatternError(f"{where}: edge_ns {edge} is too long for a {period} ns cycle")
+    cap = table["step_cap_ps"]
+    if isinstance(cap, bool) or not isinstance(cap, (int, float)) or not 0 < cap <= edge * 1000 * 5:
+        raise PatternError(f"{where}: step_cap_ps must be a positive number of at most five pin edges, not {cap!r}")
     for name in ("lead_cycles", "flush_cycles"):
         value = table[name]
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
@@ -168,7 +172,8 @@ def parse(table, where="pattern"):
         kinds.append((name, kind))
     if len({name for name, _ in kinds}) != len(kinds):
         raise PatternError(f"{where}: part names repeat")
-    return Pattern(float(period), float(edge), tuple(rows), table["lead_cycles"], table["flush_cycles"], tuple(kinds))
+    return Pattern(float(period), float(edge), tuple(rows), table["lead_cycles"], table["flush_cycles"], tuple(kinds),
+                   float(cap))
 
 
 # Operations
@@ -206,7 +211,7 @@ def split(pattern):
         idle(pattern.flush_cycles)
 
         parts.append(Part(name, kind, pattern.period_ns, pattern.edge_ns, pattern.rows, tuple(operations),
-                          tuple(memory[row] for row in pattern.rows)))
+                          tuple(memory[row] for row in pattern.rows), pattern.step_cap_ps))
         for operation in operations:
             if operation.kind == "write":
                 memory[operation.row] = operation.data
@@ -268,7 +273,7 @@ def section(part):
         lines.append("")
     lines.append("* cells hold what the parts before this one wrote")
     lines += initial_state(part)
-    lines += ["", TRAN.format(stop=part.run_ns), f".endl {part.name}"]
+    lines += ["", TRAN.format(stop=part.run_ns, cap=part.step_cap_ps), f".endl {part.name}"]
     return lines
 
 

@@ -97,13 +97,13 @@ def failure(log_text):
     return log_text[start:end if end >= 0 else None].strip()
 
 
-def current_stimulus(definition, path):
+def current_stimulus(definition, path, source=DEFINITION):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RunError(f"{path}: cannot read ({error.strerror})") from None
-    if text != pattern.stimulus(definition, Path(DEFINITION).name) + "\n":
-        raise RunError(f"{path} does not match {DEFINITION}; run make stimulus")
+    if text != pattern.stimulus(definition, Path(source).name) + "\n":
+        raise RunError(f"{path} does not match {source}; run make stimulus")
 
 
 def say(text):
@@ -170,7 +170,9 @@ def evaluate(parts, folder, codes, minutes=MINUTES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the pattern's parts side by side and print its figures")
-    parser.add_argument("--definition", default=DEFINITION)
+    # The step comparison of make pattern-step runs the bench on a definition of its own
+    parser.add_argument("--definition", default=os.environ.get("KONVEL_PATTERN_DEFINITION", DEFINITION))
+    parser.add_argument("--stimulus", default=os.environ.get("KONVEL_PATTERN_STIMULUS", STIMULUS))
     parser.add_argument("--minutes", type=float, default=MINUTES)
     args = parser.parse_args(argv)
 
@@ -180,15 +182,16 @@ def main(argv=None):
             raise RunError(f"{missing[0]} is not set; run the bench through signoff sim")
         folder = Path(os.environ["SIGNOFF_DIR"])
         definition = pattern.load(args.definition)
-        current_stimulus(definition, STIMULUS)
+        current_stimulus(definition, args.stimulus, args.definition)
         template = Path(TEMPLATE).read_text()
         extracted = slice_is_extracted(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         say("critical column " + ("extracted" if extracted else "schematic"))
+        say(f"{args.definition}, internal step capped at {definition.step_cap_ps:g} ps")
         parts = definition.parts
-        stimulus = STIMULUS
+        stimulus = args.stimulus
         if extracted:
-            stimulus = folder / Path(STIMULUS).name
-            stimulus.write_text(flatten(Path(STIMULUS).read_text()))
+            stimulus = folder / Path(args.stimulus).name
+            stimulus.write_text(flatten(Path(args.stimulus).read_text()))
         decks = {part.name: deck(part, template, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                  stimulus, Path.cwd(), extracted) for part in parts}
         codes, elapsed = run(parts, folder, decks, args.minutes)

@@ -95,7 +95,7 @@ def test_read_before_the_part_writes_fails():
 
 
 def table(**changes):
-    base = {"period_ns": 10, "edge_ns": 0.2, "rows": [0, 1], "lead_cycles": 2, "flush_cycles": 2,
+    base = {"period_ns": 10, "edge_ns": 0.2, "step_cap_ps": 100, "rows": [0, 1], "lead_cycles": 2, "flush_cycles": 2,
             "part": [{"name": "board", "kind": "checkerboard"}]}
     base.update(changes)
     return base
@@ -109,6 +109,9 @@ def table(**changes):
     ({"part": [{"name": "two words", "kind": "checkerboard"}]}, "plain word"),
     ({"lead_cycles": 0}, "lead_cycles"),
     ({"flush_cycles": 1.5}, "flush_cycles"),
+    ({"step_cap_ps": 0}, "step_cap_ps"),
+    ({"step_cap_ps": "100p"}, "step_cap_ps"),
+    ({"step_cap_ps": 5000}, "step_cap_ps"),
 ])
 def test_bad_parts_are_refused(changes, words):
     with pytest.raises(pattern.PatternError, match=words):
@@ -123,6 +126,12 @@ def test_small_pattern_known_answer():
     assert part.run_ns == 65
 
 
+def test_step_cap_reaches_the_run_line():
+    small = pattern.parse(table(step_cap_ps=250))
+    text = pattern.stimulus(small)
+    assert ".tran 50p 85n 0 250p" in text and "100p" not in text
+
+
 def test_pwl_edges_start_at_cycle_boundaries():
     points = pattern.pwl([0, 1, 1, 0], 10.0, 0.2)
     assert points == ["0 0*vdd", "10n 0*vdd", "10.2n 1*vdd", "30n 1*vdd", "30.2n 0*vdd"]
@@ -135,7 +144,7 @@ def test_stimulus_has_a_section_for_each_part(definition):
         body = text[text.index(f".lib {part.name}\n"):text.index(f".endl {part.name}\n")]
         for pin in pattern.PINS:
             assert f"R{pin.lower()} {pin.lower()}_source {pin.lower()} 1k" in body
-        assert f".tran 50p {part.run_ns:g}n 0 100p" in body
+        assert f".tran 50p {part.run_ns:g}n 0 {definition.step_cap_ps:g}p" in body
         assert body.count(".ic v(xmacro.xcolumn.xcell") == len(definition.rows)
 
 
