@@ -30,3 +30,13 @@ name   = "peak"
 figure = "beta.peak_v"
 max    = 3.3
 unit   = "V"
+
+[[spec]]
+name      = "offset"
+figure    = "alpha.offset_mv"
+max       = 45
+unit      = "mV"
+samples   = 50
+statistic = "3sigma"
+corners   = ["slow", "fast"]
+reason    = "test case"
