@@ -43,24 +43,14 @@ XG    0 line2 0 0  sg13_lv_nmos w=0.6u l=0.13u m=16 as=0.204p ad=0.204p ps=1.88u
 .tran 20p 30n
 .save v(vdd) v(line0) v(line2) v(xdut.xdriver.iso)
 
+* Figures come from konvel.check_addr_driver on the table written here.
 .control
 set num_threads=1
 run
-let amp = v(vdd)[0]
-meas tran iso_dc_v    find v(xdut.xdriver.iso) at=0
-meas tran iso_init_v  find v(xdut.xdriver.iso) at=24.99n
-meas tran boot_max_v  max  v(xdut.xdriver.iso)
-meas tran line_first  find v(line2) at=8.5n
-meas tran line_third  find v(line2) at=28.5n
-meas tran clamp_near  max  v(line0) from=15n to=20n
-meas tran clamp_far   max  v(line2) from=15n to=20n
-let line_high_pct = 100 * min(line_first, line_third) / amp
-let clamp_pct = 100 * max(clamp_near, clamp_far) / amp
-echo "line_high_pct = $&line_high_pct"
-echo "clamp_pct = $&clamp_pct"
-echo "boot_max_v = $&boot_max_v"
-echo "iso_dc_v = $&iso_dc_v"
-echo "iso_init_v = $&iso_init_v"
+set wr_singlescale
+set wr_vecnames
+let iso = v(xdut.xdriver.iso)
+wrdata addr_driver.dat vdd line0 line2 iso
 .endc
 
 .end

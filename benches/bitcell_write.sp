@@ -45,28 +45,15 @@ XC    bl blb wl vdd 0 bitcell
 * Measurement
 * ----------------------------------------------------------------------------
 
+* Figures come from konvel.check_bitcell_write on the table written here.
 .control
 set num_threads=1
 tran 10p 8n
-let supply = v(vdd)[0]
-let split = v(xc.q) - v(xc.qb)
-
-* word-line level where the cell flips on the rise
-meas tran t_flip when split=0 rise=1
-meas tran wl_flip find v(wl) when split=0 rise=1
-let margin = 1000*(supply - wl_flip)
-
-* dip of the written 1 while the word line trails the bit line down
-meas tran q_low min v(xc.q) from=3.5n to=7.9n
-let dip = 1000*(supply - q_low)
-
-meas tran q_end find v(xc.q) at=7.9n
-meas tran qb_end find v(xc.qb) at=7.9n
-let ok = (q_end gt 0.9*supply) and (qb_end lt 0.1*supply)
-
-echo "write_margin_mv = $&margin"
-echo "fall_dip_mv = $&dip"
-echo "write_ok = $&ok"
+set wr_singlescale
+set wr_vecnames
+let q = v(xc.q)
+let qb = v(xc.qb)
+wrdata bitcell_write.dat vdd q qb wl
 .endc
 
 .end

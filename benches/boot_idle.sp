@@ -60,19 +60,14 @@ XA8 0 wl8 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1
 .tran 1n 1.006u
 .save v(vdd) v(wl8) v(xdut.xdriver.iso)
 
+* Figures come from konvel.check_boot_idle on the table written here.
 .control
 set num_threads=1
 run
-let amp = v(vdd)[0]
-meas tran iso_dc_v   find v(xdut.xdriver.iso) at=0
-meas tran iso_idle_v find v(xdut.xdriver.iso) at=1u
-meas tran iso_peak_v max  v(xdut.xdriver.iso) from=1u to=1.006u
-meas tran wl_top     find v(wl8) at=1.0035u
-let line_high_pct = 100 * wl_top / amp
-echo "iso_idle_v = $&iso_idle_v"
-echo "iso_peak_v = $&iso_peak_v"
-echo "iso_dc_v = $&iso_dc_v"
-echo "line_high_pct = $&line_high_pct"
+set wr_singlescale
+set wr_vecnames
+let iso = v(xdut.xdriver.iso)
+wrdata boot_idle.dat vdd wl8 iso
 .endc
 
 .end

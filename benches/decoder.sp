@@ -131,108 +131,23 @@ Csel63  sel63  0  2f
 * ----------------------------------------------------------------------------
 * Sequence and checks
 * ----------------------------------------------------------------------------
+* Figures come from konvel.check_decoder on the table written here.
 .control
 set num_threads=1
 save v(vdd) v(sel0) v(sel1) v(sel4) v(sel16) v(sel21) v(sel63)
 + v(xrow0.dyn) v(xrow1.dyn) v(xrow4.dyn) v(xrow16.dyn) v(xrow21.dyn) v(xrow63.dyn)
 + v(pa0) v(pa1) v(pa2) v(pa3) v(pb0) v(pb1) v(pb2) v(pb3) v(pc0) v(pc1) v(pc2) v(pc3)
 tran 20p 120n
-linearize
-
-* Waveforms sit on a 20 ps grid, so 500 points make one cycle.
-compose address values 0 0 1 0 4 0 16 0 21 63 42 0
-compose select  values 0 1 1 1 1 1 1 0 1 1 1 1
-let cycles = length(address)
-let supply = v(vdd)[0]
-let half = supply/2
-let sel_errors = 0
-let line_errors = 0
-let sel_valid_ns = 0
-let false_sel_max_pct = 0
-let share_dip_pct = 100
-
-* Rows
-foreach row 0 1 4 16 21 63
-  let row_a = $row - 4*floor($row/4)
-  let row_b = floor($row/4) - 4*floor($row/16)
-  let row_c = floor($row/16)
-  let sel = v(sel{$row})
-  let dyn = v(xrow{$row}.dyn)
-  let k = 1
-  while k lt cycles
-    let start = 500*k
-    let address_a = address[k] - 4*floor(address[k]/4)
-    let address_b = floor(address[k]/4) - 4*floor(address[k]/16)
-    let address_c = floor(address[k]/16)
-    let matches = (address_a eq row_a) + (address_b eq row_b) + (address_c eq row_c)
-    let wanted = select[k] * (matches eq 3)
-
-    * SEL at the close of the word-line latch, 9.25 ns
-    let sel_sample = sel[start + 462]
-    if wanted
-      if sel_sample lt half
-        let sel_errors = sel_errors + 1
-      else
-        let below = sel[start + 250, start + 462] lt half
-        let t_cycle = 5 + 0.02*mean(below)*length(below)
-        if t_cycle gt sel_valid_ns
-          let sel_valid_ns = t_cycle
-        end
-      end
-    else
-      if sel_sample gt half
-        let sel_errors = sel_errors + 1
-      end
-      let peak_pct = 100*vecmax(sel[start + 175, start + 500])/supply
-      if peak_pct gt false_sel_max_pct
-        let false_sel_max_pct = peak_pct
-      end
-      if select[k] * (matches eq 2)
-        let dip_pct = 100*vecmin(dyn[start + 175, start + 500])/supply
-        if dip_pct lt share_dip_pct
-          let share_dip_pct = dip_pct
-        end
-      end
-    end
-    let k = k + 1
-  end
-end
-
-* Predecoded lines
-foreach divisor 1 4 16
-  if $divisor = 1
-    set group = a
-  end
-  if $divisor = 4
-    set group = b
-  end
-  if $divisor = 16
-    set group = c
-  end
-  foreach line 0 1 2 3
-    let wire = v(p{$group}{$line})
-    let k = 1
-    while k lt cycles
-      let start = 500*k
-      let code = floor(address[k]/$divisor) - 4*floor(address[k]/(4*$divisor))
-      let wanted = select[k] * (code eq $line)
-      let line_peak = vecmax(wire[start + 250, start + 500])
-      if wanted * (line_peak lt 0.9*supply)
-        let line_errors = line_errors + 1
-      end
-      if (1 - wanted) * (line_peak gt 0.1*supply)
-        let line_errors = line_errors + 1
-      end
-      let k = k + 1
-    end
-  end
-end
-
-echo "sel_errors = $&sel_errors"
-echo "line_errors = $&line_errors"
-echo "sel_valid_ns = $&sel_valid_ns"
-echo "false_sel_max_pct = $&false_sel_max_pct"
-echo "share_dip_pct = $&share_dip_pct"
+set wr_singlescale
+set wr_vecnames
+let dyn0 = v(xrow0.dyn)
+let dyn1 = v(xrow1.dyn)
+let dyn4 = v(xrow4.dyn)
+let dyn16 = v(xrow16.dyn)
+let dyn21 = v(xrow21.dyn)
+let dyn63 = v(xrow63.dyn)
+wrdata decoder.dat vdd sel0 sel1 sel4 sel16 sel21 sel63 dyn0 dyn1 dyn4 dyn16 dyn21 dyn63
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 pc0 pc1 pc2 pc3
 .endc
 
 .end

@@ -79,35 +79,19 @@ Cq q 0 5f
 
 * Current is read from a transient after the .ic release has settled, because
 * an operating point alone can leave a cell metastable.
+* Figures come from konvel.check_leakage on the table written here.
 .control
 set num_threads=1
 tran 100p 100n
-meas tran cell_current avg i(vcell) from=3n to=5n
-meas tran line_current avg i(vbl) from=3n to=5n
-let per_bit = -1e12*(cell_current + line_current)/4
-echo "pa_per_bit = $&per_bit"
-
-* Macro standby current, phases stopped after a CS = 0 cycle and after a write
-meas tran idle_vdd    avg i(vmacro)  from=45n to=60n
-meas tran idle_vddh   avg i(vmacroh) from=45n to=60n
-meas tran armed_vdd   avg i(vmacro)  from=85n to=100n
-meas tran armed_vddh  avg i(vmacroh) from=85n to=100n
-meas tran iso_idle_bl  find v(xmacro.xdriver_other.iso_bl)  at=60n
-meas tran iso_idle_blb find v(xmacro.xdriver_other.iso_blb) at=60n
-let standby_vdd_na = -1e9*idle_vdd
-let standby_vddh_na = -1e9*idle_vddh
-let armed_vdd_na = -1e9*armed_vdd
-let armed_vddh_na = -1e9*armed_vddh
-let standby_uw = 1e6*(standby_vdd_na*1e-9*v(vdd_macro)[0] + standby_vddh_na*1e-9*v(vddh_macro)[0])
-let armed_uw = 1e6*(armed_vdd_na*1e-9*v(vdd_macro)[0] + armed_vddh_na*1e-9*v(vddh_macro)[0])
-let iso_standby_v = max(iso_idle_bl, iso_idle_blb)
-echo "standby_vdd_na = $&standby_vdd_na"
-echo "standby_vddh_na = $&standby_vddh_na"
-echo "standby_uw = $&standby_uw"
-echo "armed_vdd_na = $&armed_vdd_na"
-echo "armed_vddh_na = $&armed_vddh_na"
-echo "armed_uw = $&armed_uw"
-echo "iso_standby_v = $&iso_standby_v"
+set wr_singlescale
+set wr_vecnames
+let i_cell = i(vcell)
+let i_bl = i(vbl)
+let i_macro = i(vmacro)
+let i_macroh = i(vmacroh)
+let iso_bl = v(xmacro.xdriver_other.iso_bl)
+let iso_blb = v(xmacro.xdriver_other.iso_blb)
+wrdata leakage.dat vdd_macro vddh_macro i_cell i_bl i_macro i_macroh iso_bl iso_blb
 .endc
 
 .end

@@ -165,46 +165,16 @@ XBP   qbuf q vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 * Measurement
 * ----------------------------------------------------------------------------
 
+* Figures come from konvel.check_read_margin on the table written here.
 .control
 set num_threads=1
+save v(vdd) v(bl0) v(blb0) v(bl8) v(blb8) v(q) v(wl) v(xc63.q) v(xc63.qb)
 tran 10p 16.5n
-
-* far-end shortfall 2 ns into the precharge
-meas tran bl_far find v(bl8) at=7.75n
-meas tran blb_far find v(blb8) at=7.75n
-let supply = v(vdd)[0]
-let far_low = bl_far
-if blb_far lt bl_far
-  let far_low = blb_far
-end
-let restore = 1000*(supply - far_low)
-
-* differential at the sense edge
-meas tran bl_sense find v(bl0) at=14.25n
-meas tran blb_sense find v(blb0) at=14.25n
-let diff = 1000*(bl_sense - blb_sense)
-
-* Q must be high 1 ns after the sense edge and still high after SAE falls
-meas tran q_valid find v(q) at=15.25n
-meas tran q_held find v(q) at=16.4n
-let ok = (q_valid gt supply/2) and (q_held gt supply/2)
-
-* far end of the word line before PHI1 falls
-meas tran wl_top find v(wl) at=13.5n
-let wl_high_pct = 100*wl_top/supply
-
-* read disturb of the selected cell
-meas tran bump max v(xc63.qb) from=10n to=16.4n
-meas tran cell_q find v(xc63.q) at=16.4n
-let read_bump = 1000*bump
-let held = cell_q gt 0.9*supply
-
-echo "restore_mv = $&restore"
-echo "bl_diff_mv = $&diff"
-echo "read_ok = $&ok"
-echo "read_bump_mv = $&read_bump"
-echo "cell_held = $&held"
-echo "wl_high_pct = $&wl_high_pct"
+set wr_singlescale
+set wr_vecnames
+let cell_q = v(xc63.q)
+let cell_qb = v(xc63.qb)
+wrdata read_margin.dat vdd bl0 blb0 bl8 blb8 q wl cell_q cell_qb
 .endc
 
 .end

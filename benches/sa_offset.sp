@@ -35,11 +35,15 @@ XBP   qbuf q  vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 * Bounded binary search
 * ----------------------------------------------------------------------------
 
+* Each step's input difference and final OUTP - OUTN are written to
+* sa_offset.dat, and konvel.check_sa_offset repeats the bisection from them
+* and prints the offset.
 .control
 set num_threads=1
 let low  = -0.1
 let high = 0.1
 let step = 0
+echo "step vd split" > sa_offset.dat
 
 * Q goes high (OUTN falls) when BL is above BLB by more than the offset
 while step < 12
@@ -49,6 +53,7 @@ while step < 12
   tran 10p 3n
   let split = v(xdut.outp) - v(xdut.outn)
   let decision = split[length(split) - 1]
+  echo "$&step $&mid $&decision" >> sa_offset.dat
   if decision > 0
     let high = mid
   else
@@ -56,9 +61,6 @@ while step < 12
   end
   let step = step + 1
 end
-
-let offset = 1000*(low + high)/2
-echo "offset_mv = $&offset"
 .endc
 
 .end

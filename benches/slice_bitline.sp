@@ -120,51 +120,17 @@ XOTHER3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blc blbc vdd 0 column_array
 .tran 20p 45n
 .save v(vdd) v(bl) v(blb) v(blc) v(blbc) i(vbl) i(vblb) i(vblc) i(vblbc)
 
+* Figures come from konvel.check_slice_bitline on the table written here.
 .control
 set num_threads=1
 run
-let amp = v(vdd)[0]
-
-* charge from 1 ns before each ramp to 8 ns after it
-meas tran q_bl     integ i(vbl)   from=9n  to=19n
-meas tran q_blb    integ i(vblb)  from=29n to=39n
-meas tran q_blc    integ i(vblc)  from=9n  to=19n
-meas tran q_blbc   integ i(vblbc) from=29n to=39n
-meas tran bl_low   find v(bl)   at=9n
-meas tran bl_high  find v(bl)   at=19n
-meas tran blb_low  find v(blb)  at=29n
-meas tran blb_high find v(blb)  at=39n
-meas tran blc_low   find v(blc)  at=9n
-meas tran blc_high  find v(blc)  at=19n
-meas tran blbc_low  find v(blbc) at=29n
-meas tran blbc_high find v(blbc) at=39n
-
-let bl_cap_ff  = -1e15 * q_bl / (bl_high - bl_low)
-let blb_cap_ff = -1e15 * q_blb / (blb_high - blb_low)
-let bl_64_ff   = -1e15 * q_blc / (blc_high - blc_low)
-let blb_64_ff  = -1e15 * q_blbc / (blbc_high - blbc_low)
-let line_64_ff = bl_64_ff
-if blb_64_ff > line_64_ff
-  let line_64_ff = blb_64_ff
-end
-
-* every ramp must reach VDD for its charge to stand for the capacitance
-let swing_pct = 100 * (bl_high - bl_low) / amp
-if 100 * (blb_high - blb_low) / amp < swing_pct
-  let swing_pct = 100 * (blb_high - blb_low) / amp
-end
-if 100 * (blc_high - blc_low) / amp < swing_pct
-  let swing_pct = 100 * (blc_high - blc_low) / amp
-end
-if 100 * (blbc_high - blbc_low) / amp < swing_pct
-  let swing_pct = 100 * (blbc_high - blbc_low) / amp
-end
-echo "bl_cap_ff = $&bl_cap_ff"
-echo "blb_cap_ff = $&blb_cap_ff"
-echo "bl_64_ff = $&bl_64_ff"
-echo "blb_64_ff = $&blb_64_ff"
-echo "line_64_ff = $&line_64_ff"
-echo "swing_pct = $&swing_pct"
+set wr_singlescale
+set wr_vecnames
+let i_bl = i(vbl)
+let i_blb = i(vblb)
+let i_blc = i(vblc)
+let i_blbc = i(vblbc)
+wrdata slice_bitline.dat vdd bl blb blc blbc i_bl i_blb i_blc i_blbc
 .endc
 
 .end

@@ -109,64 +109,24 @@ XLOAD bl blb 0 column_load
 +     v(xdut.xdriver.iso_bl) v(xdut.xdriver.iso_blb)
 +     vdd#branch vddh#branch vphi1#branch vphi2#branch
 
+* Figures come from konvel.check_slice_changed on the table written here.
 .control
 set num_threads=1
 run
-let amp = v(vdd)[0]
-
-* written line before PHI1 falls, each write changes the data
-meas tran one_top  find v(bl)  at=23.5n
-meas tran zero_top find v(blb) at=33.5n
-meas tran last_top find v(bl)  at=43.5n
-let swing_pct = 100 * min(min(one_top, zero_top), last_top) / amp
-
-* cell and Q after the last write
-meas tran cell_last find v(xdut.xcell63.q) at=49n
-meas tran read_last find v(q)              at=58n
-let errors = 0
-if cell_last < amp / 2
-  let errors = errors + 1
-end
-if read_last < amp / 2
-  let errors = errors + 1
-end
-
-* highest isolation node over the run
-meas tran boot_bl  max v(xdut.xdriver.iso_bl)
-meas tran boot_blb max v(xdut.xdriver.iso_blb)
-let boot_max_v = max(boot_bl, boot_blb)
-
-* column energy of the last write, of 1: PHI2(3) and PHI1(4)
-let p_phase = -(v(phi1_s) * i(vphi1) + v(phi2_s) * i(vphi2))
-let p_vdd   = -v(vdd) * i(vdd)
-let p_vddh  = -v(vddh) * i(vddh)
-meas tran e_phase integ p_phase from=35n to=45n
-meas tran e_vdd   integ p_vdd   from=35n to=45n
-meas tran e_vddh  integ p_vddh  from=35n to=45n
-let write_phase_fj = 1e15 * e_phase
-let write_vdd_fj   = 1e15 * e_vdd
-let write_vddh_fj  = 1e15 * e_vddh
-let write_fj = write_phase_fj + write_vdd_fj + write_vddh_fj
-
-* the write before it, of 0: PHI2(2) and PHI1(3)
-meas tran e0_phase integ p_phase from=25n to=35n
-meas tran e0_vdd   integ p_vdd   from=25n to=35n
-meas tran e0_vddh  integ p_vddh  from=25n to=35n
-let zero_phase_fj = 1e15 * e0_phase
-let zero_vdd_fj   = 1e15 * e0_vdd
-let zero_vddh_fj  = 1e15 * e0_vddh
-let zero_fj = zero_phase_fj + zero_vdd_fj + zero_vddh_fj
-echo "errors = $&errors"
-echo "swing_pct = $&swing_pct"
-echo "boot_max_v = $&boot_max_v"
-echo "write_fj = $&write_fj"
-echo "write_phase_fj = $&write_phase_fj"
-echo "write_vdd_fj = $&write_vdd_fj"
-echo "write_vddh_fj = $&write_vddh_fj"
-echo "zero_fj = $&zero_fj"
-echo "zero_phase_fj = $&zero_phase_fj"
-echo "zero_vdd_fj = $&zero_vdd_fj"
-echo "zero_vddh_fj = $&zero_vddh_fj"
+set wr_singlescale
+set wr_vecnames
+let cell_q = v(xdut.xcell63.q)
+let iso_bl = v(xdut.xdriver.iso_bl)
+let iso_blb = v(xdut.xdriver.iso_blb)
+let v_phi1 = v(phi1_s)
+let i_phi1 = i(vphi1)
+let v_phi2 = v(phi2_s)
+let i_phi2 = i(vphi2)
+let v_vdd = v(vdd)
+let i_vdd = i(vdd)
+let v_vddh = v(vddh)
+let i_vddh = i(vddh)
+wrdata slice_changed.dat vdd bl blb q cell_q iso_bl iso_blb v_phi1 i_phi1 v_phi2 i_phi2 v_vdd i_vdd v_vddh i_vddh
 .endc
 
 .end

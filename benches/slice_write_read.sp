@@ -106,68 +106,24 @@ XDUT  d wr ws wqb phi1 phi2 phi2b pcb sae wl0 wl1 wl4 wl15 wl16 wl21 wl22 wl25
 +     v(xdut.xdriver.iso_bl) v(xdut.xdriver.iso_blb)
 +     vdd#branch vddh#branch vphi1#branch vphi2#branch
 
+* Figures come from konvel.check_slice_write_read on the table written here.
 .control
 set num_threads=1
 run
-let amp = v(vdd)[0]
-
-* cell after each write, Q after each read
-meas tran cell_one  find v(xdut.xcell63.q) at=29n
-meas tran read_one  find v(q)              at=38n
-meas tran cell_zero find v(xdut.xcell63.q) at=49n
-meas tran read_zero find v(q)              at=58n
-let errors = 0
-if cell_one < amp / 2
-  let errors = errors + 1
-end
-if read_one < amp / 2
-  let errors = errors + 1
-end
-if cell_zero > amp / 2
-  let errors = errors + 1
-end
-if read_zero > amp / 2
-  let errors = errors + 1
-end
-
-* written line before PHI1 falls, differential at each sense edge
-meas tran bl_top    find v(bl)  at=23.5n
-meas tran blb_top   find v(blb) at=43.5n
-meas tran diff_one  find v(bl)  at=34.2n
-meas tran diffb_one find v(blb) at=34.2n
-meas tran diff_zero  find v(blb) at=54.2n
-meas tran diffb_zero find v(bl)  at=54.2n
-let bl_high_pct = 100 * bl_top / amp
-let swing_pct = 100 * min(bl_top, blb_top) / amp
-let margin_one = diff_one - diffb_one
-let margin_zero = diff_zero - diffb_zero
-let bl_diff_mv = 1000 * min(margin_one, margin_zero)
-
-* highest isolation node over the run
-meas tran boot_bl  max v(xdut.xdriver.iso_bl)
-meas tran boot_blb max v(xdut.xdriver.iso_blb)
-let boot_max_v = max(boot_bl, boot_blb)
-
-* column energy of the write of 0, which changes the data: PHI2(3) and PHI1(4)
-let p_phase = -(v(phi1_s) * i(vphi1) + v(phi2_s) * i(vphi2))
-let p_vdd   = -v(vdd) * i(vdd)
-let p_vddh  = -v(vddh) * i(vddh)
-meas tran e_phase integ p_phase from=35n to=45n
-meas tran e_vdd   integ p_vdd   from=35n to=45n
-meas tran e_vddh  integ p_vddh  from=35n to=45n
-let write_phase_fj = 1e15 * e_phase
-let write_vdd_fj   = 1e15 * e_vdd
-let write_vddh_fj  = 1e15 * e_vddh
-let write_fj = write_phase_fj + write_vdd_fj + write_vddh_fj
-echo "errors = $&errors"
-echo "write_fj = $&write_fj"
-echo "write_phase_fj = $&write_phase_fj"
-echo "write_vdd_fj = $&write_vdd_fj"
-echo "write_vddh_fj = $&write_vddh_fj"
-echo "bl_high_pct = $&bl_high_pct"
-echo "swing_pct = $&swing_pct"
-echo "boot_max_v = $&boot_max_v"
-echo "bl_diff_mv = $&bl_diff_mv"
+set wr_singlescale
+set wr_vecnames
+let cell_q = v(xdut.xcell63.q)
+let iso_bl = v(xdut.xdriver.iso_bl)
+let iso_blb = v(xdut.xdriver.iso_blb)
+let v_phi1 = v(phi1_s)
+let i_phi1 = i(vphi1)
+let v_phi2 = v(phi2_s)
+let i_phi2 = i(vphi2)
+let v_vdd = v(vdd)
+let i_vdd = i(vdd)
+let v_vddh = v(vddh)
+let i_vddh = i(vddh)
+wrdata slice_write_read.dat vdd bl blb q cell_q iso_bl iso_blb v_phi1 i_phi1 v_phi2 i_phi2 v_vdd i_vdd v_vddh i_vddh
 .endc
 
 .end

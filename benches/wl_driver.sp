@@ -63,25 +63,14 @@ XA8 0 wl8 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16 as=0.068p ad=0.068p ps=1.08u pd=1
 .tran 20p 40n
 .save v(vdd) v(wl0) v(wl8) v(xdut.xdriver.iso)
 
+* Figures come from konvel.check_wl_driver on the table written here.
 .control
 set num_threads=1
 run
-let amp = v(vdd)[0]
-meas tran iso_dc_v   find v(xdut.xdriver.iso) at=0
-meas tran iso_init_v find v(xdut.xdriver.iso) at=9.99n
-meas tran boot_max_v max  v(xdut.xdriver.iso)
-meas tran wl_first   find v(wl8) at=3.5n
-meas tran wl_second  find v(wl8) at=13.5n
-meas tran wl_third   find v(wl8) at=33.5n
-meas tran clamp_near max  v(wl0) from=20n to=25n
-meas tran clamp_far  max  v(wl8) from=20n to=25n
-let line_high_pct = 100 * min(min(wl_first, wl_second), wl_third) / amp
-let clamp_pct = 100 * max(clamp_near, clamp_far) / amp
-echo "line_high_pct = $&line_high_pct"
-echo "clamp_pct = $&clamp_pct"
-echo "boot_max_v = $&boot_max_v"
-echo "iso_dc_v = $&iso_dc_v"
-echo "iso_init_v = $&iso_init_v"
+set wr_singlescale
+set wr_vecnames
+let iso = v(xdut.xdriver.iso)
+wrdata wl_driver.dat vdd wl0 wl8 iso
 .endc
 
 .end
