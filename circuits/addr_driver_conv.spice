@@ -1,0 +1,32 @@
+* ============================================================================
+* addr_driver_conv.spice   Conventional static predecoded-line latch/driver
+* ============================================================================
+
+.subckt addr_driver_conv IN PHI_IN PHI_INB PHI_GATE OUT VDD VSS
+
+* ----------------------------------------------------------------------------
+* Input gate and VDD latch, as in boot_driver
+* ----------------------------------------------------------------------------
+XMGN  IN    PHI_IN  q     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; as boot_driver
+XMGP  IN    PHI_INB q     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as boot_driver
+XMIN  qb    q       VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as boot_driver
+XMIP  qb    q       VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as boot_driver
+XMKN  q     qb      VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
+XMKP  q     qb      VDD   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
+
+* ----------------------------------------------------------------------------
+* Output pulse, OUT = not qb and not PHI_GATE
+* ----------------------------------------------------------------------------
+* PHI_GATE is the squared complement of the output phase. Its PMOS sits at
+* VDD, so in an unselected driver the stack node charges once and PHI_GATE
+* switches only two small gates.
+XMNP1 nx    PHI_GATE VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 2-high stack, the rising x is on the timed path
+XMNP2 x     qb      nx    VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 2-high stack, the rising x is on the timed path
+XMNN1 x     PHI_GATE VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, ends the pulse
+XMNN2 x     qb      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, holds an unselected line low
+XMBN  xb    x       VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; falling xb is on the timed path
+XMBP  xb    x       VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; skewed, the rising xb is not timed
+XMON  OUT   xb      VSS   VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; ends the pulse within PHI2
+XMOP  OUT   xb      VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; narrowest that reaches 95% as early as addr_driver at tt
+
+.ends addr_driver_conv

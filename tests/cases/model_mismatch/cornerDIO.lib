@@ -1,0 +1,3 @@
+* Diode sections of the mismatch-header tests, with no mismatch twin
+.LIB dio_tt
+.ENDL dio_tt
