@@ -127,3 +127,26 @@ def report(label, evaluate, table, argv=None, reader=waveform.read):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def report_tables(label, evaluate, tables, argv=None, reader=waveform.read):
+    """As report, for a bench that writes several tables: evaluate takes them in the order of tables."""
+    parser = argparse.ArgumentParser(description=f"Figures of the {label} bench")
+    parser.add_argument("--folder", default=None, help=f"folder of {', '.join(tables)} (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if args.folder is None and "SIGNOFF_DIR" not in os.environ:
+        print(f"check_{label}: SIGNOFF_DIR is not set and no --folder was given", file=sys.stderr)
+        return 1
+    folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
+    try:
+        results = evaluate(*[reader(folder / table) for table in tables])
+    except waveform.WaveformError as error:
+        print(f"check_{label}: {error}", file=sys.stderr)
+        return 1
+    unmeasured = [name for name, value in results.items() if not numpy.isfinite(value)]
+    if unmeasured:
+        print(f"check_{label}: {unmeasured[0]} is not a number", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -47,8 +47,11 @@ class Waveforms:
         return float(self.time[-1])
 
 
-def read(path):
-    """A table written with `set wr_singlescale` and `set wr_vecnames`: a header, then time and one column a vector."""
+def read(path, scale="time"):
+    """A table written with `set wr_singlescale` and `set wr_vecnames`: a header, then time and one column a vector.
+
+    A dc run writes its sweep (v-sweep) where a transient writes time, and is read with scale="v-sweep".
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -57,8 +60,8 @@ def read(path):
     if not lines:
         raise WaveformError(f"{path}: empty")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise WaveformError(f"{path}: the header does not start with time")
+    if len(names) < 2 or names[0] != scale:
+        raise WaveformError(f"{path}: the header does not start with {scale}")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: a column name repeats")
     rows = []

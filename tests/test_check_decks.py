@@ -41,7 +41,8 @@ def control_lines(deck):
 def test_every_measured_bench_has_a_post_script():
     names = {param.id for param in benches()}
     assert {"bl_driver", "decoder", "control", "read_margin", "sa_offset", "bitcell_write", "boot_idle",
-            "slice_bitline", "slice_write_read", "slice_changed", "leakage", "wl_driver", "addr_driver"} <= names
+            "slice_bitline", "slice_write_read", "slice_changed", "leakage", "wl_driver", "addr_driver",
+            "datasheet_waves", "m3_on"} <= names
 
 
 @pytest.mark.parametrize("deck, module", benches())
@@ -56,6 +57,15 @@ def test_deck_writes_the_table_its_module_reads(deck, module):
         return
     assert "set wr_singlescale" in lines and "set wr_vecnames" in lines
     written = [line.split() for line in lines if line.startswith("wrdata")]
+    if hasattr(check, "TABLES"):
+        # one table for each dc sweep, written after its own sweep
+        assert [words[1] for words in written] == list(check.TABLES), deck
+        for words, (table, columns) in zip(written, check.TABLES.items()):
+            missing = set(columns) - set(words[2:])
+            assert not missing, f"{deck} does not write {sorted(missing)} to {table}"
+        order = [line.split()[0] for line in lines if line.startswith(("dc ", "wrdata "))]
+        assert order == ["dc", "wrdata"] * len(check.TABLES), deck
+        return
     assert len(written) == 1, deck
     assert written[0][1] == check.TABLE
     missing = set(check.COLUMNS) - set(written[0][2:])
