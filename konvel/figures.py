@@ -120,6 +120,11 @@ def report(label, evaluate, table, argv=None, reader=waveform.read):
     except waveform.WaveformError as error:
         print(f"check_{label}: {error}", file=sys.stderr)
         return 1
+    return print_results(label, results)
+
+
+def print_results(label, results):
+    """Print each figure as name = value, or fail on the first that is not a number."""
     unmeasured = [name for name, value in results.items() if not numpy.isfinite(value)]
     if unmeasured:
         print(f"check_{label}: {unmeasured[0]} is not a number", file=sys.stderr)
@@ -143,10 +148,4 @@ def report_tables(label, evaluate, tables, argv=None, reader=waveform.read):
     except waveform.WaveformError as error:
         print(f"check_{label}: {error}", file=sys.stderr)
         return 1
-    unmeasured = [name for name, value in results.items() if not numpy.isfinite(value)]
-    if unmeasured:
-        print(f"check_{label}: {unmeasured[0]} is not a number", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_results(label, results)

@@ -92,12 +92,7 @@ def say(text):
 # Decks
 # ----------------------------------------------------------------------------
 
-COLUMN_NODE = re.compile(r"\b((?:xmacro\.)?xcolumn\.x\w+)\.(\w+)")
-
-
-def flatten(text):
-    """Nodes inside the critical column renamed as the extracted slice has them."""
-    return COLUMN_NODE.sub(lambda match: f"{match.group(1)}_{match.group(2).lower()}", text)
+flatten = pattern_run.flatten
 
 
 def pin_levels():
@@ -177,19 +172,12 @@ def deck(template_text, header, netlist, root, extra, extracted):
     """A block run's deck: the template with its includes made absolute, and the pins and inputs appended."""
     if extracted:
         template_text = flatten(template_text)
-    lines = template_text.splitlines()
-    if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
-        raise RunError("the first line of a model deck must be its title")
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"^(\.include|\.inc|\.lib)\s+(\S+)(.*)$", line, re.IGNORECASE)
-        if match and not Path(match.group(2)).is_absolute():
-            line = f"{match.group(1)} {Path(root, match.group(2)).resolve()}{match.group(3)}"
-        if line.strip().lower() == ".end":
-            continue
-        body.append(line)
+    try:
+        title, body = pattern_run.template_parts(template_text, root, "model deck")
+    except pattern_run.RunError as error:
+        raise RunError(str(error)) from None
     wrapped = [wrap(line) for line in extra]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, "", *wrapped, ".end", ""])
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, "", *wrapped, ".end", ""])
 
 
 def wrap(line, width=100):

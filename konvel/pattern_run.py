@@ -32,7 +32,7 @@ class RunError(Exception):
 
 # A node inside the critical column as the schematic names it; the extracted
 # slice is flat, so xmacro.xcolumn.xcell4.QB becomes xmacro.xcolumn.xcell4_qb
-COLUMN_NODE = re.compile(r"\b(xmacro\.xcolumn\.x\w+)\.(\w+)")
+COLUMN_NODE = re.compile(r"\b((?:xmacro\.)?xcolumn\.x\w+)\.(\w+)")
 
 
 def flatten(text):
@@ -59,13 +59,11 @@ def slice_is_extracted(netlist_text):
     return True
 
 
-def deck(part, template_text, header, netlist, stimulus, root, extracted=False):
-    """One part's deck: the template with its includes made absolute, and the part's section of the stimulus."""
-    if extracted:
-        template_text = flatten(template_text)
+def template_parts(template_text, root, where):
+    """A deck's title line and its body, with relative includes made absolute and .end dropped."""
     lines = template_text.splitlines()
     if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
-        raise RunError(f"{TEMPLATE}: the first line must be the deck's title")
+        raise RunError(f"{where}: the first line must be the deck's title")
     body = []
     for line in lines[1:]:
         match = re.match(r"^(\.include|\.inc|\.lib)\s+(\S+)(.*)$", line, re.IGNORECASE)
@@ -74,8 +72,16 @@ def deck(part, template_text, header, netlist, stimulus, root, extracted=False):
         if line.strip().lower() == ".end":
             continue
         body.append(line)
+    return lines[0], body
+
+
+def deck(part, template_text, header, netlist, stimulus, root, extracted=False):
+    """One part's deck: the template with its includes made absolute, and the part's section of the stimulus."""
+    if extracted:
+        template_text = flatten(template_text)
+    title, body = template_parts(template_text, root, TEMPLATE)
     return "\n".join([
-        f"{lines[0]}: {part.name}",
+        f"{title}: {part.name}",
         f".include {header}",
         f".include {netlist}",
         *body,
