@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.tom
 # which only queue on the cores, and each part keeps its own time limit.
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all stimulus layout loads test signoff check pattern pattern-step bench crossings clean
+.PHONY: all stimulus layout loads test signoff check pattern pattern-step bench crossings datasheet-runs datasheet clean
 
 all: stimulus layout
 
@@ -82,6 +82,26 @@ pattern-step: stimulus layout
 	  $(SIGNOFF) sim signoff/konvel.toml pattern --corner tt --out $(STEP_OUT)/fine/run
 	$(PYTHON) -m konvel.step_check $(STEP_OUT)/coarse/spec/pattern/tt/command.log \
 	  $(STEP_OUT)/fine/run/spec/pattern/tt/command.log
+
+# Design runs that fill the datasheet, one folder a group of benches. A run
+# whose row misses still leaves its figures, so make carries on, and the
+# generator fails on any figure that a run did not print.
+DATASHEET_OUT  = build/datasheet
+DATASHEET_RUNS = pattern energy leakage waves offset
+
+datasheet-runs: stimulus layout
+	-$(SIGNOFF) sim -j $(SIGNOFF_JOBS) signoff/konvel.toml pattern --corner tt,ss,ff,sf,fs --out $(DATASHEET_OUT)/pattern
+	-$(SIGNOFF) sim -j $(SIGNOFF_JOBS) signoff/konvel.toml write_energy model --corner tt --out $(DATASHEET_OUT)/energy
+	-$(SIGNOFF) sim -j $(SIGNOFF_JOBS) signoff/konvel.toml leakage --corner tt,ff --out $(DATASHEET_OUT)/leakage
+	-$(SIGNOFF) sim -j $(SIGNOFF_JOBS) signoff/konvel.toml datasheet_waves --corner tt,ss --out $(DATASHEET_OUT)/waves
+	-$(SIGNOFF) sim -j $(SIGNOFF_JOBS) signoff/konvel.toml sa_offset --corner ss,ff --samples 50 --out $(DATASHEET_OUT)/offset
+
+# Tables and plots of the datasheet from those runs
+datasheet:
+	$(PYTHON) -m konvel.plots waves doc/datasheet_waves.png --waves $(DATASHEET_OUT)/waves/spec/datasheet_waves/tt/waves.dat
+	$(PYTHON) -m konvel.plots activity doc/datasheet_activity.png --run $(DATASHEET_OUT)/energy
+	$(PYTHON) -m konvel.plots burst doc/datasheet_burst.png --run $(DATASHEET_OUT)/energy
+	$(PYTHON) -m konvel.datasheet doc/datasheet.rst $(addprefix --run $(DATASHEET_OUT)/,$(DATASHEET_RUNS))
 
 # Block benches at the crossed corners, run by hand outside CI
 crossings: stimulus

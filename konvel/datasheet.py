@@ -201,7 +201,7 @@ def energy(name):
 
 TABLES = {
     "energy": [
-        Line("changed write, back to back", energy("column_fj"), "fJ", "extracted"),
+        Line("changed write of 0, back to back", energy("column_fj"), "fJ", "extracted"),
         Line("changed write after a CS = 0 cycle", energy("changed_after_idle_fj"), "fJ", "extracted"),
         Line("unchanged write after a CS = 0 cycle", energy("same_after_idle_fj"), "fJ", "extracted"),
         Line("idle cycle (CS = 0, phases running)", energy("idle_fj"), "fJ", "extracted"),
@@ -243,6 +243,8 @@ TABLES = {
         Line("Q valid after the start of the word line's cycle", Printed("datasheet_waves", "ss", "q_valid_ns"), "ns", "extracted", 2),
     ],
     "model": [
+        Line("changed write, both directions, transistors", model("transistor_fj"), "fJ", "extracted"),
+        Line("unchanged write, transistors", model("transistor_same_fj"), "fJ", "extracted"),
         Line("F, every write", model("f_fj"), "fJ", "model"),
         Line("I, more for a data change", model("i_fj"), "fJ", "model"),
         Line("P, more after a CS = 0 cycle", model("p_fj"), "fJ", "model"),
@@ -259,8 +261,17 @@ TABLES = {
         Line("read after a read, energy recovery", model("er_read_after_read_fj"), "fJ", "model"),
         Line("read after a write, conventional", model("con_read_after_write_fj"), "fJ", "model"),
         Line("read after a read, conventional", model("con_read_after_read_fj"), "fJ", "model"),
+        Line("write-to-read turn, energy recovery", model("turn_er_fj"), "fJ", "model"),
+        Line("write-to-read turn, conventional", model("turn_con_fj"), "fJ", "model"),
         Line("bit line to 95%, energy-recovery driver", model("er_bl_t95_ns"), "ns", "model", 2),
         Line("bit line to 95%, conventional driver", model("con_bl_t95_ns"), "ns", "model", 2),
+        Line("word line to 95%, energy-recovery driver", model("er_wl_t95_ns"), "ns", "model", 2),
+        Line("word line to 95%, conventional driver", model("con_wl_t95_ns"), "ns", "model", 2),
+        Line("predecoded line to 95%, energy-recovery driver", model("er_pl_t95_ns"), "ns", "model", 2),
+        Line("predecoded line to 95%, conventional driver", model("con_pl_t95_ns"), "ns", "model", 2),
+        Line("sense offset, sigma of 8 samples", model("offset_sigma_mv"), "mV", "model"),
+        Line("bit-line differential, mean of 8 samples", model("bl_diff_mean_mv"), "mV", "model", 0),
+        Line("read error rate, base-10 logarithm", model("read_error_log10"), "", "model", 0),
     ],
 }
 

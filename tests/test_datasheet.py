@@ -83,7 +83,7 @@ def test_first_run_that_holds_a_figure_gives_it():
 
 def test_energy_table_values_and_runs():
     table = datasheet.render("energy", runs("datasheet_run"))
-    assert cells(table, "changed write, back to back") == [["90.5", "fJ", "extracted", "write_energy, tt"]]
+    assert cells(table, "changed write of 0, back to back") == [["90.5", "fJ", "extracted", "write_energy, tt"]]
     assert cells(table, "changed write after a CS = 0 cycle")[0][0] == "120.2"
     assert cells(table, "unchanged write after a CS = 0 cycle")[0][0] == "60.0"
     assert cells(table, "idle cycle")[0][0] == "4.0"

@@ -1,0 +1,464 @@
+.. ===========================================================================
+.. datasheet.rst   Konvel macro datasheet
+.. ===========================================================================
+
+Konvel Datasheet
+================
+
+Konvel is a 4-kbit (64 rows of 64 bits) 6T SRAM macro on IHP SG13G2 whose
+write path recovers the energy of its high-capacitance lines. The predecoded
+address lines, the word lines and the bit lines of a write are charged from
+two clock-power phases through bootstrapped latch/drivers and return their
+charge to the same phase as it falls. The drivers are ported from Energy
+Recovery for the Design of High-Speed, Low-Power Static RAMs (sections 2 and
+3), and the port is described in the Porting Note. Reads use bit-line
+precharge and a StrongARM sense amplifier.
+
+Every figure is tagged with the kind of netlist that produced it and names
+its run (bench and corner). The kinds are listed below.
+
+=========  ===================================================================
+Kind       Netlist
+=========  ===================================================================
+model      equations (1) to (4) of the reference with block energies from
+           runs of the model bench at the same corner
+schematic  the hand-written blocks with junction areas and estimated wire
+           loads
+extracted  the drawn column slice (capacitance only) as the critical column
+           of the macro bench, the other blocks schematic
+=========  ===================================================================
+
+The generated tables name the bench and corner of each figure, and their
+runs were made in this revision with `signoff sim`, one bench at one corner,
+on the circuits of commit 46cafcd, which this revision keeps. Figures typed
+into the text name their run in full. Those named "sign-off at 46cafcd" come
+from the sign-off run on a clean clone at that commit.
+
+1 Function and Block Diagram
+----------------------------
+
+A write applied at the pins in cycle k is latched in PHI1 and PHI2 of that
+cycle and acts on the array in PHI1 of cycle k+1, when the selected word line
+and one bit line of every column pulse with PHI1 while the other bit line is
+clamped. A read is applied the same way. Its word line pulses in PHI1 of
+cycle k+1, the sense amplifier fires as PHI1 falls, and Q is valid in PHI2.
+The phases sequence the pipeline, so the macro holds no synthesized logic.
+
+::
+
+   A5..A0, CS, WE           PHI1, PHI2 (100 MHz clock-power phases)
+        |                          |
+   predecoder x3 --> addr_driver x12 --> 12 predecoded lines (PHI2)
+                                             |
+                         row_decoder x64 (precharged NAND3)
+                                             |
+                         wl_driver x64 ----> word line (PHI1)
+                                             |
+   D63..D0 ---------> bl_driver x64 ----> BL, BLB ---- 6T array, 64 x 64
+   control: WR, RD, PRE, PCB, SAE,           |
+   PHI1B, PHI2B, WS, WQB            precharge, sense_amp x64 --> Q63..Q0
+
+The blocks are listed below.
+
+============  ==================================================  =====
+Block         Function                                            Count
+============  ==================================================  =====
+predecoder    static 2-to-4 AND gated by CS                       3
+addr_driver   bootstrapped driver, input in PHI1, output in PHI2  12
+row_decoder   precharged NAND3 with keeper and output inverter    64
+wl_driver     bootstrapped driver, input in PHI2, output in PHI1  64
+bl_driver     dual-rail bootstrapped write driver                 64
+bitcell       6T cell, sg13_lv, 2.5 um by 3.0 um                  4096
+precharge     PMOS precharge and equaliser                        64
+sense_amp     StrongARM with SR output latch                      64
+control       operation latch, read and write strobes, squared    1
+              phases, write state WS and WQB
+============  ==================================================  =====
+
+2 Pins and Supplies
+-------------------
+
+The pins are listed below. Inputs change within 200 ps at the start of a
+cycle and are held until the start of the next.
+
+==========  =========  ==========================================================
+Pin         Direction  Function
+==========  =========  ==========================================================
+A5..A0      input      row address
+CS          input      chip select; CS = 0 is a no-operation cycle
+WE          input      1 writes, 0 reads (with CS = 1)
+D63..D0     input      write data
+Q63..Q0     output     read data, held until the next read
+PHI1, PHI2  input      clock-power phases, the energy of every pulsed line
+VDD         supply     core, array, static logic and input latches
+VDDH        supply     level-shifting latches and bootstrap charging devices
+VSS         supply     ground
+==========  =========  ==========================================================
+
+The supplies and phases must stay within the ranges below. The phase
+amplitude equals VDD.
+
+==========  ====  ====  ====  ====  =============================================
+Pin         Min   Typ   Max   Unit  Conditions
+==========  ====  ====  ====  ====  =============================================
+VDD         1.08  1.20  1.32  V
+VDDH        2.28  2.40  2.52  V
+PHI1, PHI2  0     VDD   VDD   V     100 MHz, 1.5 ns ramps, 2.0 ns flat top, no gap
+==========  ====  ====  ====  ====  =============================================
+
+The benches drive each phase from an ideal ramp source through 5 ohm, which
+stands for the generator's switch and the phase grid. The corners are tt
+(VDD 1.20 V, VDDH 2.40 V, 27 C), ss and sf (1.08 V, 2.28 V, 0 C) and ff and
+fs (1.32 V, 2.52 V, 85 C).
+
+3 Power-Up Order
+----------------
+
+VDD must rise first, then VDDH, then the phases. Every level shifter into
+VDDH takes its input from a VDD latch, and with VDD down both of its inputs
+are low. The first phase cycle must be a CS = 0 cycle. It sets the write
+state in control and empties every isolation node through WQB, so no line is
+pulsed from a node charged while the supplies rose. No bench ramps the
+supplies, so this order follows from the circuits and has not been
+simulated.
+
+The phases may be stopped, low, after any CS = 0 cycle and restarted with
+PHI1. The CS = 0 cycle before the stop leaves every isolation node empty, so
+the bleeders draw no current while the phases are stopped (section 6).
+
+4 Pipeline Timing
+-----------------
+
+PHI1 rises from 0 ns of each 10 ns cycle and falls from 3.5 ns to 5.0 ns.
+PHI2 rises from 5.0 ns and falls from 8.5 ns to 10.0 ns. The windows of an
+operation applied in cycle k are listed below.
+
+=============  ================================================  =============================================
+Window         Write (CS = 1, WE = 1)                            Read (CS = 1, WE = 0)
+=============  ================================================  =============================================
+PHI1, k        address latched, decoder precharged               same
+PHI2, k        predecoded lines pulse, row selected, D and WR    same, bit lines precharged after the last
+               latched in bl_driver                              read was sensed
+PHI1, k+1      word line and one bit line pulse, the other       word line pulses, bit lines develop a
+               is clamped                                        differential
+PHI1 fall      both lines return their charge to PHI1            sense amplifier fires at VDD/2 of PHI1
+PHI2, k+1                                                        Q valid, held until the next read
+=============  ================================================  =============================================
+
+The waveforms below come from bench datasheet_waves at tt (extracted, this
+revision). Row 0 is written with 1 over a stored 0, read, written with 0
+and read again. Each label marks the cycle in which the operation acts on the
+lines, one cycle after it was applied at the pins.
+
+.. figure:: datasheet_waves.png
+
+   Write and read waveforms, bench datasheet_waves, tt, extracted
+
+The figures of the same bench are listed below.
+
+.. begin generated: waves
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+================================================  =====  ====  =========  ===================
+Quantity                                          Value  Unit  Kind       Run
+================================================  =====  ====  =========  ===================
+written bit line before PHI1 falls, share of VDD  100.0  %     extracted  datasheet_waves, tt
+isolation node before PHI1 rises (V_init)         1.50   V     extracted  datasheet_waves, tt
+isolation node at the top of PHI1 (V_boot)        2.37   V     extracted  datasheet_waves, tt
+bootstrap gain alpha                              0.72         extracted  datasheet_waves, tt
+written bit line before PHI1 falls, share of VDD  99.4   %     extracted  datasheet_waves, ss
+bootstrap gain alpha                              0.70         extracted  datasheet_waves, ss
+Q valid after the start of the word line's cycle  5.27   ns    extracted  datasheet_waves, tt
+Q valid after the start of the word line's cycle  6.07   ns    extracted  datasheet_waves, ss
+================================================  =====  ====  =========  ===================
+
+.. end generated: waves
+
+Q is valid about 1 ns after the sense edge, which comes 4.25 ns into the
+cycle in which the read's word line pulses, so a read applied in cycle k
+delivers Q a little over 15 ns after its pins change.
+
+5 Corners
+---------
+
+The read-back pattern writes and reads 16 addresses of the critical column
+(a checkerboard and its inverse, each written then read, and a walking one
+written, read and cleared at each address, with CS = 0 cycles between its
+parts). Its figures at each corner are listed below. The written bit line
+and word line are given as the lowest share of the phase amplitude reached
+before the phase falls, the clamped line as the highest share reached while
+its phase pulses. The figures come from the pattern bench at each corner
+(extracted, design runs of this revision).
+
+.. begin generated: corners
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+================  ======  ============  =============  ===========  =============  ===========
+Corner            Errors  Bit line (%)  Word line (%)  Clamped (%)  Boot peak (V)  Idle pulses
+================  ======  ============  =============  ===========  =============  ===========
+tt, 1.20 V, 27 C  0       100.00        99.99          3.75         2.61           0
+ss, 1.08 V, 0 C   0       98.43         99.94          3.48         2.36           0
+ff, 1.32 V, 85 C  0       99.96         99.97          4.17         2.83           0
+sf, 1.08 V, 0 C   0       99.94         99.98          4.00         2.38           0
+fs, 1.32 V, 85 C  0       99.97         99.98          3.67         2.82           0
+================  ======  ============  =============  ===========  =============  ===========
+
+.. end generated: corners
+
+The limits are zero errors, at least 95% on the written line, at most 10% on
+the clamped line and at most 3.3 V on every bootstrapped node.
+
+6 Energy
+--------
+
+Energy is given per written column at tt. It counts the phases at their
+ideal sources, VDD, VDDH, and 1/64 of the word-line, decoder, address and
+control energy. A write that follows a write costs F per column whatever its
+data and I more where the column's data changed. A write that follows a
+CS = 0 cycle or a read pays the write state again (P), because the isolation
+node of its rail is charged from empty and the write-state shifter in control
+toggles twice. The specification's limit is 100 fJ for a changed write.
+
+.. begin generated: energy
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+====================================  =====  ====  =========  ================
+Quantity                              Value  Unit  Kind       Run
+====================================  =====  ====  =========  ================
+changed write of 0, back to back      98.4   fJ    extracted  write_energy, tt
+changed write after a CS = 0 cycle    132.4  fJ    extracted  write_energy, tt
+unchanged write after a CS = 0 cycle  95.4   fJ    extracted  write_energy, tt
+idle cycle (CS = 0, phases running)   5.2    fJ    extracted  write_energy, tt
+====================================  =====  ====  =========  ================
+
+.. end generated: energy
+
+The write_energy bench measures a changed write of 0, the costlier
+direction. The model bench's transistor write run of the macro averages a
+write of 0 and a write of 1 and also gives the unchanged write, in the model
+table below.
+
+The changed write back to back splits by supply and by block as listed
+below. The blocks and the source resistance add up to the total.
+
+.. begin generated: split
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+==========================================  =====  ====  =========  ================
+Quantity                                    Value  Unit  Kind       Run
+==========================================  =====  ====  =========  ================
+phases, at the ideal sources                16.7   fJ    extracted  write_energy, tt
+of which the 5 ohm source resistance        2.8    fJ    extracted  write_energy, tt
+VDD                                         33.6   fJ    extracted  write_energy, tt
+VDDH                                        48.1   fJ    extracted  write_energy, tt
+column (bl_driver, cells, wiring)           86.4   fJ    extracted  write_energy, tt
+control                                     6.1    fJ    extracted  write_energy, tt
+row (decoder, word-line driver, word line)  1.7    fJ    extracted  write_energy, tt
+address path                                1.7    fJ    extracted  write_energy, tt
+latch clocks                                -0.3   fJ    extracted  write_energy, tt
+==========================================  =====  ====  =========  ================
+
+.. end generated: split
+
+The model bench gives F, I, P and the conventional reference's S and B from
+its own block runs, the energy of a read after a write and after a read, and
+the times at which both kinds of driver bring their lines to 95% after the
+phase starts to rise. A write leaves both bit lines at 0 V, so a read that
+follows a write precharges both of them, where the conventional driver
+leaves one line high. In this revision the precharge also fights the clamps
+of the written lines, which makes a read after a write cost about twice a
+read after a read (design-review case C2, pending).
+
+.. begin generated: model
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+================================================  =====  ======  =========  =========
+Quantity                                          Value  Unit    Kind       Run
+================================================  =====  ======  =========  =========
+changed write, both directions, transistors       89.1   fJ      extracted  model, tt
+unchanged write, transistors                      24.7   fJ      extracted  model, tt
+F, every write                                    24.9   fJ      model      model, tt
+I, more for a data change                         64.0   fJ      model      model, tt
+P, more after a CS = 0 cycle                      34.8   fJ      model      model, tt
+S, conventional, every write                      21.8   fJ      model      model, tt
+B, conventional, more for a data change           110.1  fJ      model      model, tt
+E_ER/E_con at activity 0.5                        0.740          model      model, tt
+E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.194          model      model, tt
+crossover activity                                0.07           model      model, tt
+break-even burst length at activity 0.5           2      writes  model      model, tt
+system ratio at activity 0.5, with the generator  0.794          model      model, tt
+model against transistors, write energy           0.1    %       model      model, tt
+read after a write, energy recovery               418.6  fJ      model      model, tt
+read after a read, energy recovery                192.0  fJ      model      model, tt
+read after a write, conventional                  170.1  fJ      model      model, tt
+read after a read, conventional                   196.7  fJ      model      model, tt
+write-to-read turn, energy recovery               226.5  fJ      model      model, tt
+write-to-read turn, conventional                  -26.6  fJ      model      model, tt
+bit line to 95%, energy-recovery driver           1.66   ns      model      model, tt
+bit line to 95%, conventional driver              1.65   ns      model      model, tt
+word line to 95%, energy-recovery driver          1.58   ns      model      model, tt
+word line to 95%, conventional driver             1.55   ns      model      model, tt
+predecoded line to 95%, energy-recovery driver    1.54   ns      model      model, tt
+predecoded line to 95%, conventional driver       1.51   ns      model      model, tt
+sense offset, sigma of 8 samples                  10.9   mV      model      model, tt
+bit-line differential, mean of 8 samples          1226   mV      model      model, tt
+read error rate, base-10 logarithm                -2716          model      model, tt
+================================================  =====  ======  =========  =========
+
+.. figure:: datasheet_activity.png
+
+   Energy per written column against switching activity (model, tt)
+
+.. figure:: datasheet_burst.png
+
+   Energy per written column against burst length (model, tt)
+
+.. end generated: model
+
+With the phases stopped the macro draws only leakage. The standby figures
+below come from the leakage bench (schematic), with the phases stopped after
+a CS = 0 cycle and, for comparison, with the drivers left armed by a write.
+
+.. begin generated: standby
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+==========================================  =====  ====  =========  ===========
+Quantity                                    Value  Unit  Kind       Run
+==========================================  =====  ====  =========  ===========
+phases stopped after a CS = 0 cycle, VDD    9.45   uA    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, VDDH   4.7    nA    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, power  12.5   uW    schematic  leakage, ff
+drivers armed, VDD                          9.45   uA    schematic  leakage, ff
+drivers armed, VDDH                         21.8   uA    schematic  leakage, ff
+drivers armed, power                        67.4   uW    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, power  0.16   uW    schematic  leakage, tt
+drivers armed, power                        6.03   uW    schematic  leakage, tt
+array leakage per bit                       1549   pA    schematic  leakage, ff
+==========================================  =====  ====  =========  ===========
+
+.. end generated: standby
+
+The armed figures show why the phases must stop after a CS = 0 cycle. With
+the drivers armed, every charged isolation node's bleeder draws from VDDH,
+which multiplies the standby power at both corners.
+
+7 Energy Ratio against Activity and Burst Length
+------------------------------------------------
+
+The ratio E_ER/E_con per column at activity a is (F + a I) / (S + a B) for
+writes that follow writes, as equations (3) and (4) of the reference define
+it. For writes that follow a CS = 0 cycle, P is added to the energy-recovery
+side, and in a burst of n writes it is shared, (F + a I + P/n) against
+(S + a B). The specification's limit is 0.8 at activity 0.5 (model, tt), with
+a stretch figure of 0.55. The ratio, the crossover activity and the
+break-even burst length are given in the model table of section 6. A
+crossover of none would mean that the two paths cost the same at no activity
+from 0 to 1, and a break-even length of none that the energy-recovery path
+costs more in a burst of any length. The plots of section 6 are drawn from
+F, I, P, S and B of the model bench at tt (model, this revision).
+
+8 Sense Amplifier
+-----------------
+
+The sense amplifier is untrimmed. Its 3-sigma input offset from 50
+fixed-seed mismatch samples is listed below, taken as the larger magnitude of
+the mean plus and minus 3 sigma.
+
+.. begin generated: read
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+===============================  =====  ====  =========  =========================
+Quantity                         Value  Unit  Kind       Run
+===============================  =====  ====  =========  =========================
+3-sigma input offset, untrimmed  23.0   mV    schematic  sa_offset, ss, 50 samples
+3-sigma input offset, untrimmed  31.5   mV    schematic  sa_offset, ff, 50 samples
+===============================  =====  ====  =========  =========================
+
+.. end generated: read
+
+The limit is 45 mV at ss and ff. These runs use the schematic amplifier on a
+column-level deck. The specification asks for the offset on the extracted
+amplifier, which is not judged yet (pending list, extracted_read_rows). The
+bit-line differential at the sense edge is at least 986 mV over 30 cell
+mismatch samples at the worst corner, ss (read_margin, schematic, sign-off at
+46cafcd), against a limit of 120 mV. The model's read error rate takes the
+spread of the offset and of the differential from eight fixed-seed samples
+of the same two benches at tt, and at a differential of more than 100 times
+the offset's sigma it lies far below any rate that can be counted (model
+table of section 6).
+
+9 Phase Energy
+--------------
+
+Phase energy is the net energy delivered by the two ideal ramp sources over
+a cycle, with every returned joule credited. The 5 ohm source resistance
+sits between each source and the macro, so its loss is counted in the phase
+energy, as the split table of section 6 shows. The losses of a real
+generator beyond that resistance are carried by the model's generator
+efficiency, taken as 0.8, which divides the phase part of both paths'
+energy (system ratio in the model table of section 6).
+
+10 Layout
+---------
+
+One column slice is drawn from the kit's parametric cells: the bl_driver,
+precharge and sense amplifier and 16 cells at a pitch of 2.5 um by 3.0 um. It
+passes DRC and LVS (configuration column_slice, sign-off at 46cafcd). Its
+extracted bit line with the load of the other 48 cells is 63.1 fF at tt and
+63.9 fF at ss (slice_bitline, extracted, this revision), within the 65 fF
+that the energy figures assume. The slice is 3216.5 um2 (layout of commit
+46cafcd). Its periphery is about 24 um wide, so it is not yet pitch-matched
+to the column and does not tile into a 64-column macro (pending list,
+slice_pitch).
+
+.. figure:: column_slice.png
+
+   Column slice, from the GDS written by the layout script
+
+11 Comparison with the Kit's SRAM Macro
+---------------------------------------
+
+The kit's own 64 x 64 macro, RM_IHPSG13_1P_64x64_c2_bm_bist, is compared
+with Konvel below. Its figures are typed in from the typical view of the IHP
+SG13G2 SRAM library, the Liberty library
+RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C (revision 1.0.4, 1.20 V,
+25 C). The
+write and read energies are the internal energy of one access as the
+library states it for a rising A_CLK with A_MEN and A_WEN or A_REN high. They
+do not depend on the data and exclude the energy of the input pins (0.24 pJ
+for a rising A_DIN bit) and of the output load. The standby figure is the
+library's cell leakage power. The clock-to-output time is the A_CLK to
+A_DOUT delay at the least input slew and output load. The library gives a
+minimum clock pulse width of 0.21 ns and no minimum period.
+
+.. begin generated: comparison
+
+.. Generated by konvel/datasheet.py from the runs that the table names; edit the generator, not the table.
+
+====================================  =========  =============  ==================================================================
+Figure                                Kit macro  Konvel         Konvel kind and run
+====================================  =========  =============  ==================================================================
+64-bit write, every bit changed (pJ)  50.5       6.30           extracted, write_energy, tt
+the same after a CS = 0 cycle (pJ)    50.5       8.47           extracted, write_energy, tt
+64-bit read (pJ)                      39.1       see section 6  model, per column
+standby power (nW)                    49.5       158            schematic, leakage, tt
+clock edge to data out (ns)           3.07       5.27           extracted, datasheet_waves, tt, from PHI1 of the word line's cycle
+cycle (ns)                            not given  10.0           phases at 100 MHz
+area (um2)                            50489      30720          cells alone at 2.5 um by 3.0 um
+====================================  =========  =============  ==================================================================
+
+.. end generated: comparison
+
+Konvel's write energy is 64 times the energy per written column, so it holds
+the control, row and address energy once. Konvel's energy includes its
+phases at the ideal sources, which a real generator raises by its
+efficiency. Konvel's area is that of its cells alone, because its periphery
+is not drawn at the column pitch. Konvel's standby power is far above the
+kit's, from the leakage of its drivers, control and cells (section 6).
