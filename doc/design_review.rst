@@ -45,13 +45,16 @@ as such, and stands in the pending list of the sign-off configuration.
        equations with the conventional word-line and decoder energy.
      - serious
      - F, I, S and B are stated and the ratio estimate is 0.77.
-     - Not built yet: the model bench.
+     - Model bench, which prints ratio_a50 with F, I, S, B and the crossover
+       from its block runs at tt (row energy_ratio).
    * - R4
      - The on-resistance equation of the reference has no solution when the
        isolation node starts at VDD, because alpha Vph is below 2 Vth.
      - serious
      - The overdrive is derived again as V_init + alpha Vph - Vph - Vth.
-     - Not built yet: the porting note and a model test.
+     - The porting note, and the model's tests that equation (2) has no
+       solution at the port's slow corner and gives the order of the
+       reference's 192 ohm with its 0.8 um figures.
    * - R5
      - A pattern bench of 1,200 MOS at a 10 ps step takes about 34 minutes a
        corner.
@@ -113,15 +116,17 @@ it held for the plan and what now covers it.
        not change. Most writes of a slow sample stream follow an idle cycle.
      - Held for the plan. The write_energy bench prints the energy of a write
        after an idle cycle with the data unchanged and changed.
-     - Bench write_energy (same_after_idle_fj, changed_after_idle_fj). The
-       model's F and I on this basis are not built yet.
+     - Bench write_energy (same_after_idle_fj, changed_after_idle_fj), and
+       the model bench's penalty P and ratio after a CS = 0 cycle.
    * - S3
      - Equal speed of the conventional reference is not defined, and the
        reference's own size decides the energy ratio.
      - Held for the plan. Equal speed is taken as the same time from the
        start of the write window to 95% bit-line swing at typical, on the
        same loads, with the lowest-energy conventional driver that meets it.
-     - Not built yet: the conventional reference drivers.
+     - The conventional drivers bl_driver_conv, wl_driver_conv and
+       addr_driver_conv, whose times to 95% swing the model bench prints
+       beside those of the energy-recovery drivers.
 
 3 Review of the First Cut
 -------------------------
@@ -193,7 +198,8 @@ will.
      - The specification's ratio stays on writes that follow writes. The
        ratio after a CS = 0 cycle is a stretch row with the break-even burst
        length.
-     - Not built yet: the model bench.
+     - Model bench (ratio_after_idle_a50, stretch row
+       energy_ratio_after_idle, and the break-even burst length).
    * - R16
      - The control's clock loads cost 9.1 fJ per column in every cycle,
        more than the plan gave to the address path, decoder and control
@@ -215,7 +221,8 @@ will.
      - serious for the datasheet
      - The datasheet gives read energy after a write and after a read, and
        the model prints the cost of a write-to-read turn.
-     - Not built yet: the model bench and the datasheet.
+     - Model bench (write-to-read turn on both sides) and the datasheet's
+       energy section.
    * - R19
      - A cascoded level shifter keeps the fight between its pull-down and
        the cross-coupled PMOS, so its toggle energy need not fall.
@@ -346,3 +353,95 @@ reviewer with no part in the design.
      - layout/drawn_wiring.py and layout/column_load.py write pre_layout = 0
        on every MOS, as the extraction does (Design Failures, section 4.5).
      - Unit tests of both generators, bench write_energy.
+
+6 Review of the Drawn Slice
+---------------------------
+
+The drawn and extracted slice was run and read at its review, and the
+changed plan was then read once more by a reviewer with no part in it. The
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A changed write costs 98.4 fJ a column and an unchanged one 24.7 fJ
+       (bench write_energy at tt, drawn slice), so a data change costs
+       I = 73.7 fJ, and E_ER/E_con at activity 0.5 comes to about 1.05
+       against the specification's 0.8.
+     - fatal for the main figure
+     - Budget of F 25, I 40 and P 25 fJ (Konvel Architecture, section 6),
+       reached by a periphery at the column pitch and the driver's energy
+       levers.
+     - The model bench measures the ratio (rows energy_ratio,
+       model_agreement). Not built yet: the periphery at the column pitch
+       and the energy levers, which stay pending in the sign-off list.
+   * - R21
+     - The drawn sense amplifier with its extracted wiring has a systematic
+       offset of 84.8 mV at tt, 61.0 mV at ss and at least 100 mV at ff,
+       while the read rows are judged on the schematic amplifier.
+     - serious
+     - A mirror-symmetric amplifier with matched internal nets, and the read
+       rows judged on the extracted slice.
+     - Not built yet (pending sense_amp_layout and extracted_read_rows).
+   * - R22
+     - The periphery is 24 um wide against a 2.5 um column pitch, so 64
+       columns do not fit under the array, and its long tracks add about
+       26 fJ to each changed write.
+     - serious
+     - Periphery within two column pitches, columns alternating between the
+       two ends of the array.
+     - Not built yet (pending slice_pitch).
+   * - R23
+     - M3 is no lever on the isolation-node charge, because every write
+       pays its ramp loss and only a change pays C_iso; halving C_iso
+       through M3 raises the ratio from about 1.05 to about 1.15.
+     - serious
+     - M3 is dropped as a lever, every other lever is priced with its
+       switch, and the write after a CS = 0 cycle has its own budget line.
+     - The model bench's ratio and bench write_energy (row
+       write_after_idle). Not built yet: the levers themselves.
+   * - R24
+     - The plan's CI target of 60 minutes on 2 cores eased the
+       specification's aim of 30 minutes, and the pattern's CPU time is set
+       by its 100 ps step cap.
+     - serious
+     - The aim stays at 30 minutes. signoff takes its job count from the
+       cores present, every long bench and the whole run print their
+       CPU-minutes, and a longer step cap is checked against a 50 ps run.
+     - make check's printed wall and CPU minutes, the cpu_minutes of the
+       pattern and model benches, and make pattern-step.
+   * - R25
+     - Two stacked periphery rows would make every far-row column's bit
+       lines cross the near row, past the 65 fF limit, and run every
+       cross-array track twice.
+     - serious
+     - Columns alternate between the two ends of the array, and the
+       cross-array tracks are carried by the benches and counted in F and P.
+     - Not built yet (pending slice_pitch); bitline_64_cells holds the drawn
+       column to 65 fF meanwhile.
+   * - R26
+     - Split into three runs, the pattern would start each part from the DC
+       point, so no cell flip would be read back.
+     - did not hold
+     - None needed. Each part starts its 16 cells from the data that the
+       parts before it leave (.ic lines written by the pattern generator),
+       so the inverse checkerboard flips every cell it writes and reads it
+       back.
+     - Pattern bench, and the unit tests of the pattern definition.
+   * - R27
+     - The toggle limit was 12 fJ in one section of the plan and 8 fJ in
+       another, and a 12 fJ toggle with every other line at budget gives a
+       ratio of 0.802. The plan gave 0.93 as the bootstrap gain needed from
+       V_init = VDD at ss, where (1.94 - 1.08)/1.08 = 0.79.
+     - minor
+     - The toggle limit is 8 fJ, stated once, and the gain needed is 0.79
+       against the measured 0.82.
+     - Bench bl_driver (data_toggle_fj), pending level_shifter_toggle.
+

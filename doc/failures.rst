@@ -759,3 +759,140 @@ named schematic.
    1.64 to 1.81 fF, and the slice grew from 3203.4 to 3216.5 um2 for the
    extra track. With XMLA and XMLB at 0.5 um the write of 0 is 98.54 fJ,
    the write of 1 88.16 fJ and the swing at ss 98.59%.
+
+6 Model Bench and Conventional References
+-----------------------------------------
+
+Figures in this section are from the model bench and its block runs at tt
+(drawn slice in the macro, the other blocks schematic) unless named.
+
+6.1 Conventional bit-line driver too slow
+   bl_driver_conv: PHI1B falls 1.09 ns after PHI1 starts to rise, which
+   leaves 0.57 ns to reach the 1.663 ns at which bl_driver's line reaches
+   95%, and the first drivers had the window NOR and its inverter on the
+   timed path. Wider clocked inverters stopped gaining at 1.85 ns. Drivers
+   with a predriver for each output device reached 1.647 ns at 19.9 fJ an
+   unchanged write, and a window device shared between them cost more
+   (24.3 fJ) because its node toggled. The kept driver makes each output
+   gate a latch node that the window sets from the data, with an
+   output-enable latch that WQB clears, so an unchanged write switches only
+   the window's clock gates: 1.655 ns at 9.4 fJ unchanged and 119.5 fJ
+   changed. S fell from 32.4 to 21.8 fJ and the ratio moved from 0.688 to
+   0.740. The sizes swept are listed below (energy per column, PHI1B's
+   charge included after the first row).
+
+   ==================================================  ========  =============
+   Driver and sizes (um)                               t95 (ns)  Unchanged /
+                                                                 changed (fJ)
+   ==================================================  ========  =============
+   clocked inverters, stacks 0.6/0.3, PHI1B not        3.19      7.8 / 97.9
+   counted
+   clocked inverters x3, enb 1.2/0.6                   2.07      19.6 / 121.8
+   clocked inverters x5, enb 1.8/0.9                   1.90      30.4 / 139.4
+   clocked inverters x8, enb 2.4/1.2                   1.85      45.0 / 163.7
+   x3, window NOR 0.8, enb 0.8/0.4                     1.94      19.5 / 121.7
+   x4, NOR 1.2, enb 1.2/0.6                            1.77      27.6 / 133.3
+   x5, NOR 1.6, enb 1.6/0.8                            1.66      36.1 / 145.1
+   predrivers, output 1.2/0.6, NAND 0.6, NOR 0.6       1.763     18.5 / 117.8
+   predrivers, output 1.4, NAND 0.7, NOR 0.7           1.688     20.3 / 120.6
+   predrivers, output 1.6, NAND 0.8, NOR 0.8           1.632     22.1 / 123.5
+   predrivers, output 1.6, NAND 0.6, NOR 0.8           1.633     20.8 / 121.7
+   predrivers, output 1.6, NAND 0.5, NOR 0.8           1.635     20.1 / 120.8
+   predrivers, output 1.6, NAND 0.6, NOR 0.6           1.647     19.9 / 120.8
+   predrivers, output 1.5, NAND 0.6, NOR 0.8           1.656     20.4 / 121.0
+   shared window device, output 1.2, 1.6, 2.0          1.753,    20.4, 24.3,
+                                                       1.625,    28.2 (unchanged)
+                                                       1.548
+   latch, output 1.6, clocked-inverter NMOS 0.6,       1.655     9.4 / 119.5
+   NOR 0.6 (kept)
+   latch, clocked-inverter NMOS 0.8                    1.645     10.2 / 121.0
+   latch, output 2.0, NMOS 0.8, NOR 0.8                1.546     11.0 / 123.6
+   latch, PMOS side 0.6, enb 0.3/0.6                   1.675     12.4 / 123.4
+   latch, output 1.5                                   1.683     9.4 / 119.0
+   latch, PMOS side 0.45, output NMOS 0.4              1.654     10.7 / 120.7
+   ==================================================  ========  =============
+
+   The 1.683 ns drawing is cheaper by 0.4 fJ but later than bl_driver, so it
+   was not kept.
+
+6.2 Conventional word-line and address drivers
+   wl_driver_conv and addr_driver_conv were resized together in each run,
+   against 1.576 ns (word line) and 1.542 ns (predecoded line) for the
+   energy-recovery drivers. Sizes are the NOR PMOS, the inverter NMOS/PMOS
+   and the output NMOS/PMOS, and energies are per write for the whole
+   macro. The kept sizes are v6 for the word line and v4 for the address
+   line. v5's word line (1.712 ns) and v6's address line (1.633 ns) were too
+   late.
+
+   ===  =========================  ========  ================  =========================  ========  ====================
+   Run  Word-line sizes            t95 (ns)  Row / PHI1B (fJ)  Address sizes              t95 (ns)  Address / PHI2B (fJ)
+   ===  =========================  ========  ================  =========================  ========  ====================
+   v1   0.8 / 0.8/0.4 / 1.0/3.0    1.420     156 / 136         0.8 / 0.8/0.4 / 0.6/2.0    1.406     236 / 55
+   v2   1.2 / 1.5/0.5 / 1.5/5.0    1.341     176 / 196         1.2 / 1.2/0.4 / 1.0/3.0    1.359     267 / 68
+   v3   0.6 / 0.6/0.3 / 0.8/2.0    1.517     147 / 109         0.6 / 0.6/0.3 / 0.5/1.5    1.455     221 / 50
+   v4   0.45 / 0.45/0.3 / 0.6/1.5  1.620     142 / 89          0.45 / 0.45/0.3 / 0.4/1.2  1.509     211 / 46
+   v5   0.4 / 0.4/0.3 / 0.5/1.2    1.712     139 / 83          0.4 / 0.4/0.3 / 0.3/1.0    1.555     206 / 44
+   v6   0.5 / 0.5/0.3 / 0.7/1.8    1.554     145 / 96          0.3 / 0.3/0.3 / 0.3/0.8    1.633     200 / 42
+   ===  =========================  ========  ================  =========================  ========  ====================
+
+6.3 Control block counted twice in the model
+   model bench: the control block read 10.1 fJ a column against 4.9 fJ in
+   the macro, because the charge that the held control lines (WS during the
+   bootstrap, PHI2B, PCB) take by coupling in a block run was counted as
+   charge that the control draws. The charge of a control-made input is now
+   counted only while its source rises or stays high, with its sign: 5.20 fJ
+   against 5.49 fJ in the macro's transistor run.
+
+6.4 Model against one direction of write
+   model bench: the first comparison took a write of 1 only, 79.6 fJ in the
+   block runs against 85.0 fJ in the macro (6.8%). A changed write is now
+   the mean of a write of 0 and a write of 1, in both, and row 1 starts at
+   1, so no cell flips in a measured cycle. The block runs then give
+   88.96 fJ against 89.07 fJ in the macro (0.12%). The write_energy bench
+   keeps the write of 0 alone, the costlier direction, for the
+   specification's 100 fJ row.
+
+6.5 Read after a write
+   model bench: a read after a write costs 418.6 fJ a column against
+   192.0 fJ after a read, of which the precharge alone draws 352 fJ, and the
+   macro run shows the same. PCB falls while WQB is still rising, so the
+   clamps of the written lines still hold when the precharge starts. This is
+   design-review case C2, seen here at tt. Not fixed (pending review_C2).
+
+6.6 Longer step cap on the pattern
+   pattern at tt: the step cap of the pattern's .tran was tried at four
+   values, each in one design run (make pattern-step compares the kept cap
+   with 50 ps).
+
+   =========  ===========  ===========  ===========  ==============================
+   Cap (ps)   CPU minutes  Clamped (%)  Boot (V)     Result
+   =========  ===========  ===========  ===========  ==============================
+   50         5.11         3.727        2.6077       reference
+   100        4.21         3.755        2.6081       kept
+   200        4.07         3.705        2.6084       3% faster, figures within
+                                                     resolution
+   300        stopped      none         none         timestep too small at
+                                                     290.8 ns in the checkerboard
+   =========  ===========  ===========  ===========  ==============================
+
+   The step is set by the phases' continuous ramps rather than by the cap,
+   so a longer cap does not halve the CPU time. The 100 ps cap is kept,
+   because 200 ps saves 3% and 300 ps already fails at tt.
+
+6.7 Planted fault that the energy row did not catch
+   faults: the circuit fault that moves a figure of the model must fail a
+   row that passes. A control squaring stage with its NMOS ten times too
+   wide raised column_fj from 98.40 to 98.74 fJ, and with both devices ten
+   times too wide to 100.21 fJ, which catches it by 0.2 fJ only. A
+   squaring stage whose PMOS takes the other phase stopped the macro
+   writing, so column_fj fell to 24.2 fJ and the energy row passed. The
+   kept fault gives the word-line driver's M3 25 um in place of 2.5 um:
+   column_fj 101.04 fJ (write_energy at tt), and the row block rises from
+   1.72 to 4.05 fJ a column, so the model's F moves with it.
+
+6.8 Datasheet waveform bench on the flat slice
+   datasheet_waves at tt: `.ic v(xmacro.xcolumn.xcell0.Q)` gave an ngspice
+   syntax error, because the critical column is the extracted slice, which
+   is flat, so its nodes are named xcolumn.xcell0_q and
+   xcolumn.xdriver_iso_bl. The deck uses those names, so it runs with the
+   extracted slice only, not with --schematic.

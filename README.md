@@ -28,7 +28,7 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from the sign-off run that .ci/run made on a clean clone with an empty HOME at commit 46cafcd (SIGNOFF PASS for column_slice, SIGNOFF OPEN for konvel with only the rows of signoff/pending open, 47 minutes on 8 cores), whose circuits, layout and benches this revision keeps. The leakage, bl_driver and slice_changed figures and the energy split below come from design runs (`signoff sim`, one bench at one corner) of the same circuits, which printed the same figures as CI wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of this revision (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of the block and slice benches at tt and ss), and the rest from the clean-clone sign-off at commit 46cafcd. The circuits, layout and netlists are those of that commit, and its sign-off gave the same figures wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro. The model's figures come from its own block runs of the same netlists at tt.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
@@ -38,13 +38,14 @@ The table below gives the state of every row of the specification and of the pro
 | clamped_rail | at most 10% | 4.17% | ff | extracted | met |
 | bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
 | column_write_energy | at most 100 fJ | 98.4 fJ | tt | extracted | met |
-| energy_ratio | at most 0.8 | none | | model | model not built, pending |
-| model_agreement | at most 10% | none | | model | model not built, pending |
+| energy_ratio | at most 0.8 | 0.740 | tt | model | met |
+| model_agreement | at most 10% | 0.12% | tt | model | met |
 | sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
-| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver, pending on the extracted slice |
-| energy_ratio_stretch | at most 0.55 | none | | model | stretch, model not built |
+| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver (sign-off at 46cafcd), pending on the extracted slice |
+| energy_ratio_stretch | at most 0.55 | 0.740 | tt | model | stretch, not met |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
 | write_after_idle (own) | at most 100 fJ | 132.4 fJ | tt | extracted | not met, pending |
+| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.19 | tt | model | stretch, not met |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
 | driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
 | bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met |
@@ -55,17 +56,33 @@ The table below gives the state of every row of the specification and of the pro
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
 | slice_changed_swing (slice) | at least 95% | 98.59% | ss | extracted | met |
 
+The model bench runs the energy-recovery column, row and address path and the control on their own, each driven by copies of the waveforms that the other blocks make in the macro, so that its block runs partition the sources of the macro bench, and the same control, predecoders and latch clocks with the conventional drivers bl_driver_conv, wl_driver_conv and addr_driver_conv on the same loads. Each conventional driver is the lowest-energy static CMOS driver found that reaches 95% of VDD as early after its phase starts as the energy-recovery driver does at tt. Its figures at tt are listed below (fJ per written column, changed writes averaged over both directions).
+
+| Figure | Energy recovery | Conventional |
+|--------|-----------------|--------------|
+| every write (F, S) | 24.9 | 21.8 |
+| more for a data change (I, B) | 64.0 | 110.1 |
+| more after a CS = 0 cycle (P) | 34.8 | none |
+| bit line to 95% after PHI1 starts | 1.663 ns | 1.655 ns |
+| word line to 95% | 1.576 ns | 1.554 ns |
+| predecoded line to 95% | 1.542 ns | 1.509 ns |
+| write-to-read turn | 226.5 | -26.6 |
+
+E_ER/E_con is 0.740 at activity 0.5 and 1.19 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.067, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 2 writes. With a phase generator of efficiency 0.8 the ratio is 0.794. The transistor write run of the macro gives 89.07 fJ for a changed write against the block runs' 88.96 fJ, and 24.7 fJ for an unchanged one. Eight fixed-seed mismatch samples give a sense-offset sigma of 10.9 mV and a bit-line differential of 1226 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending).
+
 The pattern bench prints these figures at each corner.
 
-| Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles |
-|--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|
-| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.75 | 2.61 | 0 |
-| ss, 1.08 V, 0 C | 0 | 98.43 | 99.94 | 3.48 | 2.36 | 0 |
-| ff, 1.32 V, 85 C | 0 | 99.96 | 99.97 | 4.17 | 2.83 | 0 |
-| sf, 1.08 V, 0 C | 0 | 99.94 | 99.98 | 4.00 | 2.38 | 0 |
-| fs, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 3.67 | 2.82 | 0 |
+| Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles | CPU minutes |
+|--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|-------------|
+| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.75 | 2.61 | 0 | 3.8 |
+| ss, 1.08 V, 0 C | 0 | 98.43 | 99.94 | 3.48 | 2.36 | 0 | 4.4 |
+| ff, 1.32 V, 85 C | 0 | 99.96 | 99.98 | 4.17 | 2.83 | 0 | 4.0 |
+| sf, 1.08 V, 0 C | 0 | 99.94 | 99.98 | 4.00 | 2.38 | 0 | 3.8 |
+| fs, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 3.67 | 2.82 | 0 | 3.9 |
 
-The write_energy bench at tt splits the 98.4 fJ per written column as follows: phases 16.7 fJ (2.8 fJ of it in the 5 ohm source resistance), VDD 33.6 fJ and VDDH 48.1 fJ, or by block, column 86.4 fJ, control 6.1 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.3 fJ and source resistance 2.8 fJ, with nothing unassigned. Its steady cycle writes a 0 over a 1, the costlier direction, because the latch charges dqb and a clamp node from VDD while dq returns its charge to the data pin (Design Failures, section 1.21). A changed write between two CS = 0 cycles costs 132.4 fJ per column, an unchanged one 95.4 fJ, and an idle cycle 5.2 fJ. Bench slice_changed gives 98.54 fJ for a changed write of 0 of the drawn column alone at tt (phase 17.2, VDD 33.9, VDDH 47.4 fJ) and 88.16 fJ for a write of 1. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 4.7 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.4 uW, against 18.8 uA at commit 44f5956, before the bleeders were shortened). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on these circuits (doc/crossings.rst, schematic): all 162 runs met every row that uses their figures. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+The write_energy bench at tt splits the 98.4 fJ of a changed write of 0 per column as follows: phases 16.7 fJ (2.8 fJ of it in the 5 ohm source resistance), VDD 33.6 fJ and VDDH 48.1 fJ, or by block, column 86.4 fJ, control 6.1 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.3 fJ and source resistance 2.8 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 132.4 fJ per column, an unchanged one 95.4 fJ, and an idle cycle 5.2 fJ. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 4.7 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.4 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on this revision (doc/crossings.rst, schematic, 162 runs, 12.1 CPU-minutes): signoff judged every row on their figures met at every crossing. Two planted circuit faults (a word-line M3 of 25 um in place of 2.5 um, which moves the model's F and fails column_write_energy at 101.0 fJ, and a decoder that takes the wrong predecoded group, which fails decoder_selects) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+
+The datasheet (doc/datasheet.rst) gives the macro's pins, timing and energy with every figure tagged and its run named, and the porting note (doc/porting.rst) derives M3 from the reference's equations (1) and (2) against the original.
 
 The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3216.5 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
 
@@ -73,17 +90,17 @@ The drawn column slice is shown below (doc/column_slice.png, written by layout/c
 
 ## 3 Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and GNU Make. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy, Matplotlib and pytest, and GNU Make. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
-Run the read-back pattern at the typical corner and print its figures. Its three parts (checkerboard, inverse checkerboard, walking one) run side by side, about 13 minutes at tt, and each part's progress is printed while it runs:
+Run the read-back pattern at the typical corner and print its figures. Its three parts (checkerboard, inverse checkerboard, walking one) run side by side, and each part's progress is printed while it runs:
 
     make pattern CORNER=tt
 
-Run the project's tests, then the whole sign-off of every configuration in signoff/ (this is the test command that CI runs):
+Run the project's tests, then the whole sign-off of every configuration in signoff/ (this is the test command that CI runs). It prints the wall and CPU minutes of each sign-off and of the whole check:
 
     make check
 
-The sign-off runs three benches at a time, because each pattern corner starts three ngspice; on 8 cores `make check` takes about 47 minutes.
+signoff runs as many simulations at once as the machine has cores. The pattern and the model bench print their own CPU minutes.
 
 The other targets are listed below.
 
@@ -93,7 +110,10 @@ The other targets are listed below.
 | `make bench BENCH=NAME CORNER=ss` | one bench at one corner, while designing |
 | `make layout` | draws the column slice into build/layout/column_slice.gds (never committed) |
 | `make loads` | writes circuits/column_load.spice (the other 48 cells) and circuits/bl_driver_drawn.spice and circuits/sense_amp_drawn.spice (the other 63 columns' drivers and sense amplifiers with their drawn wiring) from the slice's extraction, after a layout change |
-| `make crossings` | runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst |
+| `make crossings` | runs each block's shortest bench at the crossed corners through `signoff sim`, outside CI, and writes doc/crossings.rst with signoff's verdicts |
+| `make pattern-step` | runs the pattern at tt at its step cap and at a 50 ps cap and shows that every figure agrees within its resolution |
+| `make datasheet-runs` | the design runs that fill the datasheet, into build/datasheet |
+| `make datasheet` | fills the datasheet's generated tables and draws its plots from those runs |
 
 ## 4 Files
 
@@ -101,10 +121,10 @@ The files of the project are listed below.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the estimated wire and row loads, and the files generated from the slice's extraction: the load of the other 48 cells of the critical column, and bl_driver and sense_amp with their drawn wiring for the other 63 columns |
-| benches/ | ngspice decks, one a bench, and the pattern's definition with its generated stimulus |
+| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the conventional reference drivers of the model, the estimated wire and row loads, and the files generated from the slice's extraction: the load of the other 48 cells of the critical column, and bl_driver and sense_amp with their drawn wiring for the other 63 columns |
+| benches/ | ngspice decks, one a bench, the model bench's block decks, and the pattern's definition with its generated stimulus |
 | layout/ | KLayout Python that draws the column slice from the kit's PCells, its picture, and the generators of the column load and of the blocks with their drawn wiring |
-| konvel/ | Python: the pattern generator and runner, the waveform measurements of the pattern and write-energy benches, and the crossed-corner runner |
-| tests/ | unit tests of the Python, with their inputs in tests/cases, and the planted layout fault in tests/faults |
+| konvel/ | Python: the energy model (model.py) and its bench runner, the measurement of every bench's figures from its waveforms (one check module a bench), the pattern generator and runner, the crossed-corner runner, the datasheet generator and plots, and the CPU-time and step-cap helpers |
+| tests/ | unit tests of the Python, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the copy of the locked limits and the pending list |
-| doc/ | the design review table, the design failure notes, the crossed-corner results and the layout picture |
+| doc/ | the datasheet with its plots, the porting note, the design review table, the design failure notes, the crossed-corner results and the layout picture |
