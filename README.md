@@ -28,7 +28,7 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of this revision (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of the block and slice benches at tt and ss), and the rest from the clean-clone sign-off at commit 46cafcd. The circuits, layout and netlists are those of that commit, and its sign-off gave the same figures wherever both ran. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro. The model's figures come from its own block runs of the same netlists at tt.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of this revision (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of the block and slice benches at tt and ss), and the rest from the clean-clone sign-off at commit 46cafcd. The circuits, layout and netlists are those of that commit, and its sign-off gave the same figures wherever both ran. The clean-clone .ci/run with an empty HOME at commit 1805279 of this revision gave the same figures again (column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with only write_after_idle open, both planted circuit faults caught; 6.2 minutes of wall time and 41.1 CPU-minutes on 8 cores). In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro. The model's figures come from its own block runs of the same netlists at tt.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
@@ -41,7 +41,7 @@ The table below gives the state of every row of the specification and of the pro
 | energy_ratio | at most 0.8 | 0.740 | tt | model | met |
 | model_agreement | at most 10% | 0.12% | tt | model | met |
 | sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
-| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver (sign-off at 46cafcd), pending on the extracted slice |
+| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver (sign-off at 1805279), pending on the extracted slice |
 | energy_ratio_stretch | at most 0.55 | 0.740 | tt | model | stretch, not met |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
 | write_after_idle (own) | at most 100 fJ | 132.4 fJ | tt | extracted | not met, pending |
