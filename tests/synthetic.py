@@ -17,6 +17,11 @@ def trapezoid(time, start, rise=1.5, flat=2.0):
     return numpy.clip(numpy.minimum(t / rise, (2 * rise + flat - t) / rise), 0, 1)
 
 
+def step(time, at, width=0.2):
+    """0 to 1, crossing one half at at (ns), linear over width (ns)."""
+    return numpy.clip((time / NS - at) / width + 0.5, 0, 1)
+
+
 def macro(definition, step_ns=0.05, vdd=VDD):
     """What a correct macro does on the pattern: lines pulse in the right phase, Q follows each read."""
     time = numpy.arange(0, definition.run_ns + step_ns / 2, step_ns) * NS

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from konvel import check_bl_driver, waveform
+from synthetic import trapezoid
 
 NS = 1e-9
 VDD = 1.2
@@ -13,11 +14,6 @@ VDDH = 2.4
 STOP_NS = 126.0
 STEP_NS = 0.02
 CASES = "tests/cases"
-
-
-def trapezoid(time, start_ns, rise=1.5, flat=2.0):
-    t = time / NS - start_ns
-    return numpy.clip(numpy.minimum(t / rise, (2 * rise + flat - t) / rise), 0, 1)
 
 
 def energy_window(time, cycle):

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from konvel import check_control, waveform
+from synthetic import step, trapezoid
 
 NS = 1e-9
 VDD = 1.2
@@ -17,16 +18,6 @@ CS = check_control.CHIP_SELECT
 WE = check_control.WRITE_ENABLE
 WRITES = [cycle for cycle in range(10) if CS[cycle] and WE[cycle]]
 READS = [cycle for cycle in range(10) if CS[cycle] and not WE[cycle]]
-
-
-def trapezoid(time, start_ns, rise=1.5, flat=2.0):
-    t = time / NS - start_ns
-    return numpy.clip(numpy.minimum(t / rise, (2 * rise + flat - t) / rise), 0, 1)
-
-
-def step(time, at_ns, width_ns=0.2):
-    """0 to 1, crossing one half at at_ns, linear over width_ns."""
-    return numpy.clip((time / NS - at_ns) / width_ns + 0.5, 0, 1)
 
 
 def pulse(time, start_ns, stop_ns, width_ns=0.2):

@@ -6,21 +6,12 @@ import numpy
 import pytest
 
 from konvel import check_datasheet_waves, waveform
+from synthetic import step, trapezoid
 
 NS = 1e-9
 VDD = 1.2
 STEP_NS = 0.05
 CASES = "tests/cases"
-
-
-def trapezoid(time, start_ns, rise=1.5, flat=2.0):
-    t = time / NS - start_ns
-    return numpy.clip(numpy.minimum(t / rise, (2 * rise + flat - t) / rise), 0, 1)
-
-
-def step(time, at_ns, width_ns=0.2):
-    """0 to 1, crossing one half at at_ns."""
-    return numpy.clip((time / NS - at_ns) / width_ns + 0.5, 0, 1)
 
 
 def macro(vdd=VDD, swing=0.98, iso_init=1.5, alpha=0.72, q_rise_ns=45.3, q_fall_ns=65.1):

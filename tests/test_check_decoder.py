@@ -6,21 +6,12 @@ import numpy
 import pytest
 
 from konvel import check_decoder, waveform
+from synthetic import step, trapezoid
 
 NS = 1e-9
 VDD = 1.2
 STEP_NS = 0.02
 CASES = "tests/cases"
-
-
-def trapezoid(time, start_ns, rise=1.5, flat=2.0):
-    t = time / NS - start_ns
-    return numpy.clip(numpy.minimum(t / rise, (2 * rise + flat - t) / rise), 0, 1)
-
-
-def step(time, at_ns, width_ns=0.2):
-    """0 to 1, crossing one half at at_ns."""
-    return numpy.clip((time / NS - at_ns) / width_ns + 0.5, 0, 1)
 
 
 def matches(address, row):

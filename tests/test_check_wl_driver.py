@@ -6,15 +6,11 @@ import numpy
 import pytest
 
 from konvel import check_addr_driver, check_wl_driver, waveform
+from synthetic import trapezoid
 
 NS = 1e-9
 VDD = 1.2
 CASES = "tests/cases"
-
-
-def trapezoid(time, start_ns):
-    t = time / NS - start_ns
-    return numpy.clip(numpy.minimum(t / 1.5, (5 - t) / 1.5), 0, 1)
 
 
 def driver(near, far, selected, unselected, stop_ns, heights=None, clamp=(0.0, 0.0), iso_init=1.47):
