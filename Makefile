@@ -9,7 +9,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.tom
 
 # signoff runs as many simulations at once as the machine has cores. Each
 # pattern corner and the model bench start up to three ngspice of their own,
-# which only queue on the cores, and each part keeps its own time limit.
+# which only queue on the cores. Runs are bounded by their cycle counts and
+# step caps, and signoff's time-outs guard against a hung run.
 SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all stimulus layout loads test signoff check pattern pattern-step bench crossings datasheet-runs datasheet clean

@@ -63,8 +63,9 @@ ACTIVITY = 0.5
 GENERATOR_EFFICIENCY = 0.8
 BURSTS = (1, 2, 4, 8, 16, 64)
 
-# A run that takes longer than this is stopped and fails the bench
-MINUTES = 20
+# Each run is bounded by its stop time and step cap, and ngspice stops a run
+# whose step falls below its minimum; no wall-clock limit is set here, because
+# run times differ up to ten times between machines.
 POLL_SECONDS = 2
 PARALLEL = 3
 
@@ -225,12 +226,11 @@ def finish(name, folder, code):
         raise RunError(str(error)) from None
 
 
-def run_all(folder, make_deck, minutes=MINUTES, ngspice=("ngspice",), parallel=PARALLEL, runs=RUNS, finisher=finish):
+def run_all(folder, make_deck, ngspice=("ngspice",), parallel=PARALLEL, runs=RUNS, finisher=finish):
     """Every run, each once the runs it takes inputs from have finished, at most `parallel` at once."""
     results, running, begun = {}, {}, {}
     waiting = list(runs)
-    polls = int(minutes * 60 / POLL_SECONDS) + 1
-    for _ in range(polls):
+    while True:
         for name in list(waiting):
             if len(running) >= parallel:
                 break
@@ -255,12 +255,10 @@ def run_all(folder, make_deck, minutes=MINUTES, ngspice=("ngspice",), parallel=P
                 raise
         if not running and not waiting:
             return results
+        ready = [name for name in waiting if all(run in results for _, run, _ in runs[name][2])]
+        if not running and not ready:
+            raise RunError(f"{', '.join(waiting)} cannot start: an input run is missing")
         time.sleep(POLL_SECONDS)
-    for name, (process, log) in running.items():
-        process.kill()
-        process.wait()
-        log.close()
-    raise RunError(f"no result from {', '.join(list(running) + waiting)} after {minutes} minutes")
 
 
 # ----------------------------------------------------------------------------
@@ -321,7 +319,7 @@ def read_spread(offsets_mv, differentials_mv):
     }
 
 
-def run_read_samples(folder, header, netlist, minutes, samples=READ_SAMPLES, ngspice=("ngspice",)):
+def run_read_samples(folder, header, netlist, samples=READ_SAMPLES, ngspice=("ngspice",)):
     templates = {bench: Path(path).read_text() for bench, path in READ_DECKS.items()}
     headers = {}
     for seed in range(1, samples + 1):
@@ -333,7 +331,7 @@ def run_read_samples(folder, header, netlist, minutes, samples=READ_SAMPLES, ngs
         bench, seed = name.rsplit("_", 1)
         return deck(templates[bench], headers[int(seed)], netlist, Path.cwd(), [], False)
 
-    results = run_all(folder, make_deck, minutes, ngspice, runs=runs, finisher=read_figures)
+    results = run_all(folder, make_deck, ngspice, runs=runs, finisher=read_figures)
     return read_spread([results[f"sa_offset_{seed}"]["offset_mv"] for seed in headers],
                        [results[f"read_margin_{seed}"]["bl_diff_mv"] for seed in headers])
 
@@ -414,7 +412,6 @@ def check(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs of both write paths, the transistor run and the model")
-    parser.add_argument("--minutes", type=float, default=MINUTES)
     args = parser.parse_args(argv)
 
     try:
@@ -435,12 +432,12 @@ def main(argv=None):
             extra = pins(pin_names) + drives(inputs, results)
             return deck(templates[name], header, netlist, Path.cwd(), extra, extracted)
 
-        runs = run_all(folder, make_deck, args.minutes)
+        runs = run_all(folder, make_deck)
         blocks = check_model.evaluate(runs)
         transistor = check_model.transistor_run(runs["macro"])
         out = figures_of(blocks, transistor)
         say(f"{READ_SAMPLES} mismatch samples of the sense offset and the bit-line differential")
-        out.update(run_read_samples(folder, header, netlist, args.minutes))
+        out.update(run_read_samples(folder, header, netlist))
         check(out)
         check(blocks)
         check(transistor)

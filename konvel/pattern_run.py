@@ -17,8 +17,9 @@ DEFINITION = "benches/pattern.toml"
 TEMPLATE = "benches/pattern.sp"
 STIMULUS = "benches/pattern_stimulus.sp"
 
-# A part that runs longer than this is stopped and fails the bench
-MINUTES = 35
+# Each part is bounded by its cycle count and step cap, and ngspice stops a
+# part whose step falls below its minimum; no wall-clock limit is set here,
+# because run times differ up to ten times between machines.
 REPORT_SECONDS = 60
 POLL_SECONDS = 5
 
@@ -116,7 +117,7 @@ def say(text):
     print(f"pattern: {text}", flush=True)
 
 
-def run(parts, folder, decks, minutes=MINUTES, ngspice="ngspice"):
+def run(parts, folder, decks, ngspice="ngspice"):
     """Start every part's ngspice at once and wait for all, reporting while they run."""
     started, running = {}, {}
     for part in parts:
@@ -129,10 +130,10 @@ def run(parts, folder, decks, minutes=MINUTES, ngspice="ngspice"):
         started[part.name] = time.monotonic()
         say(f"{part.name} started, {part.cycles} cycles to {part.run_ns:g} ns")
 
-    polls = int(minutes * 60 / POLL_SECONDS) + 1
     every = max(1, int(REPORT_SECONDS / POLL_SECONDS))
     elapsed, codes = {}, {}
-    for poll in range(polls):
+    poll = 0
+    while running:
         for name, (process, log) in list(running.items()):
             if process.poll() is not None:
                 log.close()
@@ -144,23 +145,18 @@ def run(parts, folder, decks, minutes=MINUTES, ngspice="ngspice"):
             break
         if poll % every == every - 1:
             say(f"still running: {', '.join(running)}, {(poll + 1) * POLL_SECONDS / 60:.0f} minutes")
+        poll += 1
         time.sleep(POLL_SECONDS)
-    for name, (process, log) in running.items():
-        process.kill()
-        process.wait()
-        log.close()
-        codes[name] = None
-        say(f"{name} stopped after {minutes} minutes")
     return codes, elapsed
 
 
-def evaluate(parts, folder, codes, minutes=MINUTES):
+def evaluate(parts, folder, codes):
     """Each part's figures from its waveforms, or a RunError for the first part that failed."""
     results = {}
     for part in parts:
         where = Path(folder) / part.name
         if codes.get(part.name) is None:
-            raise RunError(f"{part.name}: no result after {minutes} minutes")
+            raise RunError(f"{part.name}: not run")
         log = (where / "ngspice.log").read_text(errors="replace")
         if codes[part.name] != 0:
             raise RunError(f"{part.name}: ngspice exit {codes[part.name]}: {failure(log) or 'see ' + str(where / 'ngspice.log')}")
@@ -179,7 +175,6 @@ def main(argv=None):
     # The step comparison of make pattern-step runs the bench on a definition of its own
     parser.add_argument("--definition", default=os.environ.get("KONVEL_PATTERN_DEFINITION", DEFINITION))
     parser.add_argument("--stimulus", default=os.environ.get("KONVEL_PATTERN_STIMULUS", STIMULUS))
-    parser.add_argument("--minutes", type=float, default=MINUTES)
     args = parser.parse_args(argv)
 
     try:
@@ -200,8 +195,8 @@ def main(argv=None):
             stimulus.write_text(flatten(Path(args.stimulus).read_text()))
         decks = {part.name: deck(part, template, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                  stimulus, Path.cwd(), extracted) for part in parts}
-        codes, elapsed = run(parts, folder, decks, args.minutes)
-        results = evaluate(parts, folder, codes, args.minutes)
+        codes, elapsed = run(parts, folder, decks)
+        results = evaluate(parts, folder, codes)
         figures = check_pattern.combine(results)
     except (RunError, pattern.PatternError, waveform.WaveformError, OSError) as error:
         print(f"pattern_run: {error}", file=sys.stderr)

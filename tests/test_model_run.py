@@ -122,7 +122,7 @@ def test_runs_wait_for_their_inputs(tmp_path, monkeypatch):
     def make(name, results):
         seen.append((name, sorted(results)))
         return f"title {name}\n.end\n"
-    results = model_run.run_all(tmp_path, make, minutes=1, ngspice=FAKE_NGSPICE, parallel=2, runs=SMALL_RUNS)
+    results = model_run.run_all(tmp_path, make, ngspice=FAKE_NGSPICE, parallel=2, runs=SMALL_RUNS)
     assert sorted(results) == ["first", "second", "third"]
     assert ("third", ["first"]) in seen or ("third", ["first", "second"]) in seen
     assert results["third"]["level"][-1] == pytest.approx(1.2)
@@ -135,7 +135,14 @@ def test_a_failed_or_garbled_run_fails_the_bench(tmp_path, monkeypatch, mark):
     def make(name, results):
         return f"title {name}\n{mark if name == 'second' else ''}\n.end\n"
     with pytest.raises(model_run.RunError, match="second"):
-        model_run.run_all(tmp_path, make, minutes=1, ngspice=FAKE_NGSPICE, parallel=3, runs=SMALL_RUNS)
+        model_run.run_all(tmp_path, make, ngspice=FAKE_NGSPICE, parallel=3, runs=SMALL_RUNS)
+
+
+def test_a_run_whose_input_run_is_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_run, "POLL_SECONDS", 0.05)
+    runs = {"third": SMALL_RUNS["third"]}
+    with pytest.raises(model_run.RunError, match="third cannot start"):
+        model_run.run_all(tmp_path, lambda name, results: "title\n.end\n", ngspice=FAKE_NGSPICE, runs=runs)
 
 
 def test_a_missing_simulator_output_fails(tmp_path):

@@ -86,7 +86,7 @@ def test_evaluate_every_part(parts, tmp_path):
 
 
 @pytest.mark.parametrize("codes, log, words", [
-    ({"walking_one": None}, "", "no result after"),
+    ({"walking_one": None}, "", "walking_one: not run"),
     ({"walking_one": 1}, "Error: no such model\n", "exit 1: Error: no such model"),
     ({"walking_one": 0}, "doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
 ])
@@ -118,19 +118,16 @@ def test_parts_run_side_by_side_and_report(parts, tmp_path, monkeypatch, capsys)
     monkeypatch.setattr(pattern_run, "POLL_SECONDS", 0.05)
     tool = fake_ngspice(tmp_path, "test -f pattern.sp && echo done\n")
     decks = {part.name: f"deck {part.name}\n" for part in parts}
-    codes, elapsed = pattern_run.run(parts, tmp_path / "run", decks, minutes=1, ngspice=tool)
+    codes, elapsed = pattern_run.run(parts, tmp_path / "run", decks, ngspice=tool)
     assert codes == {part.name: 0 for part in parts}
     assert (tmp_path / "run" / "walking_one" / "pattern.sp").read_text() == "deck walking_one\n"
     out = capsys.readouterr().out
     assert all(f"pattern: {part.name} started" in out and f"pattern: {part.name} finished" in out for part in parts)
 
 
-def test_part_past_its_time_is_stopped(parts, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(pattern_run, "POLL_SECONDS", 0.05)
-    tool = fake_ngspice(tmp_path, "exec sleep 30\n")
-    codes, _ = pattern_run.run(parts[:1], tmp_path / "run", {parts[0].name: "deck\n"}, minutes=0.002, ngspice=tool)
-    assert codes == {"checkerboard": None}
-    assert "checkerboard stopped" in capsys.readouterr().out
+def test_a_part_that_did_not_run_fails(parts, tmp_path):
+    with pytest.raises(pattern_run.RunError, match="checkerboard: not run"):
+        pattern_run.evaluate(parts, tmp_path, {})
 
 
 def test_command_needs_signoff(monkeypatch, capsys):
