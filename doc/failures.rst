@@ -896,3 +896,174 @@ Figures in this section are from the model bench and its block runs at tt
    is flat, so its nodes are named xcolumn.xcell0_q and
    xcolumn.xdriver_iso_bl. The deck uses those names, so it runs with the
    extracted slice only, not with --schematic.
+
+6.9 Model bench stopped by its own time limit in CI
+   CI at 7e8a99e: the model bench's runner stopped any ngspice run still
+   going after 20 minutes (the pattern's runner after 35). On the CI
+   machine the whole check took 33.9 minutes and 197 CPU-minutes, against
+   6.5 minutes and 41.4 CPU-minutes on the 8-core design machine, and the
+   row, row_conv and column_conv runs had not finished after 20 minutes, so
+   the bench printed no figures and the sign-off failed. Both runners now
+   wait for their runs with no wall-clock limit, because each run is
+   bounded by its stop time and step cap and ngspice stops a run whose step
+   falls below its minimum. signoff's own time-outs of the pattern and model
+   benches were raised from 40 and 30 to 100 minutes to guard against a
+   hung run.
+
+7 Energy of a data change
+-------------------------
+
+Figures in this section are from schematic runs at tt unless named. The
+bl_driver figures are those of bench bl_driver, whose changed write before
+any change costs 62.39 fJ (phase 12.73, VDD 12.63, VDDH 37.02), with an
+isolation-node charge of 23.61 fJ, a data toggle of 12.11 fJ, a VDD side of
+11.49 fJ and a changed write after a CS = 0 cycle of 58.62 fJ. The model
+bench on the same circuits (critical column schematic, the other 63 columns
+with their drawn wiring) gives ratio_a50 0.739, F 24.78, I 63.73 and
+P 34.60 fJ. The schematic runs of the macro benches (model, write_energy,
+pattern) were made by running their commands and decks on signoff's own
+header and cells file with the second copies of precharge and bitcell
+removed, because `signoff sim --schematic` writes those two subcircuits
+twice and ngspice then stops on their m= instances.
+
+7.1 Lift from VDD gated by the other shifter output
+   bl_driver: the pre-lift devices XMQA and XMQB were replaced by a minimum
+   thick-oxide NMOS from a node fed from VDD to each shifter output, gated by
+   the other output, so that the lift passes the whole of VDD while the other
+   output is still high, with a 0.3 um PMOS gated by the latch feeding each
+   node (two devices added). The changed write rose to 65.12 fJ (VDD 18.99,
+   VDDH 33.40): the isolation-node charge fell to 16.53 fJ, but the lift
+   conducts only while its own output's pull-down (XMLA or XMLB, gated by the
+   same latch node) is still on, and the two fight. The write after a CS = 0
+   cycle rose to 65.08 fJ. Not kept.
+
+7.2 Lift from the clamp nodes
+   bl_driver: the same lift fed from clamp_bl and clamp_blb, which rise from
+   VDD only on the rail that is to be written (no device added). The changed
+   write rose to 67.57 fJ (VDD 15.51, VDDH 39.31) and the data toggle to
+   19.12 fJ. The clamp node rises through two minimum PMOS while the other
+   output falls, so the lift stops near 0.3 V, below the 0.45 V of the
+   pre-lift it replaced, and the new gates load both shifter outputs. Not
+   kept. An NMOS lift passes the whole of VDD only with a gate at least a
+   threshold above VDD, and must not conduct once VDDH tops the node up, so
+   its gate must fall by then. The shifter outputs fall too early, and a gate
+   of its own on VDDH costs 5.8 fJ a femtofarad against the 5 to 8 fJ
+   (estimated) that lifting the output and isolation node from 0.45 V to
+   VDD would save.
+
+7.3 Isolation nodes sharing their charge
+   bl_driver: a minimum thick-oxide NMOS between iso_bl and iso_blb, gated by
+   an ideal VDDH pulse in the changed cycles whose own energy is not
+   counted, to bound the lever. The table below gives the changed write for
+   each pulse.
+
+   ===============================  ==================  ===================
+   Pulse (ns after PHI2 starts),    Changed write (fJ)  Isolation-node
+   switch width                                         charge (fJ)
+   ===============================  ==================  ===================
+   none                             62.39               23.61
+   0.6 to 1.2, 0.3 um               51.23               15.45
+   1.0 to 1.6, 0.3 um               62.96               26.63
+   1.2 to 1.8, 0.3 um               71.27               32.47
+   0.6 to 1.2, 1 um                 53.24               17.08
+   ===============================  ==================  ===================
+
+   dq flips 0.8 to 1.1 ns after PHI2 starts and the old isolation node is
+   emptied through M2 within about 0.6 ns after that, so the share pays only
+   while it starts before the new data reaches the latch, when no signal of
+   the column knows that the data changes. A pulse made from the latch comes
+   after the flip and costs more than it saves. The 0.3 um switch also adds
+   1.1 fJ to the write after a CS = 0 cycle and lowers the bootstrap peak
+   from 2.60 to 2.57 V, and its gate alone would take about 5 fJ of VDDH a
+   pulse. Not kept.
+
+7.4 Pre-lift removed
+   bl_driver: without XMQA and XMQB the VDD side falls from 11.49 to
+   8.39 fJ, but VDDH rises from 37.02 to 42.37 fJ and the changed write from
+   62.39 to 64.68 fJ. The pre-lift stays. Latch and clamp select alone take
+   8.4 fJ, against 7 fJ in Konvel Architecture, section 6, and their sizes
+   were tried in sections 1.5 to 1.7, 1.21 and 1.22.
+
+7.5 WS and WQB sharing their charge
+   control, bench control: WS rises while WQB falls at the start of a write
+   state, and falls while WQB rises at its end, so a thick-oxide NMOS
+   between them (2 or 4 um) was gated by ideal VDDH pulses at both edges. The
+   write after an idle cycle rose from 1014.8 to between 1115 and 1571 fJ of
+   VDDH and the read after a write from 157.6 to between 214 and 332 fJ of
+   VDDH, while its VDD fell from 1038.0 to 896 fJ at best. The drivers of
+   both lines stay on through the share, so the WS pull-up drives
+   WQB's pull-down through the switch at the start, and the WS pull-up,
+   still on, drives WQB at the end. Not kept.
+
+7.6 M2 fed from WS
+   bl_driver and control: M2 took WS on its drain and the shifter output on
+   its gate, and the dump devices XMRA and XMRB took dqb and dq in place of
+   WQB, so WS carries 128 junctions in place of 128 gates, WQB loses its 128
+   thick-oxide gates, and no isolation node is fed while it is emptied (no
+   device added). The WS buffer was widened (XMws2p 12 um, XMws2n 6 um), and
+   bench control carried 65 fF and one isolation node a column on WS and
+   95 fF on WQB. Every window was met at the five corners, with ws_delay
+   1878 ps at ss against 1515 ps, and bench bl_driver met every row at the
+   five corners. The figures below compare the two designs, the first five
+   from bench bl_driver and the rest from a copy of the macro in which the
+   other 63 columns also hold the changed driver, with the drawn wiring of
+   the old one.
+
+   ============================================  ==========  ===========
+   Figure                                        Before      M2 on WS
+   ============================================  ==========  ===========
+   changed write, bench bl_driver (fJ)           62.39       60.56
+   changed write after a CS = 0 cycle (fJ)       58.62       56.89
+   idle entry (fJ)                               10.07       6.12
+   idle entry at ff (fJ)                         25.11       8.22
+   isolation node short at ss (mV)               47.7        37.6
+   column_fj, bench write_energy (fJ)            97.84       95.80
+   changed_after_idle_fj, bench write_energy     131.48      142.05
+   transistor write run of the model bench (fJ)  88.59       86.17
+   ============================================  ==========  ===========
+
+   The changed write after a CS = 0 cycle costs 10.6 fJ more, while the
+   unchanged one costs 1.1 fJ less. In the other 63 columns, whose shifter
+   is slower with its drawn wiring, WS rises while the old output is still
+   high, so WS feeds the old rail's isolation node through M2 while its dump
+   empties it (8.2 fJ more of VDDH in that write than in the unchanged one).
+   WS also falls more slowly with the isolation charge on it while its
+   pull-up is still on (VDDH of a read after a write in bench control
+   459.3 fJ against 345.8 fJ with the buffer of the time). The block runs of
+   the model also miscount it (agreement 9.2%), because they count the
+   charge of a control-made input only while its source rises or stays high,
+   which holds for a gate load and not for a line that feeds the isolation
+   nodes. Not kept.
+
+7.7 WS buffer without overlap and a sequenced share
+   control, bench control: XMws2p was driven from an inverter on wsh, so that
+   it turns off as fast as wsh falls at the end of a write state, and XMws2n
+   stayed on wsh_b. At ss, with XMwld at 4 um, the write after an idle cycle
+   took 959.4 fJ of VDDH against 910.8 fJ, the read after a write 155.0
+   against 129.9 fJ, and ws_delay grew from 1515 to 1974 ps. With a VDDH NOR
+   of wsh and wsh_b gating a switch between WS and WQB in the gaps that the
+   two gates leave, and WQB driven from wsh by thick-oxide devices, WS
+   reached 0.68 V from WQB at the start of a write state at tt, but the
+   write took 1081.6 fJ of VDDH against 1014.8 fJ, the read after a write
+   297.8 against 157.6 fJ, and WQB rose too slowly to meet its window
+   (window_errors 2). With WQB's pull-up back on ws_true and only its
+   pull-down on wsh (8 um switch), every window was met at tt and WS
+   reached 0.59 V from WQB, but the write after an idle cycle and the read
+   after it took 2842 fJ from VDD and VDDH together against 2706 fJ: the
+   new VDDH gates switch on the slow edges of wsh and burn what the share
+   saves, and at the end of a write state wsh_b rises within 0.2 ns of wsh
+   falling, so WS gives little charge before XMws2n empties it. ws_delay
+   grew from 1077 to 1478 ps. Not kept.
+
+7.8 Precharge held until WQB has risen
+   control, bench control at ss: in a read after a write, PCB falls while
+   WQB rises (PCB at 0.76 V and WQB at 0.27 V at 6.6 ns), so the precharge
+   fights the clamp that WQB has not yet released (pending item
+   review_C2). WQB was added to the PCB NAND as a third input (0.5 or 1 um
+   NMOS in the stack, 0.3 um PMOS), with WQB's driver at 2/1 um or 4/2 um and
+   then taken from ws_hold, one stage earlier. PCB then reached 0.2 VDD
+   after 7.0 ns in every case (window_errors 2), though WQB from ws_hold
+   reached 0.89 V by 6.6 ns. Not kept. WQB also empties the isolation nodes,
+   and WS falls about 0.8 ns after WQB rises, so an earlier WQB lengthens
+   the time for which an isolation node is fed through M2 while it is
+   emptied (section 1.14).
