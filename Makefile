@@ -23,20 +23,25 @@ stimulus: benches/pattern_stimulus.sp
 benches/pattern_stimulus.sp: benches/pattern.toml konvel/pattern.py
 	$(PYTHON) -m konvel.pattern $< $@
 
-# Drawn column slice, written into build/ and never committed
+# Drawn column slice and its sense amplifier, written into build/ and never committed
 layout: build/layout/column_slice.gds
 
-build/layout/column_slice.gds: layout/column_slice.py circuits/bitcell.spice circuits/precharge.spice \
-                               circuits/sense_amp.spice circuits/bl_driver.spice
+build/layout/sense_amp.gds: layout/sense_amp.py circuits/sense_amp.spice
+	$(PYTHON) layout/sense_amp.py $@
+
+build/layout/column_slice.gds: layout/column_slice.py build/layout/sense_amp.gds circuits/bitcell.spice \
+                               circuits/precharge.spice circuits/bl_driver.spice
 	$(PYTHON) layout/column_slice.py $@
 
 # Loads from the slice's extraction, after a layout change: the other 48
-# cells, and the drawn wiring of the other 63 columns' drivers and sense amplifiers
+# cells, the drawn wiring of the other 63 columns' drivers and sense
+# amplifiers, and the cross-array tracks of their slots
 loads: layout
 	$(SIGNOFF) extract signoff/column_slice.toml column_array column_slice
 	$(PYTHON) layout/column_load.py build/extracted/column_array.spice circuits/column_load.spice
 	$(PYTHON) layout/drawn_wiring.py build/extracted/column_slice.spice bl_driver xdriver circuits/bl_driver_drawn.spice
 	$(PYTHON) layout/drawn_wiring.py build/extracted/column_slice.spice sense_amp xsense circuits/sense_amp_drawn.spice
+	$(PYTHON) layout/track_load.py build/extracted/column_slice.spice circuits/track_load.spice
 
 # Unit tests of the measurements and the pattern
 test: stimulus

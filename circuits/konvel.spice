@@ -2,6 +2,9 @@
 * konvel.spice        Macro as simulated: critical row and column, loads
 * ============================================================================
 
+* generated from the slice's extraction, beside this file
+.include track_load.spice
+
 .subckt konvel A0 A1 A2 A3 A4 A5 CS WE D D_OTHER Q
 + PHI1 PHI2 PHI1_COL PHI1_ROW PHI2_ADDR PHI1_CTL PHI2_CTL
 + VDD VDD_COL VDD_ROW VDD_CTL VDDH_COL VDDH_ROW VDDH_ADDR VDDH_CTL VSS
@@ -12,14 +15,9 @@
 
 xcontrol CS WE PHI1_CTL PHI2_CTL wr rd pre pcb sae phi1b phi2b ws wqb VDD_CTL VDDH_CTL VSS control
 
-* WR, WS, WQB, PHI2B, PCB and SAE run across the 64 columns, 160 um of
-* Metal2 each (1.6 times the 100 um predecoded-line wire)
-xwire_wr    wr    VSS predecoded_wire m=1.6
-xwire_ws    ws    VSS predecoded_wire m=1.6
-xwire_wqb   wqb   VSS predecoded_wire m=1.6
-xwire_phi2b phi2b VSS predecoded_wire m=1.6
-xwire_pcb   pcb   VSS predecoded_wire m=1.6
-xwire_sae   sae   VSS predecoded_wire m=1.6
+* WR, WS, WQB, PHI2B, PCB, SAE and the phases cross the peripheries of the
+* other 63 columns, each slot with the track wiring that the slice extracts
+xtracks wr ws wqb phi2b pcb sae PHI1_COL PHI2 VSS track_load
 
 * predecoders
 xpredecoder_a A0 A1 CS qa0 qa1 qa2 qa3 VDD VSS predecoder

@@ -8,20 +8,23 @@
 * StrongARM latch
 * ----------------------------------------------------------------------------
 
-* tail and input pair
-XMT   TAIL SAE  VSS  VSS sg13_lv_nmos w=0.40u l=0.26u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; low current keeps the input pair near threshold
-XMIN1 DP   BL   TAIL VSS sg13_lv_nmos w=4.00u l=0.26u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; four fingers for common centroid, area sets offset
-XMIN2 DN   BLB  TAIL VSS sg13_lv_nmos w=4.00u l=0.26u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; four fingers for common centroid, area sets offset
+* tail and input pair. Each matched pair has one finger in each of two rows,
+* so every finger has diffusion of its own, and DP and DN also carry the
+* diffusion of the row-end dummies, which sit on them. The junctions below
+* are those drawn.
+XMT   TAIL SAE  VSS  VSS sg13_lv_nmos w=0.40u l=0.26u ng=2 as=0.21p ad=0.12p ps=2.68u pd=1.48u ; low current keeps the input pair near threshold, two fingers about the centre line
+XMIN1 DP   BL   TAIL VSS sg13_lv_nmos w=4.00u l=0.26u ng=2 as=0.76p ad=2.88p ps=4.76u pd=18.88u ; area sets offset, one finger in each row of the quad
+XMIN2 DN   BLB  TAIL VSS sg13_lv_nmos w=4.00u l=0.26u ng=2 as=0.76p ad=2.88p ps=4.76u pd=18.88u ; area sets offset, one finger in each row of the quad
 
 * cross-coupled pair
-XMN1  OUTN OUTP DP   VSS sg13_lv_nmos w=4.00u l=0.50u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; large area, its offset reaches the input amplified
-XMN2  OUTP OUTN DN   VSS sg13_lv_nmos w=4.00u l=0.50u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; large area, its offset reaches the input amplified
-XMP1  OUTN OUTP VDD  VDD sg13_lv_pmos w=4.00u l=0.30u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; area for offset, fingers for symmetry
-XMP2  OUTP OUTN VDD  VDD sg13_lv_pmos w=4.00u l=0.30u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; area for offset, fingers for symmetry
+XMN1  OUTN OUTP DP   VSS sg13_lv_nmos w=4.00u l=0.50u ng=2 as=2.88p ad=1.36p ps=18.88u pd=9.36u ; large area, its offset reaches the input amplified
+XMN2  OUTP OUTN DN   VSS sg13_lv_nmos w=4.00u l=0.50u ng=2 as=2.88p ad=1.36p ps=18.88u pd=9.36u ; large area, its offset reaches the input amplified
+XMP1  OUTN OUTP VDD  VDD sg13_lv_pmos w=4.00u l=0.30u ng=2 as=2.88p ad=1.36p ps=18.88u pd=9.36u ; area for offset, one finger in each row of the quad
+XMP2  OUTP OUTN VDD  VDD sg13_lv_pmos w=4.00u l=0.30u ng=2 as=2.88p ad=1.36p ps=18.88u pd=9.36u ; area for offset, one finger in each row of the quad
 
 * reset to VDD while SAE is low
-XMR1  OUTN SAE  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; resets outputs within SAE low
-XMR2  OUTP SAE  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; resets outputs within SAE low
+XMR1  OUTN SAE  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u ; resets outputs within SAE low
+XMR2  OUTP SAE  VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u ; resets outputs within SAE low
 XMR3  DP   SAE  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears memory of the last decision
 XMR4  DN   SAE  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears memory of the last decision
 

@@ -8,7 +8,8 @@ from . import figures
 
 TABLE = "read_margin.dat"
 
-# Times of benches/read_margin.sp
+# Times of benches/read_margin.sp. bl0 and blb0 are the column's bit-line
+# ports at the sense amplifier, bl8 and blb8 the far end of the other cells.
 RESTORE_NS = 7.75
 SENSE_NS = 14.25
 Q_VALID_NS = 15.25

@@ -20,7 +20,7 @@ TRIED_TOLERANCE_V = 1e-6
 
 
 def read(path):
-    """Rows of step, tried input difference (V) and final OUTP - OUTN (V)."""
+    """Rows of step, tried input difference (V) and final Q less VDD/2 (V)."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -53,7 +53,7 @@ def evaluate(rows, source="sa_offset"):
         if abs(tried - middle) > TRIED_TOLERANCE_V:
             raise WaveformError(f"{source}: step {index} tried {1000 * tried:.4f} mV, the bisection gives {1000 * middle:.4f} mV")
 
-        # Q goes high (OUTN falls) when BL is above BLB by more than the offset
+        # Q goes high when BL is above BLB by more than the offset
         if split > 0:
             high = middle
         else:

@@ -319,7 +319,7 @@ def read_spread(offsets_mv, differentials_mv):
     }
 
 
-def run_read_samples(folder, header, netlist, samples=READ_SAMPLES, ngspice=("ngspice",)):
+def run_read_samples(folder, header, netlist, extracted, samples=READ_SAMPLES, ngspice=("ngspice",)):
     templates = {bench: Path(path).read_text() for bench, path in READ_DECKS.items()}
     headers = {}
     for seed in range(1, samples + 1):
@@ -329,7 +329,7 @@ def run_read_samples(folder, header, netlist, samples=READ_SAMPLES, ngspice=("ng
 
     def make_deck(name, results):
         bench, seed = name.rsplit("_", 1)
-        return deck(templates[bench], headers[int(seed)], netlist, Path.cwd(), [], False)
+        return deck(templates[bench], headers[int(seed)], netlist, Path.cwd(), [], extracted)
 
     results = run_all(folder, make_deck, ngspice, runs=runs, finisher=read_figures)
     return read_spread([results[f"sa_offset_{seed}"]["offset_mv"] for seed in headers],
@@ -437,7 +437,7 @@ def main(argv=None):
         transistor = check_model.transistor_run(runs["macro"])
         out = figures_of(blocks, transistor)
         say(f"{READ_SAMPLES} mismatch samples of the sense offset and the bit-line differential")
-        out.update(run_read_samples(folder, header, netlist))
+        out.update(run_read_samples(folder, header, netlist, extracted))
         check(out)
         check(blocks)
         check(transistor)

@@ -71,6 +71,20 @@ def test_table_from_the_deck_is_read(tmp_path, capsys):
     assert float(printed[2]) == pytest.approx(-5.5, abs=RESOLUTION_MV)
 
 
+@pytest.mark.parametrize("case, offset_mv", [("sa_offset_column_skewed.dat", 77.222), ("sa_offset_column_matched.dat", 3.1494)])
+def test_tables_from_column_runs(case, offset_mv, capsys):
+    # Q less VDD/2 ends near zero where a step sat close to the offset, and its sign still decides
+    assert check_sa_offset.main(["--waves", f"{CASES}/{case}"]) == 0
+    printed = capsys.readouterr().out.split()
+    assert float(printed[2]) == pytest.approx(offset_mv, abs=1e-3)
+
+
+def test_small_splits_decide_by_their_sign():
+    rows = search(0.004)
+    rows = [(step, tried, 0.01 * split) for step, tried, split in rows]
+    assert check_sa_offset.evaluate(rows)["offset_mv"] == pytest.approx(4.0, abs=RESOLUTION_MV)
+
+
 @pytest.mark.parametrize("case", ["sa_offset_garbled.dat", "sa_offset_short.dat", "sa_offset_no_header.dat",
                                   "waves_garbled.dat", "missing.dat"])
 def test_bad_or_missing_table_fails(case, capsys):
