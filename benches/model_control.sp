@@ -3,7 +3,7 @@ Konvel model bench: control block run
 * model_control.sp   Control of the macro with its cross-array tracks
 * ============================================================================
 
-.include circuits/predecoded_wire.spice
+.include circuits/track_load.spice
 
 * ----------------------------------------------------------------------------
 * Phases and supplies
@@ -26,12 +26,10 @@ Vvddh_ctl  vddh_ctl  0 {vddh}
 * The gates that the outputs drive in the columns, rows and address drivers
 * are counted in those block runs, from the charge that each input draws.
 xcontrol cs we phi1_ctl phi2_ctl wr rd pre pcb sae phi1b phi2b ws wqb vdd_ctl vddh_ctl 0 control
-xwire_wr    wr    0 predecoded_wire m=1.6
-xwire_ws    ws    0 predecoded_wire m=1.6
-xwire_wqb   wqb   0 predecoded_wire m=1.6
-xwire_phi2b phi2b 0 predecoded_wire m=1.6
-xwire_pcb   pcb   0 predecoded_wire m=1.6
-xwire_sae   sae   0 predecoded_wire m=1.6
+
+* The tracks cross the other 63 columns' peripheries with the wiring that
+* the slice extracts, as in the macro, so the phases' share is counted here.
+xtracks wr ws wqb phi2b pcb sae phi1 phi2 0 track_load
 
 .ic v(xcontrol.cs_hold)=0 v(xcontrol.we_hold)=0
 .ic v(xcontrol.read_hold2)=0 v(xcontrol.read_bar3)={vdd}
