@@ -23,8 +23,8 @@ stimulus: benches/pattern_stimulus.sp
 benches/pattern_stimulus.sp: benches/pattern.toml konvel/pattern.py
 	$(PYTHON) -m konvel.pattern $< $@
 
-# Drawn column slice and its sense amplifier, written into build/ and never committed
-layout: build/layout/column_slice.gds
+# Drawn column slice, its sense amplifier and the pair, written into build/ and never committed
+layout: build/layout/column_slice.gds build/layout/column_pair.gds
 
 build/layout/sense_amp.gds: layout/sense_amp.py circuits/sense_amp.spice
 	$(PYTHON) layout/sense_amp.py $@
@@ -32,6 +32,10 @@ build/layout/sense_amp.gds: layout/sense_amp.py circuits/sense_amp.spice
 build/layout/column_slice.gds: layout/column_slice.py build/layout/sense_amp.gds circuits/bitcell.spice \
                                circuits/precharge.spice circuits/bl_driver.spice
 	$(PYTHON) layout/column_slice.py $@
+
+# The slice beside its mirror image, which signoff checks for tiling
+build/layout/column_pair.gds: layout/column_pair.py build/layout/column_slice.gds
+	$(PYTHON) layout/column_pair.py build/layout/column_slice.gds $@
 
 # Loads from the slice's extraction, after a layout change: the other 48
 # cells, the drawn wiring of the other 63 columns' drivers and sense

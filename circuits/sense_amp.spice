@@ -12,7 +12,7 @@
 * so every finger has diffusion of its own, and DP and DN also carry the
 * diffusion of the row-end dummies, which sit on them. The junctions below
 * are those drawn.
-XMT   TAIL SAE  VSS  VSS sg13_lv_nmos w=0.40u l=0.26u ng=2 as=0.21p ad=0.12p ps=2.68u pd=1.48u ; low current keeps the input pair near threshold, two fingers about the centre line
+XMT   TAIL SAE  VSS  VSS sg13_lv_nmos w=0.80u l=0.26u ng=2 as=0.27p ad=0.15p ps=2.96u pd=1.56u ; current for a 1 ns SAE-to-Q at ss, two fingers about the centre line
 XMIN1 DP   BL   TAIL VSS sg13_lv_nmos w=4.00u l=0.26u ng=2 as=0.76p ad=2.88p ps=4.76u pd=18.88u ; area sets offset, one finger in each row of the quad
 XMIN2 DN   BLB  TAIL VSS sg13_lv_nmos w=4.00u l=0.26u ng=2 as=0.76p ad=2.88p ps=4.76u pd=18.88u ; area sets offset, one finger in each row of the quad
 

@@ -760,6 +760,101 @@ named schematic.
    extra track. With XMLA and XMLB at 0.5 um the write of 0 is 98.54 fJ,
    the write of 1 88.16 fJ and the swing at ss 98.59%.
 
+5.19 Isolation node on risers at the column pitch
+   column slice at 5 um, bench slice_changed at ss: in the first drawing at
+   two column pitches each isolation node carried 5.7 fF of wiring, and the
+   lines reached 61.2% with a 1.56 V boot. The node's riser ran 8 um beside
+   other risers (2.2 fF to nba1, 1.6 fF to ls). M2 and MR now share the
+   isolation column right under M3's gate, the bleeder's first device stands
+   upright beside M3, and all three meet on one Metal1 line: 0.84 fF, and
+   98.6% at ss.
+
+5.20 Bit line over 65 fF with the drawn sense amplifier
+   column slice at 5 um, bench slice_bitline at ss: 68.1 fF, from Metal4
+   supply buses beside the cells and supply risers beside the bit lines. The
+   cell buses moved to Metal3 at the frame edges, the supplies pass the
+   sense amplifier on Metal5 at the edges, its SAE rails are joined on Metal5
+   over the centre line, and tracks are shared: 64.86 fF.
+
+5.21 Bleeder diodes off the bit-line path
+   column slice at 5 um, benches slice_bitline and slice_changed at ss:
+   moving the bleeder diodes below the clamps shortened the bit line to
+   about 64.5 fF, but lengthened ls and lsb or dq and dqb and nba1, and the
+   swing at ss fell to 94.0% (diodes between the pre-lift and charging rows)
+   or 92.0% (below the shifter). The diodes stay above the clamps.
+
+5.22 Driver wiring above the 24 um drawing
+   column slice at 5 um, bench write_energy at tt: at 5 um the driver
+   stacked into 11 rows, so dq and dqb reached gates over 6 rows on 17 to
+   20 um risers, and the Metal3 channel tracks sat at minimum pitch (about
+   0.25 fF/um extracted). Against the 24 um drawing, ls and lsb rose from
+   1.67 and 1.80 to 3.88 and 3.75 fF, dq and dqb from 5.17 and 6.39 to 9.75
+   and 11.11 fF, and the clamp nodes from 2.97 and 2.94 to 4.93 and
+   4.51 fF. Metal5 risers 0.84 um apart for nets that swing apart, shared
+   tracks, empty tracks between PHI2 and PHI2B (their coupling over 63 slots
+   from 88 to 40 fF) and beside ls and lsb (-0.5 fF each), and the shifter
+   between its pull-downs and charging devices took the driver's wiring from
+   55.0 to 50.0 fF (summed) and the changed write from 133.2 to 129.1 fJ,
+   against 98.4 fJ with the 24 um drawing. A 0.63 um track pitch saved
+   1.7 fF and was not kept. With the old wiring file for the other 63
+   drivers the write was 104.7 fJ, and with the old track estimates
+   127.2 fJ, so about 28 fJ came from the driver's wiring and 6 fJ from the
+   tracks. The model's ratio_a50 rose to 0.893 and its P, with the tracks'
+   extracted load in the control run, to 44.0 fJ. The floorplan was then
+   compacted (5.29).
+
+5.23 Tiling at the frame edges
+   column slice at 5 um, KLayout DRC of the slice beside its mirror images:
+   edge via spacing, the bleeder's thick-oxide gate 0.06 um past the edge,
+   and pSD notches. The edge risers stand 0.21 um inside the frame, Metal5
+   lines run on the edges, the bleeder device at 0.31 um, and the implants
+   reach the edge.
+
+5.24 Sense-amplifier dummies kept by LVS
+   sense_amp cell, LVS and reset energy at tt: dummies with source and drain
+   on DP or DN and gate on VSS were not dropped by LVS (15 NMOS in the
+   layout against 11 in the schematic), and added gate overlap and junction
+   to DP and DN, so the extracted reset cost 100.7 fJ a read (the schematic
+   with them 78.8 fJ against 46.2 fJ without). Each dummy's gate now sits
+   on the net it shares diffusion with, so it is shorted and dropped, and
+   the reset costs 88.7 fJ.
+
+5.25 Gate pads beside contact columns
+   sense_amp cell, DRC: gate pads 0.14 um from their row's contact columns
+   failed M1.b in 51 places, and vias at Metal2 jog ends needed endcaps
+   (M2.c1, 12 places). The pads stand at least 0.18 um off the rows.
+
+5.26 Sense-amplifier reset energy above the first drawing
+   sense_amp cell, reset bench at tt (VDD energy in the 3 ns after SAE
+   falls, 50 mV input): the mirrored cell costs 88.7 fJ a read against
+   62.1 fJ for the first drawing on the same bench, and its schematic with
+   the drawn junctions 58.3 fJ. Without its wiring capacitance it costs
+   75.6 fJ, so 13.1 fJ is wiring, and most of the rest is the junction of
+   the common-centroid quads, where every finger has its own source and
+   drain. Dummies tied to VSS in the input rows were not tried. Not fixed.
+
+5.27 Sense-amplifier edge vias that did not tile
+   sense_amp cell beside its mirror image: the Via1s on the VDD and VSS
+   edge lines sat at x = 0.11 um, so their mirrored twins came 0.03 um away
+   against the 0.22 um of V1.b (6 errors in the pair at x = 5). Widening the
+   edge line left a 0.13 um Metal2 notch (M2.b). The vias stand 0.215 um
+   inside the frame on widened Metal2 pads, and the rail via 1.00 um inside
+   on a Metal2 jog. The pair (the slice and its mirror image about x = 5)
+   is now a DRC and LVS cell of the slice's sign-off. A pair drawn 1 um
+   apart fails its LVS with the tracks open, which shows that the check
+   sees the abutment.
+
+5.28 Read too slow at ss on the drawn amplifier
+   read_margin at ss, extracted slice: Q crossed VDD/2 at about 15.35 ns,
+   after the 15.25 ns check instant, in every sample, because the drawn
+   amplifier's SAE-to-Q delay was 1206 ps against 872 ps for its schematic
+   (wiring on OUTP, OUTN, DP and DN, 0.40 um tail). The tail was widened to
+   0.80 um (two fingers): 880 ps on the cell at ss, and Q at 15.111 to
+   15.147 ns in all 30 samples at ss. The 3-sigma offset on the extracted
+   slice is 24.2 mV at ss and 29.3 mV at ff (50 samples each), and the
+   reset costs 1.1 fJ more a read at tt. The check is now the project row
+   read_in_time.
+
 6 Model Bench and Conventional References
 -----------------------------------------
 

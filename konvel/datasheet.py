@@ -229,8 +229,8 @@ TABLES = {
         Line("array leakage per bit", Printed("leakage", "ff", "pa_per_bit"), "pA", "schematic", 0),
     ],
     "read": [
-        Line("3-sigma input offset, untrimmed", Worst3Sigma("sense_offset", "ss", "sa_offset"), "mV", "schematic"),
-        Line("3-sigma input offset, untrimmed", Worst3Sigma("sense_offset", "ff", "sa_offset"), "mV", "schematic"),
+        Line("3-sigma input offset, untrimmed", Worst3Sigma("sense_offset", "ss", "sa_offset"), "mV", "extracted"),
+        Line("3-sigma input offset, untrimmed", Worst3Sigma("sense_offset", "ff", "sa_offset"), "mV", "extracted"),
     ],
     "waves": [
         Line("written bit line before PHI1 falls, share of VDD", Printed("datasheet_waves", "tt", "bl_top_pct"), "%", "extracted"),

@@ -58,7 +58,7 @@ WIDTH = 5.0
 BL_X, BLB_X = 1.5, 3.5
 
 # Bottom of each row's activ, um
-Y_TAIL = 1.30      # tail, on the SAE rail
+Y_TAIL = 1.20      # tail, on the SAE rail
 Y_A    = 2.70      # input pair, MIN1 left
 Y_B    = 5.80      # input pair, MIN2 left
 Y_C    = 10.40     # NMOS pair, MN1 left
@@ -77,10 +77,13 @@ HEIGHT = 37.05
 
 # Long Metal2 lines, left half; each has its twin at WIDTH - x. Twin nets
 # that must reach the other side cross on Metal3 tracks 0.42 um apart, the
-# only places where the wiring is not mirror-symmetric.
+# only places where the wiring is not mirror-symmetric. The edge lines merge
+# with the mirrored neighbour's, so their vias stand 0.215 um inside the
+# frame on widened pads, where they clear the neighbour's twins by the Via1
+# space.
 DP_X   = 1.22      # DP to the input pair, the NMOS pair and MR3
 OUTN_X = 2.29      # OUTN from the NMOS pair up to the output buffers
-EDGE_X = 0.11      # VDD through the PMOS rows, VSS through the latch NMOS
+EDGE_X = 0.215     # VDD through the PMOS rows, VSS through the latch NMOS
 SET_X  = 1.20      # SET through the latch
 QB_X   = 1.62      # QB through the latch
 
@@ -92,7 +95,7 @@ QB_X   = 1.62      # QB through the latch
 # gate on that same net (DP or DN in rows A to D, VDD in rows E and F), so it
 # adds no gate or overlap capacitance to the node it sits on.
 DEVICES = [
-    ("tail", "nmos", 0.40, 0.26, 2, 1.65, Y_TAIL),
+    ("tail", "nmos", 0.80, 0.26, 2, 1.71, Y_TAIL),
     ("rowA", "nmos", 8.00, 0.26, 4, 1.07, Y_A),
     ("rowB", "nmos", 8.00, 0.26, 4, 1.07, Y_B),
     ("MN1c", "nmos", 4.00, 0.50, 2, 0.19, Y_C),
@@ -164,6 +167,11 @@ def draw(output):
     def column_pad(x, y, both=False):
         """Metal1 widened round a via on a 0.16 um contact column."""
         (pair if both else box)("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+    def edge_via(y):
+        """Via1 on an edge line, with its Metal2 widened round it."""
+        pair("m2", 0.0, y - 0.15, EDGE_X + 0.105, y + 0.15)
+        via(("via1",), EDGE_X, y, both=True)
 
     def stack(x, y, both=False, to=3):
         """Via1 and via2 on a contact column, with a Metal2 landing long enough for the area rule."""
@@ -237,14 +245,14 @@ def draw(output):
     # Tail
     # ------------------------------------------------------------------------
 
-    box("poly", 2.02, 0.95, 2.98, 1.20)
+    box("poly", 2.05, 0.85, 2.95, 1.10)
     box("poly", 2.35, 0.65, 2.65, 0.95)
     contact(2.50, SAE_LOW)
     box("m1", 2.355, 0.64, 2.645, 0.96)
     box("m2", 2.31, 0.61, 2.69, 0.99)
     via(("via1", "via2"), 2.50, SAE_LOW)
-    pair("m1", 1.72, 0.30, 1.88, Y_TAIL + 0.15)            # VSS columns down to the rail
-    box("m1", 2.42, Y_TAIL + 0.15, 2.58, Y_A + 0.10)        # TAIL up to row A
+    pair("m1", 1.78, 0.30, 1.94, Y_TAIL + 0.20)            # VSS columns down to the rail
+    box("m1", 2.42, Y_TAIL + 0.20, 2.58, Y_A + 0.10)        # TAIL up to row A
 
     # ------------------------------------------------------------------------
     # Input pair, rows A and B
@@ -405,7 +413,7 @@ def draw(output):
     pair("m2", 0.0, Y_E + 0.70, 0.22, Y_L2 + 1.85)
     for y in (Y_E + 1.00, Y_F + 1.60):
         pair("m1", 0.0, y - 0.15, 1.25, y + 0.15)
-        via(("via1",), EDGE_X, y, both=True)
+        edge_via(y)
 
     # dummy gates of E and F share one contact, joined to a VDD column
     pair("poly", 0.68, Y_E + 1.90, 0.98, Y_F + 0.10)
@@ -460,7 +468,11 @@ def draw(output):
     # VDD columns up to the rail
     pair("m1", 0.63, Y_R + 0.20, 0.79, Y_VDD + 0.10)
     box("m1", 2.42, Y_R + 0.20, 2.58, Y_VDD + 0.10)
-    via(("via1",), EDGE_X, Y_VDD + 0.20, both=True)
+
+    # The edge lines meet the rail 1 um inside the frame, clear of the
+    # slice's own via stack onto the rail at 0.55 um from the right edge.
+    pair("m2", 0.0, Y_VDD + 0.05, 1.10, Y_VDD + 0.35)
+    via(("via1",), 1.00, Y_VDD + 0.20, both=True)
 
     # ------------------------------------------------------------------------
     # Output buffers and NOR latch
@@ -490,7 +502,7 @@ def draw(output):
     pair("m1", 0.71, Y_L2 - 0.46, 1.35, Y_L2 - 0.18)
     via(("via1",), SET_X, Y_L2 - 0.30, both=True)
     pair("m1", 0.0, Y_L2 + 1.45, 0.68, Y_L2 + 1.75)
-    via(("via1",), EDGE_X, Y_L2 + 1.60, both=True)
+    edge_via(Y_L2 + 1.60)
     pair("m1", 1.03, Y_L2 + 1.90, 1.19, Y_L3 + 0.10)
 
     # MRP2: QB onto its line
@@ -521,9 +533,9 @@ def draw(output):
         via(("via1",), QB_X, y + 0.25, both=True)
     pair("m1", 1.03, Y_L4 + 0.40, 1.19, Y_L5 + 0.10)
     pair("m1", 0.0, Y_L4 + 0.75, 1.19, Y_L4 + 1.05)
-    via(("via1",), EDGE_X, Y_L4 + 0.90, both=True)
+    edge_via(Y_L4 + 0.90)
     pair("m2", 0.0, Y_L4 + 0.75, 0.22, HEIGHT - 0.05)
-    via(("via1",), EDGE_X, HEIGHT - 0.20, both=True)
+    edge_via(HEIGHT - 0.20)
 
     # MRN1 gate from SET over the row
     top_5 = Y_L5 + 0.50
