@@ -112,12 +112,15 @@ def read_block(name):
 # the left column). Devices that follow each other with no gap share the
 # column between them. Gate contacts stand on the side of the row named in
 # the table and the source and drain pads on the other, except the pads of
-# the nets named after the list, which turn to the gates' side. A long device
-# may stand upright, its ends on Metal1 pads and its gate contact beside it.
-# Every pin rises or falls on Metal2 to its net's Metal3 track in the
-# channel on its side, and a net in several channels climbs between them on
-# its own riser. Rows are stacked so that the nets of each device group stay
-# within a few rows, and the bit lines reach only the top rows.
+# the nets named after the list, which turn to the gates' side. A gate on a
+# net named after those joins its own row's column of that net in Metal1, or
+# in Metal2 where the net is marked :m2, and takes no track. Neighbouring
+# pads of one net meet in Metal1 and leave on one stub. A long device may
+# stand upright, its ends on Metal1 pads and its gate contact beside it.
+# Every pin rises or falls on Metal2 to its net's Metal3 track in the channel
+# on its side, and a net in several channels climbs between them on its own
+# riser. Rows are stacked so that the nets of each device group stay within
+# a few rows, and the bit lines reach only the top rows.
 
 WIDTH = 5.0
 PITCH = 0.42                # Metal3 track pitch
@@ -136,10 +139,12 @@ DRIVER_ROWS = [
     # pre-lift and the shifter's pull-downs
     ("nmosHV", "below", [("XMQB", 0.18, "VDD"), ("XMLB", 1.52, "ls"), ("XMLA", 2.35, "VSS"),
                          ("XMQA", 3.69, "lsb")]),
-    # data shifter on VDDH, its well taps below the supply columns, so that its
-    # outputs meet the pull-downs below and the charging devices above
+    # data shifter on VDDH, its well taps above the supply columns so that the
+    # row sits low over the pull-downs, and its cross-coupled gates joined to
+    # the outputs inside the row, lsb in Metal1 over ls in Metal2
     ("pmosHV", "above", [("XMSB", 0.12, "VDDH"), ("XMPB", 1.30, "nlb"), ("XMPA", 2.62, "lsb"),
-                         ("XMSA", 3.40, "nla"), ("ntap", 0.12, "VDDH", -0.80), ("ntap", 4.52, "VDDH", -0.80)]),
+                         ("XMSA", 3.40, "nla"), ("ntap", 0.12, "VDDH", 0.80), ("ntap", 4.52, "VDDH", 0.80)],
+     (), ("lsb", "ls:m2")),
     # charging and emptying of the isolation nodes, whose shared columns
     # stand under the gates of the switches
     ("nmosHV", "below", [("XM2A", 0.69, "ls"), ("XMRA", 1.52, "iso_bl"), ("XMRB", 2.35, "VSS"),
@@ -168,13 +173,13 @@ PRECHARGE_ROWS = [
 # switch's gate and its bleeder. A stub that rises to a track must stay below
 # every stub that falls beside it, which sets the order of the tracks.
 DRIVER_CHANNELS = [
-    ["PHI2*", "-", "PHI2B*", "dqb", "WR*"],
-    ["VSS*", "D/dq/wrb", "dg", "VDD*"],
+    ["PHI2B*", "-", "PHI2*", "WR*", "dqb"],
+    ["VSS*", "D/dq", "dg/wrb", "VDD*"],
     ["PHI2B/PHI2", "WR", "dqb", "wrb", "dq", "WQB"],
     ["VSS*", "dqb", "clamp_bl/clamp_blb", "VDD*"],
-    ["WQB*", "dq", "dqb"],
-    ["VSS*", "VDD*", "-", "ls/lsb", "-", "VDDH*"],
-    ["dqb", "dq", "ls", "-", "lsb", "WQB", "WS*"],
+    ["WQB*", "-", "dqb", "-", "dq"],
+    ["VSS*", "VDD*", "VDDH*", "-", "ls/lsb"],
+    ["dqb/dq", "-", "ls/lsb", "WQB", "WS*"],
     ["VSS*", "VDD*", "iso_bl@", "iso_blb@"],
     ["nba1/nbb1", "PHI1*", "BL/BLB", "VSS*"],
     ["clamp_bl/clamp_blb", "nba1/nbb1", "VSS*"],
@@ -187,15 +192,16 @@ PRECHARGE_CHANNELS = [
 ]
 
 # Risers, x and metal of each net that climbs between channels. Risers on
-# Metal5 pass over the Metal4 ones and land on a Metal4 pad. Nets that swing
-# in opposite directions in a write, such as dq against dqb or clamp_bl, are
-# kept 0.84 um apart on Metal5. The supplies climb 0.21 um inside the frame
-# edges, so that their vias keep clear of the mirrored neighbour's. The bit
-# lines' risers are drawn by the top cell.
+# Metal5 pass over the Metal4 ones and land on a Metal4 pad. Each latch node
+# climbs beside the clamp node that swings with it (dqb by clamp_bl, dq by
+# clamp_blb), so no Metal5 riser runs next to one that swings the other way
+# in a write. The supplies climb 0.21 um inside the frame edges, so that
+# their vias keep clear of the mirrored neighbour's. The bit lines' risers
+# are drawn by the top cell.
 DRIVER_RISERS = {"VSS": (0.21, "m4"), "VDD": (4.79, "m4"),
                  "D": (0.64, "m4"), "PHI2B": (1.41, "m4"), "PHI2": (2.75, "m4"), "WR": (3.59, "m4"),
-                 "wrb": (4.36, "m5"), "dq": (1.83, "m5"), "dqb": (3.17, "m5"), "WQB": (2.25, "m4"),
-                 "clamp_bl": (1.06, "m5"), "clamp_blb": (4.01, "m5"), "ls": (1.41, "m4"), "lsb": (3.59, "m4"),
+                 "wrb": (4.36, "m5"), "dq": (3.17, "m5"), "dqb": (1.83, "m5"), "WQB": (2.50, "m4"),
+                 "clamp_bl": (1.06, "m5"), "clamp_blb": (4.01, "m5"), "ls": (1.20, "m4"), "lsb": (3.80, "m4"),
                  "nba1": (0.64, "m4"), "nbb1": (4.43, "m4"), "BL": (1.50, "m4"), "BLB": (3.50, "m4")}
 
 # Heights kept free between rows whose wells and oxide need room, um
@@ -350,6 +356,34 @@ def draw(output):
             else:
                 gy = edge + (-0.44 if side == "below" else 0.44)
             pins.append((unit["g"], gx, gy, "gate"))
+        # gates joined to their own net's column
+        for link in (row[4] if len(row) > 4 else ()):
+            net, metal = (link.split(":") + ["m1"])[:2]
+            gates = [pin for pin in pins if pin[0] == net and pin[3] == "gate"]
+            pads = [pin for pin in pins if pin[0] == net and pin[3] in ("pad", "turned")]
+            if not gates or not pads:
+                fail(f"the row link on {net} finds no gate or no column of it")
+            for gate in gates:
+                column = min(pads, key=lambda pin: abs(pin[1] - gate[1]))
+                half, cap = (0.08, 0.08) if metal == "m1" else (0.10, 0.145)
+                if cell is not None:
+                    box(cell, metal, min(gate[1] - cap, column[1] - half), gate[2] - half,
+                        max(gate[1] + cap, column[1] + half), gate[2] + half)
+                    box(cell, metal, column[1] - half, min(gate[2], column[2]), column[1] + half,
+                        max(gate[2], column[2]))
+                    if metal == "m2":
+                        box(cell, "via1", gate[1] - 0.095, gate[2] - 0.095, gate[1] + 0.095, gate[2] + 0.095)
+                pins.remove(gate)
+        # pads of one net side by side
+        if kind != "diode" and not any("upright" in entry[3:] for entry in entries):
+            pads = sorted((pin for pin in pins if pin[3] in ("pad", "turned", "tap")), key=lambda pin: pin[1])
+            for first, second in zip(pads, pads[1:]):
+                if (first[0] == second[0] and first[3] == second[3] != "tap" and second[1] - first[1] < 0.80
+                        and abs(second[2] - first[2]) < 0.10 and first in pins):
+                    if cell is not None:
+                        box(cell, "m1", first[1], max(first[2], second[2]) - 0.15, second[1],
+                            min(first[2], second[2]) + 0.15)
+                    pins.remove(second)
         if kind != "diode":
             if side == "below":
                 bottom = min(bottom, bottom - 0.62)
