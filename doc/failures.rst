@@ -855,6 +855,49 @@ named schematic.
    reset costs 1.1 fJ more a read at tt. The check is now the project row
    read_in_time.
 
+5.29 Driver floorplan compacted at the column pitch
+   column slice at 5 um, bench write_energy at tt and the model bench at
+   tt, each step kept on the one before. Wiring is given as ls/lsb,
+   dq/dqb and clamp_bl/clamp_blb in fF (nba1/nbb1 3.00/2.35 and the
+   isolation nodes 0.84/0.83 throughout). The table below lists the steps.
+
+   ====================================  ===============================  ==========  ======================
+   Step                                  Wiring (fF)                      column_fj   Model at tt
+                                                                          (fJ)
+   ====================================  ===============================  ==========  ======================
+   drawing of 5.22                       3.88/3.75, 9.75/11.11,           129.1       ratio 0.893
+                                         4.93/4.51
+   latch risers beside the clamp node    3.30/3.60, 9.35/10.22,           124.09
+   that rises with them, pads joined     4.81/4.40
+   in Metal1, shifter taps above the
+   row, VDDH under ls/lsb
+   ls/lsb risers at 1.20/3.80, an        3.22/3.03, 9.58/10.20            121.99
+   empty track beside VDDH
+   XMPB's gate joined to lsb in Metal1,  3.19/2.55, 9.10/9.67             117.88
+   ls/lsb on one track above the
+   shifter
+   PHI2B on the driver's bottom track    same                             116.88      ratio 0.825, I 76.85,
+   (2.83 against 3.59 fF a slot)                                                      P 49.69
+   XMPA's gate joined to ls in Metal2    2.65/2.55, 9.03/9.65,            116.01      ratio 0.813, I 74.91,
+                                         4.80/4.40                                    P 47.95
+   ====================================  ===============================  ==========  ======================
+
+   These variants were not kept: the dq riser on Metal4 with lsb's at
+   4.16 (dq to dqb from 1.40 to 0.69 fF, but the control block from 8.71
+   to 9.58 fJ, 117.48 fJ), the gates of XMSB and XMSA on the pads' side
+   (117.39 fJ), a 0.56 um Metal3 pitch (no change), XMQB and XMLB sharing
+   the ls column (DRC Gat.d, their widths differ), the dqb riser at 2.30
+   (dq to dqb from 1.98 to 4.39 fF), and the isolation-node row reordered
+   on the BLB side (M4.b). A first track of dq reached the segment of wrb
+   on a shared track, and LVS merged the two nets. In a write of 0 dqb
+   and clamp_bl are charged from VDD, while in a write of 1 dq is charged
+   from D through the input gate, so the slice takes 42.2 fJ from VDD in a
+   write of 0 against 26.6 fJ in a write of 1. The rest of the gap to the
+   24 um drawing is spread over dqb (a 20 um Metal5 riser and about 12 um
+   of Metal2 stubs), ls and lsb and the clamp risers. The slice stays
+   within its rows at ss (bit line of 64 cells 64.884 fF, swing 99.88%),
+   and the energy rows column_write_energy and energy_ratio are missed.
+
 6 Model Bench and Conventional References
 -----------------------------------------
 
@@ -1004,6 +1047,17 @@ Figures in this section are from the model bench and its block runs at tt
    falls below its minimum. signoff's own time-outs of the pattern and model
    benches were raised from 40 and 30 to 100 minutes to guard against a
    hung run.
+
+6.10 Planted fault aimed at a row that now misses
+   faults: the word-line M3 of 25 um (6.7) raised column_fj above 100 fJ,
+   but the slice at the column pitch misses that row without the fault
+   (116.0 fJ at tt), so the fault cannot turn a passing row and is listed
+   as a miss. A WS buffer whose pull-up is 0.75 um in place of 7.5 um
+   moves the model's P and fails control_windows with 2 wrong windows at
+   each of the five corners (control bench, design runs on a patched copy).
+   Its WS never reached 0.9 VDDH in the window, and the control's post
+   script then printed ws_delay_ps as 0, because a missing crossing was
+   dropped. It now counts as the whole search window.
 
 7 Energy of a data change
 -------------------------

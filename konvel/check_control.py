@@ -95,14 +95,21 @@ def cycle_check(waves, cycle, supply, boot_supply):
     wrong += wrong_level(waves, "ws", wanted_wr, cycle, 8.0, 15.0, 0.9 * boot_supply, 0.1 * boot_supply)
     wrong += wrong_level(waves, "wqb", not wanted_wr, cycle, 8.0, 15.0, high, low)
 
-    # WS rise, PHI2 at VDD/2 to WS at 0.9 VDDH, on a write after another operation
+    # WS rise, PHI2 at VDD/2 to WS at 0.9 VDDH, on a write after another
+    # operation. A WS that never gets there counts as the whole search
+    # window, so a stalled WS never reads as a fast one.
     if wanted_wr and not wanted_before:
         try:
             phase = figures.crossing(waves, "phi2", half, at(cycle, 5.0), at(cycle, 7.0), "rise")
-            state = figures.crossing(waves, "ws", 0.9 * boot_supply, at(cycle, 5.0), at(cycle, 10.0), "rise")
-            ws_delay = (state - phase) * 1e12
         except figures.NoCrossing:
             wrong += 1
+        else:
+            try:
+                state = figures.crossing(waves, "ws", 0.9 * boot_supply, at(cycle, 5.0), at(cycle, 10.0), "rise")
+            except figures.NoCrossing:
+                wrong += 1
+                state = at(cycle, 10.0)
+            ws_delay = (state - phase) * 1e12
     return wrong, restored, sae_delay, ws_delay
 
 

@@ -111,6 +111,12 @@ def test_slowest_write_state_is_taken_in_either_order(times):
     assert result["window_errors"] == 0
 
 
+def test_write_state_that_never_rises_counts_its_whole_window():
+    result = check_control.evaluate(control(ws_at={1: 11.0}))
+    assert result["window_errors"] >= 1
+    assert result["ws_delay_ps"] == pytest.approx(10000 - 5750, abs=0.5)
+
+
 @pytest.mark.parametrize("widths", [(0.25, 0.175), (0.175, 0.25)])
 def test_slowest_squared_edge_is_taken_in_either_order(widths):
     waves = control()
