@@ -20,13 +20,13 @@ XMKP  q     qb      VDD   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p 
 * PHI_GATE is the squared complement of the output phase. Its PMOS sits at
 * VDD, so in an unselected driver the stack node charges once and PHI_GATE
 * switches only two small gates.
-XMNP1 nx    PHI_GATE VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 2-high stack, the rising x is on the timed path
-XMNP2 x     qb      nx    VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 2-high stack, the rising x is on the timed path
+XMNP1 nx    PHI_GATE VDD  VDD  sg13_lv_pmos w=1.0u  l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; 2-high stack, the rising x is on the timed path after the slower PHI2B of the drawn tracks
+XMNP2 x     qb      nx    VDD  sg13_lv_pmos w=1.0u  l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; 2-high stack, the rising x is on the timed path
 XMNN1 x     PHI_GATE VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, ends the pulse
 XMNN2 x     qb      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, holds an unselected line low
-XMBN  xb    x       VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; falling xb is on the timed path
+XMBN  xb    x       VSS   VSS  sg13_lv_nmos w=1.0u  l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; falling xb is on the timed path
 XMBP  xb    x       VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; skewed, the rising xb is not timed
 XMON  OUT   xb      VSS   VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; ends the pulse within PHI2
-XMOP  OUT   xb      VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; narrowest that reaches 95% as early as addr_driver at tt
+XMOP  OUT   xb      VDD   VDD  sg13_lv_pmos w=3.0u  l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u ; narrowest that reaches 95% as early as addr_driver at tt
 
 .ends addr_driver_conv

@@ -40,12 +40,12 @@ XMEBP enb     en      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.1
 * gate. Outside a write both nodes are held high and the lines float.
 XMAP1 nap     dq      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2-high stack, the rising gate is not timed
 XMAP2 gbl     enb     nap     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2-high stack, the rising gate is not timed
-XMAN2 gbl     en      nan     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2-high stack, gbl fall is the timed edge
-XMAN1 nan     dq      VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2-high stack, gbl fall is the timed edge
+XMAN2 gbl     en      nan     VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 2-high stack, gbl fall is the timed edge
+XMAN1 nan     dq      VSS     VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 2-high stack, gbl fall is the timed edge
 XMBP1 nbp     dqb     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2-high stack, the rising gate is not timed
 XMBP2 gblb    enb     nbp     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2-high stack, the rising gate is not timed
-XMBN2 gblb    en      nbn     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2-high stack, gblb fall is the timed edge
-XMBN1 nbn     dqb     VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2-high stack, gblb fall is the timed edge
+XMBN2 gblb    en      nbn     VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 2-high stack, gblb fall is the timed edge
+XMBN1 nbn     dqb     VSS     VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 2-high stack, gblb fall is the timed edge
 
 * weak cross-coupled keepers, footed by oe so that no current flows while
 * both nodes are held high
@@ -74,10 +74,10 @@ XMSN4 oeb     oe      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 * ----------------------------------------------------------------------------
 * Output devices on VDD
 * ----------------------------------------------------------------------------
-XMOUA BL      gbl     VDD     VDD  sg13_lv_pmos w=1.6u  l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; narrowest that reaches 95% as early as bl_driver at tt
+XMOUA BL      gbl     VDD     VDD  sg13_lv_pmos w=1.8u  l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; narrowest that reaches 95% as early as bl_driver at tt
 XMODA BL      gbl     nda     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; 2-high stack, the falling line is not timed
 XMOEA nda     oe      VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; 2-high stack, floats the line outside writes
-XMOUB BLB     gblb    VDD     VDD  sg13_lv_pmos w=1.6u  l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; narrowest that reaches 95% as early as bl_driver at tt
+XMOUB BLB     gblb    VDD     VDD  sg13_lv_pmos w=1.8u  l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; narrowest that reaches 95% as early as bl_driver at tt
 XMODB BLB     gblb    ndb     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; 2-high stack, the falling line is not timed
 XMOEB ndb     oe      VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; 2-high stack, floats the line outside writes
 

@@ -219,9 +219,9 @@ data and I more where the column's data changed. A write that follows a
 CS = 0 cycle or a read pays the write state again (P), because the isolation
 node of its rail is charged from empty and the write-state shifter in control
 toggles twice. The specification's limit is 100 fJ for a changed write.
-The slice drawn at the column pitch misses it, and the model's ratio misses
-0.8, because the driver's nets carry more wiring at that pitch than in the
-first, 24 um wide drawing. Both rows are on the pending list.
+The slice drawn at the column pitch misses it, because the driver's nets
+carry more wiring at that pitch than in the first, 24 um wide drawing, and
+the row is on the pending list.
 
 .. begin generated: energy
 

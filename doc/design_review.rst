@@ -389,8 +389,10 @@ findings are listed below.
      - The model bench measures the ratio (rows energy_ratio,
        model_agreement). The periphery is drawn at the column pitch, but its
        driver's nets carry more wiring than the 24 um drawing did, and the
-       circuit levers of Design Failures, section 7 were not kept, so the
-       ratio is 0.813 at tt and stays pending (sections 5.22 and 5.29).
+       circuit levers of Design Failures, section 7 were not kept. With the
+       conventional references sized again for equal speed (section 6.11)
+       the ratio is 0.788 at tt (met), while column_write_energy (116.0 fJ)
+       and write_after_idle stay pending (sections 5.22 and 5.29).
    * - R21
      - The drawn sense amplifier with its extracted wiring has a systematic
        offset of 84.8 mV at tt, 61.0 mV at ss and at least 100 mV at ff,

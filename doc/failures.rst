@@ -1059,6 +1059,37 @@ Figures in this section are from the model bench and its block runs at tt
    script then printed ws_delay_ps as 0, because a missing crossing was
    dropped. It now counts as the whole search window.
 
+6.11 Conventional references slower than the drawn slice
+   model at tt: with the slice at the column pitch the energy-recovery bit
+   line reaches 95% at 1.617 ns (1.663 ns before) and the tracks' extracted
+   load slows PHI2B, so the conventional bit line reached 95% at 1.672 ns
+   and the conventional predecoded line at 1.680 ns against 1.542 ns. The
+   references were no longer of equal speed, which made S and B too low.
+   They were sized again by the rule of 6.1 and 6.2, the lowest energy
+   found that reaches 95% no later than the energy-recovery driver, each
+   variant a whole model run at tt on a copy of the tree. Sizes are the
+   bit-line driver's output PMOS and timed NMOS stacks, and the address
+   driver's output PMOS, its PMOS stack and the NMOS of xb, in um.
+
+   ===========  ===============  =========  =========  ======  ======  =======
+   Bit line     Address          Bit line   Address    S       B       Ratio
+                                 t95 (ns)   t95 (ns)   (fJ)    (fJ)
+   ===========  ===============  =========  =========  ======  ======  =======
+   1.6 / 0.6    1.2 / 0.45/0.45  1.672      1.680      24.18   111.23  0.813
+   1.8 / 0.7    1.6 / 0.6/0.6    1.61724    1.611      24.81   112.48  0.800
+   1.8 / 0.8    2.0 / 0.6/0.6    1.613      1.582      25.29   112.85  0.794
+   2.0 / 0.8    2.0 / 0.8/0.8    1.575      1.565      25.47   113.71  0.788
+   1.8 / 0.8    3.0 / 1.0/1.0    1.613      1.517      25.85   112.85  0.788
+   1.8 / 0.8    3.0 / 1.2/1.2    1.613      1.509      26.02   112.86  0.787
+   1.8 / 0.8    4.0 / 1.2/1.2    1.613      1.492      26.22   112.86  0.785
+   ===========  ===============  =========  =========  ======  ======  =======
+
+   The bit-line driver at 1.8 / 0.7 ties the energy-recovery line within
+   0.03 ps, below the resolution of the crossing, so 1.8 / 0.8 is kept.
+   The address driver at 3.0 / 1.0 / 1.0 is the first that reaches
+   1.542 ns. The word-line reference (1.555 ns against 1.577 ns) was left
+   as it was. With the kept sizes the model gives 0.788 at activity 0.5.
+
 7 Energy of a data change
 -------------------------
 

@@ -108,8 +108,8 @@ The other targets are listed below.
 |--------|--------------|
 | `make test` | the unit tests alone |
 | `make bench BENCH=NAME CORNER=ss` | one bench at one corner, while designing |
-| `make layout` | draws the column slice into build/layout/column_slice.gds (never committed) |
-| `make loads` | writes circuits/column_load.spice (the other 48 cells) and circuits/bl_driver_drawn.spice and circuits/sense_amp_drawn.spice (the other 63 columns' drivers and sense amplifiers with their drawn wiring) from the slice's extraction, after a layout change |
+| `make layout` | draws the sense-amplifier cell, the column slice and the slice beside its mirror image into build/layout/ (never committed) |
+| `make loads` | writes circuits/column_load.spice (the other 48 cells), circuits/bl_driver_drawn.spice and circuits/sense_amp_drawn.spice (the other 63 columns' drivers and sense amplifiers with their drawn wiring) and circuits/track_load.spice (the cross-array tracks of the other 63 slots) from the slice's extraction, after a layout change |
 | `make crossings` | runs each block's shortest bench at the crossed corners through `signoff sim`, outside CI, and writes doc/crossings.rst with signoff's verdicts |
 | `make pattern-step` | runs the pattern at tt at its step cap and at a 50 ps cap and shows that every figure agrees within its resolution |
 | `make datasheet-runs` | the design runs that fill the datasheet, into build/datasheet |
@@ -121,9 +121,9 @@ The files of the project are listed below.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the conventional reference drivers of the model, the estimated wire and row loads, and the files generated from the slice's extraction: the load of the other 48 cells of the critical column, and bl_driver and sense_amp with their drawn wiring for the other 63 columns |
+| circuits/ | one block a file, hand-written SPICE, the hierarchy files column_slice, wl_driver, addr_driver and konvel, the conventional reference drivers of the model, the estimated wire and row loads, and the files generated from the slice's extraction: the load of the other 48 cells of the critical column, bl_driver and sense_amp with their drawn wiring for the other 63 columns, and the cross-array tracks of the other 63 slots |
 | benches/ | ngspice decks, one a bench, the model bench's block decks, and the pattern's definition with its generated stimulus |
-| layout/ | KLayout Python that draws the column slice from the kit's PCells, its picture, and the generators of the column load and of the blocks with their drawn wiring |
+| layout/ | KLayout Python that draws the sense-amplifier cell, the column slice and the slice beside its mirror image from the kit's PCells, the slice's picture, and the generators of the column load, the track load and the blocks with their drawn wiring |
 | konvel/ | Python: the energy model (model.py) and its bench runner, the measurement of every bench's figures from its waveforms (one check module a bench), the pattern generator and runner, the crossed-corner runner, the datasheet generator and plots, and the CPU-time and step-cap helpers |
 | tests/ | unit tests of the Python, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the copy of the locked limits and the pending list |
