@@ -114,7 +114,7 @@ datasheet:
 	$(PYTHON) -m konvel.datasheet doc/datasheet.rst $(addprefix --run $(DATASHEET_OUT)/,$(DATASHEET_RUNS))
 
 # Block benches at the crossed corners, run by hand outside CI
-crossings: stimulus
+crossings: stimulus layout
 	$(PYTHON) -m konvel.crossings
 
 clean:

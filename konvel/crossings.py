@@ -26,8 +26,8 @@ BENCHES = (
     ("wl_driver", "boot_idle"),
     ("bl_driver", "bl_driver"),
     ("control", "control"),
-    ("precharge, sense_amp, bitcell read", "read_margin"),
-    ("sense_amp", "sa_offset"),
+    ("column slice read, extracted", "read_margin"),
+    ("column slice sense amplifier, extracted", "sa_offset"),
 )
 
 PASSIVES = {"ss": "wcs", "ff": "bcs"}
@@ -200,6 +200,9 @@ def crossing_config(limits_path, config, crossings, benches, rows):
     corners = [{"name": crossing.name, "process": crossing.process, "vdd": crossing.vdd, "temp": crossing.temp,
                 "res": crossing.passives, "cap": crossing.passives, "hbt": crossing.passives,
                 "params": {"vddh": crossing.vddh}} for crossing in crossings]
+    # The drawn cells come along, so that a bench that instantiates the
+    # column slice simulates its extraction as the sign-off does.
+    lines += _tables("cell", config.get("cell", []))
     lines += _tables("corner", corners) + _tables("bench", nominal_benches(benches, rows)) + _tables("spec", rows)
     return "\n".join(lines) + "\n"
 
@@ -264,7 +267,9 @@ def report(runs, crossings, config_path, rows):
         "",
         "Each block's shortest bench was run once at every crossed corner of the",
         "specification's ranges by signoff sim, with no mismatch samples. Every run",
-        "is a schematic run, and none of these corners is part of the sign-off. The",
+        "is a schematic run except those of read_margin and sa_offset, which",
+        "instantiate the extracted column slice, and none of these corners is part",
+        "of the sign-off. The",
         f"configuration {config_path} includes the locked limits and adds the",
         "crossings as corners. signoff sim judges each row on its bench's figures",
         "at whatever corner it runs, except a row over mismatch samples, which is",

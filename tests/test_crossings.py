@@ -75,6 +75,13 @@ def test_written_configuration_reads_back(limits, config, points):
     assert table["bench"][1] == {"name": "beta", "deck": "tests/cases/crossings_beta.sp", "minutes": 5}
     assert [row["name"] for row in table["spec"]] == ["errors", "offset_crossed"]
     assert table["library"]["schematic"] == "circuits/{cell}.spice"
+    assert "cell" not in table
+
+
+def test_drawn_cells_come_along(limits, config, points):
+    config = dict(config, cell=[{"name": "slice", "layout": "build/slice.gds", "schematic": "slice.spice"}])
+    table = tomllib.loads(crossings.crossing_config(LIMITS, config, points, [], []))
+    assert table["cell"] == [{"name": "slice", "layout": "build/slice.gds", "schematic": "slice.spice"}]
 
 
 def test_unknown_bench_is_refused(config):
