@@ -898,6 +898,31 @@ named schematic.
    within its rows at ss (bit line of 64 cells 64.884 fF, swing 99.88%),
    and the energy rows column_write_energy and energy_ratio are missed.
 
+5.30 Empty tracks beside dqb and the clamp nodes
+   column slice at 5 um, bench slice_changed at tt on a scratch
+   extraction, and the model and write_energy at tt. Moving the latch
+   devices or their risers did not pay. Row 3 reordered, so that XMDIP's
+   dqb column stands over XMDIN's, cut dqb from 9.65 to 9.19 fF and
+   clamp_bl from 4.80 to 4.25 fF, but the write of 0 rose from 111.49 to
+   111.72 fJ, because dq to dqb rose by 0.29 fF, and the drawing failed
+   M2.b. Risers of dq, dqb and the clamp nodes moved by 0.07 to 0.12 um
+   failed M4.b or gained under 0.1 fJ. What paid was an empty track between
+   dqb and a neighbour in channels 2 and 3 and between the clamp nodes and
+   VDD (channel 3) and nba1/nbb1 (channel 9), with dqb's riser at x = 1.95.
+   Together they cut dqb from 9.65 to 9.18 fF, the clamp nodes from 4.80
+   and 4.40 to 4.42 and 4.24 fF and nbb1 from 2.35 to 2.26 fF. The write of
+   0 fell from 111.49 to 110.40 fJ and the write of 1 from 97.84 to
+   96.48 fJ. Against the same tree with the drawing of 5.29, the model's I
+   fell from 74.91 to 73.82 fJ and F from 27.40 to 27.32 fJ, P rose from
+   47.95 to 48.08 fJ, the ratio at activity 0.5 went from 0.788 to 0.781,
+   and column_fj fell from 116.0 to 114.7 fJ. The slice grew from 127.45 to
+   129.13 um, and the bit line of 64 cells at ss from 64.88 to 64.93 fF. A
+   fifth empty track, between WR and dqb in channel 0, saved 0.05 fJ on the
+   slice but lengthened the PHI2, PHI2B and WR risers, so the array's
+   PHI2-to-WR coupling rose from 127 to 133 fF, F to 27.52 fJ and P to
+   48.54 fJ, and it was not kept. Tracks beside ls and lsb (channel 5 or 6
+   reordered) added 0.1 to 0.3 fF to each and cost 0.4 to 1.5 fJ.
+
 6 Model Bench and Conventional References
 -----------------------------------------
 

@@ -168,21 +168,23 @@ PRECHARGE_ROWS = [
 # the last lies above the top row. A net marked * runs the full width of the
 # frame, so it abuts in the neighbouring slot. Nets joined by / share one
 # track end to end, and - leaves a track empty between two nets that swing
-# apart or beside the shifter outputs. A net marked @ takes no track and
+# apart or beside the shifter outputs. dqb and the clamp nodes also keep an
+# empty track from most of their neighbours, because VDD charges them in a
+# changed write at about 1.5 fJ a fF. A net marked @ takes no track and
 # meets in Metal1, which keeps each isolation node to its shared column, its
 # switch's gate and its bleeder. A stub that rises to a track must stay below
 # every stub that falls beside it, which sets the order of the tracks.
 DRIVER_CHANNELS = [
     ["PHI2B*", "-", "PHI2*", "WR*", "dqb"],
     ["VSS*", "D/dq", "dg/wrb", "VDD*"],
-    ["PHI2B/PHI2", "WR", "dqb", "wrb", "dq", "WQB"],
-    ["VSS*", "dqb", "clamp_bl/clamp_blb", "VDD*"],
+    ["PHI2B/PHI2", "WR", "dqb", "-", "wrb", "dq", "WQB"],
+    ["VSS*", "-", "dqb", "clamp_bl/clamp_blb", "-", "VDD*"],
     ["WQB*", "-", "dqb", "-", "dq"],
     ["VSS*", "VDD*", "VDDH*", "-", "ls/lsb"],
     ["dqb/dq", "-", "ls/lsb", "WQB", "WS*"],
     ["VSS*", "VDD*", "iso_bl@", "iso_blb@"],
     ["nba1/nbb1", "PHI1*", "BL/BLB", "VSS*"],
-    ["clamp_bl/clamp_blb", "nba1/nbb1", "VSS*"],
+    ["clamp_bl/clamp_blb", "-", "nba1/nbb1", "VSS*"],
     ["nba2/nbb2"],
 ]
 
@@ -200,7 +202,7 @@ PRECHARGE_CHANNELS = [
 # are drawn by the top cell.
 DRIVER_RISERS = {"VSS": (0.21, "m4"), "VDD": (4.79, "m4"),
                  "D": (0.64, "m4"), "PHI2B": (1.41, "m4"), "PHI2": (2.75, "m4"), "WR": (3.59, "m4"),
-                 "wrb": (4.36, "m5"), "dq": (3.17, "m5"), "dqb": (1.83, "m5"), "WQB": (2.50, "m4"),
+                 "wrb": (4.36, "m5"), "dq": (3.17, "m5"), "dqb": (1.95, "m5"), "WQB": (2.50, "m4"),
                  "clamp_bl": (1.06, "m5"), "clamp_blb": (4.01, "m5"), "ls": (1.20, "m4"), "lsb": (3.80, "m4"),
                  "nba1": (0.64, "m4"), "nbb1": (4.43, "m4"), "BL": (1.50, "m4"), "BLB": (3.50, "m4")}
 
