@@ -169,7 +169,7 @@ bootstrap gain alpha                              0.81         extracted  datash
 written bit line before PHI1 falls, share of VDD  99.8   %     extracted  datasheet_waves, ss
 bootstrap gain alpha                              0.80         extracted  datasheet_waves, ss
 Q valid after the start of the word line's cycle  4.94   ns    extracted  datasheet_waves, tt
-Q valid after the start of the word line's cycle  5.58   ns    extracted  datasheet_waves, ss
+Q valid after the start of the word line's cycle  5.60   ns    extracted  datasheet_waves, ss
 ================================================  =====  ====  =========  ===================
 
 .. end generated: waves
@@ -197,11 +197,11 @@ its phase pulses. The figures come from the pattern bench at each corner
 ================  ======  ============  =============  ===========  =============  ===========
 Corner            Errors  Bit line (%)  Word line (%)  Clamped (%)  Boot peak (V)  Idle pulses
 ================  ======  ============  =============  ===========  =============  ===========
-tt, 1.20 V, 27 C  0       100.00        99.99          3.76         2.60           0
-ss, 1.08 V, 0 C   0       99.77         99.94          3.59         2.36           0
+tt, 1.20 V, 27 C  0       100.00        99.99          3.82         2.60           0
+ss, 1.08 V, 0 C   0       99.78         99.94          3.59         2.36           0
 ff, 1.32 V, 85 C  0       99.97         99.97          4.25         2.83           0
 sf, 1.08 V, 0 C   0       100.00        99.98          4.16         2.38           0
-fs, 1.32 V, 85 C  0       99.98         99.98          3.79         2.81           0
+fs, 1.32 V, 85 C  0       99.98         99.98          3.71         2.81           0
 ================  ======  ============  =============  ===========  =============  ===========
 
 .. end generated: corners
@@ -230,10 +230,10 @@ the row is on the pending list.
 ====================================  =====  ====  =========  ================
 Quantity                              Value  Unit  Kind       Run
 ====================================  =====  ====  =========  ================
-changed write of 0, back to back      116.0  fJ    extracted  write_energy, tt
-changed write after a CS = 0 cycle    169.8  fJ    extracted  write_energy, tt
-unchanged write after a CS = 0 cycle  117.1  fJ    extracted  write_energy, tt
-idle cycle (CS = 0, phases running)   8.8    fJ    extracted  write_energy, tt
+changed write of 0, back to back      114.7  fJ    extracted  write_energy, tt
+changed write after a CS = 0 cycle    169.0  fJ    extracted  write_energy, tt
+unchanged write after a CS = 0 cycle  116.9  fJ    extracted  write_energy, tt
+idle cycle (CS = 0, phases running)   8.6    fJ    extracted  write_energy, tt
 ====================================  =====  ====  =========  ================
 
 .. end generated: energy
@@ -255,10 +255,10 @@ Quantity                                    Value  Unit  Kind       Run
 ==========================================  =====  ====  =========  ================
 phases, at the ideal sources                16.9   fJ    extracted  write_energy, tt
 of which the 5 ohm source resistance        3.0    fJ    extracted  write_energy, tt
-VDD                                         45.0   fJ    extracted  write_energy, tt
-VDDH                                        54.0   fJ    extracted  write_energy, tt
-column (bl_driver, cells, wiring)           100.4  fJ    extracted  write_energy, tt
-control                                     8.4    fJ    extracted  write_energy, tt
+VDD                                         44.0   fJ    extracted  write_energy, tt
+VDDH                                        53.8   fJ    extracted  write_energy, tt
+column (bl_driver, cells, wiring)           99.3   fJ    extracted  write_energy, tt
+control                                     8.3    fJ    extracted  write_energy, tt
 row (decoder, word-line driver, word line)  1.8    fJ    extracted  write_energy, tt
 address path                                1.7    fJ    extracted  write_energy, tt
 latch clocks                                0.6    fJ    extracted  write_energy, tt
@@ -272,7 +272,7 @@ the times at which both kinds of driver bring their lines to 95% after the
 phase starts to rise. A write leaves both bit lines at 0 V, so a read that
 follows a write precharges both of them, where the conventional driver
 leaves one line high. In this revision the precharge also fights the clamps
-of the written lines, which makes a read after a write cost 2.7 times a
+of the written lines, which makes a read after a write cost 2.8 times a
 read after a read (design-review case C2, pending).
 
 .. begin generated: model
@@ -282,34 +282,34 @@ read after a read (design-review case C2, pending).
 ================================================  =====  ======  =========  =========
 Quantity                                          Value  Unit    Kind       Run
 ================================================  =====  ======  =========  =========
-changed write, both directions, transistors       103.6  fJ      extracted  model, tt
-unchanged write, transistors                      27.9   fJ      extracted  model, tt
-F, every write                                    27.4   fJ      model      model, tt
-I, more for a data change                         74.9   fJ      model      model, tt
-P, more after a CS = 0 cycle                      48.0   fJ      model      model, tt
-S, conventional, every write                      24.2   fJ      model      model, tt
-B, conventional, more for a data change           111.2  fJ      model      model, tt
-E_ER/E_con at activity 0.5                        0.813          model      model, tt
-E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.414          model      model, tt
-crossover activity                                0.09           model      model, tt
-break-even burst length at activity 0.5           4      writes  model      model, tt
-system ratio at activity 0.5, with the generator  0.862          model      model, tt
+changed write, both directions, transistors       102.4  fJ      extracted  model, tt
+unchanged write, transistors                      27.8   fJ      extracted  model, tt
+F, every write                                    27.3   fJ      model      model, tt
+I, more for a data change                         73.8   fJ      model      model, tt
+P, more after a CS = 0 cycle                      48.1   fJ      model      model, tt
+S, conventional, every write                      25.8   fJ      model      model, tt
+B, conventional, more for a data change           112.9  fJ      model      model, tt
+E_ER/E_con at activity 0.5                        0.781          model      model, tt
+E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.365          model      model, tt
+crossover activity                                0.04           model      model, tt
+break-even burst length at activity 0.5           3      writes  model      model, tt
+system ratio at activity 0.5, with the generator  0.829          model      model, tt
 model against transistors, write energy           1.3    %       model      model, tt
-read after a write, energy recovery               738.0  fJ      model      model, tt
-read after a read, energy recovery                272.0  fJ      model      model, tt
-read after a write, conventional                  263.3  fJ      model      model, tt
-read after a read, conventional                   276.5  fJ      model      model, tt
-write-to-read turn, energy recovery               466.0  fJ      model      model, tt
-write-to-read turn, conventional                  -13.2  fJ      model      model, tt
+read after a write, energy recovery               750.6  fJ      model      model, tt
+read after a read, energy recovery                271.9  fJ      model      model, tt
+read after a write, conventional                  267.6  fJ      model      model, tt
+read after a read, conventional                   277.3  fJ      model      model, tt
+write-to-read turn, energy recovery               478.7  fJ      model      model, tt
+write-to-read turn, conventional                  -9.7   fJ      model      model, tt
 bit line to 95%, energy-recovery driver           1.62   ns      model      model, tt
-bit line to 95%, conventional driver              1.67   ns      model      model, tt
+bit line to 95%, conventional driver              1.61   ns      model      model, tt
 word line to 95%, energy-recovery driver          1.58   ns      model      model, tt
 word line to 95%, conventional driver             1.56   ns      model      model, tt
 predecoded line to 95%, energy-recovery driver    1.54   ns      model      model, tt
-predecoded line to 95%, conventional driver       1.68   ns      model      model, tt
-sense offset, sigma of 8 samples                  6.0    mV      model      model, tt
-bit-line differential, mean of 8 samples          1047   mV      model      model, tt
-read error rate, base-10 logarithm                -6374          model      model, tt
+predecoded line to 95%, conventional driver       1.51   ns      model      model, tt
+sense offset, sigma of 8 samples                  7.9    mV      model      model, tt
+bit-line differential, mean of 8 samples          1046   mV      model      model, tt
+read error rate, base-10 logarithm                -3205          model      model, tt
 ================================================  =====  ======  =========  =========
 
 .. figure:: datasheet_activity.png
@@ -333,9 +333,9 @@ a CS = 0 cycle and, for comparison, with the drivers left armed by a write.
 ==========================================  =====  ====  =========  ===========
 Quantity                                    Value  Unit  Kind       Run
 ==========================================  =====  ====  =========  ===========
-phases stopped after a CS = 0 cycle, VDD    9.42   uA    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, VDD    9.43   uA    schematic  leakage, ff
 phases stopped after a CS = 0 cycle, VDDH   5.0    nA    schematic  leakage, ff
-phases stopped after a CS = 0 cycle, power  12.4   uW    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, power  12.5   uW    schematic  leakage, ff
 drivers armed, VDD                          9.39   uA    schematic  leakage, ff
 drivers armed, VDDH                         21.8   uA    schematic  leakage, ff
 drivers armed, power                        67.3   uW    schematic  leakage, ff
@@ -379,8 +379,8 @@ the mean plus and minus 3 sigma.
 ===============================  =====  ====  =========  =========================
 Quantity                         Value  Unit  Kind       Run
 ===============================  =====  ====  =========  =========================
-3-sigma input offset, untrimmed  20.5   mV    extracted  sa_offset, ss, 50 samples
-3-sigma input offset, untrimmed  25.6   mV    extracted  sa_offset, ff, 50 samples
+3-sigma input offset, untrimmed  22.3   mV    extracted  sa_offset, ss, 50 samples
+3-sigma input offset, untrimmed  29.8   mV    extracted  sa_offset, ff, 50 samples
 ===============================  =====  ====  =========  =========================
 
 .. end generated: read
@@ -389,12 +389,12 @@ The limit is 45 mV at ss and ff. The bench instantiates the extracted
 slice, so the drawn amplifier is measured with its wiring, its precharge
 and its bit lines. The amplifier is drawn mirror-symmetric about the
 column's centre line, with its input and cross-coupled pairs
-common-centroid, and without mismatch it resolves 0.95 mV at tt, 1.10 mV at
-ss and 1.34 mV at ff (sa_offset, extracted, design runs of this revision).
-The bit-line differential at the sense edge is at least 783 mV over 30 cell
-mismatch samples at the worst corner, ss, and Q is past VDD/2 1 ns after the
-sense edge in every sample at every corner (read_margin, extracted, design
-run of this revision), against a limit of 120 mV. Resetting the drawn
+common-centroid, and without mismatch it resolves 2.6 mV at tt, 2.5 mV at
+ss and 3.3 mV at ff (sa_offset, extracted, design runs of this revision).
+The bit-line differential at the sense edge is at least 687 mV over 30 cell
+mismatch samples at the worst corner, ss, against a limit of 120 mV, and Q
+is past VDD/2 1 ns after the sense edge in every sample at every corner
+(read_margin, extracted, design run of this revision). Resetting the drawn
 amplifier costs 89.8 fJ from VDD after each read at tt (the cell alone with
 its extracted wiring, 50 mV input), against 62.1 fJ for the first drawing,
 because each finger of its common-centroid pairs has its own source and
@@ -420,13 +420,13 @@ energy (system ratio in the model table of section 6).
 
 One column slice is drawn from the kit's parametric cells: the bl_driver,
 precharge and sense amplifier below 16 cells at a pitch of 2.5 um by 3.0 um.
-Its frame is 5.0 um wide, two column pitches, and 127.45 um tall, of which
-79.45 um is periphery. The columns alternate between the two ends of the
+Its frame is 5.0 um wide, two column pitches, and 129.13 um tall, of which
+81.13 um is periphery. The columns alternate between the two ends of the
 array, so 32 peripheries fit under each side of the 160 um array, each the
 mirror image of its neighbour, and every bit line runs over its own cells
 alone. The slice, its 16 cells and the slice beside its mirror image pass
 DRC and LVS (configuration column_slice). Its extracted bit line with the
-load of the other 48 cells is 64.24 fF at tt and 64.88 fF at ss (slice_bitline,
+load of the other 48 cells is 64.29 fF at tt and 64.93 fF at ss (slice_bitline,
 extracted, design run of this revision), within the 65 fF that the energy
 figures assume. The tracks that cross the array run through every slot at
 full width, and the benches carry their extracted load for the other 63
@@ -460,8 +460,8 @@ minimum clock pulse width of 0.21 ns and no minimum period.
 ====================================  =========  =============  ==================================================================
 Figure                                Kit macro  Konvel         Konvel kind and run
 ====================================  =========  =============  ==================================================================
-64-bit write, every bit changed (pJ)  50.5       7.42           extracted, write_energy, tt
-the same after a CS = 0 cycle (pJ)    50.5       10.87          extracted, write_energy, tt
+64-bit write, every bit changed (pJ)  50.5       7.34           extracted, write_energy, tt
+the same after a CS = 0 cycle (pJ)    50.5       10.81          extracted, write_energy, tt
 64-bit read (pJ)                      39.1       see section 6  model, per column
 standby power (nW)                    49.5       160            schematic, leakage, tt
 clock edge to data out (ns)           3.07       4.94           extracted, datasheet_waves, tt, from PHI1 of the word line's cycle
@@ -475,6 +475,6 @@ Konvel's write energy is 64 times the energy per written column, so it holds
 the control, row and address energy once. Konvel's energy includes its
 phases at the ideal sources, which a real generator raises by its
 efficiency. Konvel's area is that of its cells alone. Its column
-peripheries add 2 x 160 um x 79.45 um, 25,424 um2, and its row periphery
+peripheries add 2 x 160 um x 81.13 um, 25,962 um2, and its row periphery
 and control are not drawn. Konvel's standby power is far above the
 kit's, from the leakage of its drivers, control and cells (section 6).

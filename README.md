@@ -28,63 +28,64 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of this revision (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of the block and slice benches at tt and ss), and the rest from the clean-clone sign-off at commit 46cafcd. The circuits, layout and netlists are those of that commit, and its sign-off gave the same figures wherever both ran. The clean-clone .ci/run with an empty HOME at commit 1805279 of this revision gave the same figures again (column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with only write_after_idle open, both planted circuit faults caught; 6.2 minutes of wall time and 41.1 CPU-minutes on 8 cores). In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, so "extracted" below means the drawn column in a schematic macro. The model's figures come from its own block runs of the same netlists at tt.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 03948f8 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of read_margin at all five corners and of the slice benches at tt, ss and ff), and the block rows from the clean-clone sign-off of this revision. The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
 | pattern_typical, read-back errors | 0 | 0 | tt | extracted | met |
 | pattern, read-back errors | 0 | 0 | all five corners | extracted | met |
-| bitline_swing | at least 95% | 98.43% | ss | extracted | met |
-| clamped_rail | at most 10% | 4.17% | ff | extracted | met |
+| bitline_swing | at least 95% | 99.78% | ss | extracted | met |
+| clamped_rail | at most 10% | 4.25% | ff | extracted | met |
 | bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
-| column_write_energy | at most 100 fJ | 98.4 fJ | tt | extracted | met |
-| energy_ratio | at most 0.8 | 0.740 | tt | model | met |
-| model_agreement | at most 10% | 0.12% | tt | model | met |
-| sense_offset, 3 sigma of 50 samples | at most 45 mV | 31.5 mV | ff | schematic | met on the schematic column deck, pending on the extracted slice, where the drawn amplifier has a systematic offset (design-review case D4) |
-| bitline_differential, 30 samples | at least 120 mV | 986 mV | ss | schematic | met on the schematic column deck through wl_driver (sign-off at 1805279), pending on the extracted slice |
-| energy_ratio_stretch | at most 0.55 | 0.740 | tt | model | stretch, not met |
+| column_write_energy | at most 100 fJ | 114.7 fJ | tt | extracted | not met, pending |
+| energy_ratio | at most 0.8 | 0.781 | tt | model | met |
+| model_agreement | at most 10% | 1.28% | tt | model | met |
+| sense_offset, 3 sigma of 50 samples | at most 45 mV | 29.8 mV | ff | extracted | met |
+| bitline_differential, 30 samples | at least 120 mV | 687 mV | ss | extracted | met |
+| energy_ratio_stretch | at most 0.55 | 0.781 | tt | model | stretch, not met |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
-| write_after_idle (own) | at most 100 fJ | 132.4 fJ | tt | extracted | not met, pending |
-| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.19 | tt | model | stretch, not met |
+| write_after_idle (own) | at most 100 fJ | 169.0 fJ | tt | extracted | not met, pending |
+| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.37 | tt | model | stretch, not met |
+| read_in_time (own), 30 samples | Q valid 1 ns after the sense edge | 1 | all five corners | extracted | met |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
 | driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
 | bootstrap_after_idle (own) | at most 3.3 V | 2.83 V | ff | schematic | met |
 | decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met |
 | control_windows (own) | 0 errors | 0 | all five corners | schematic | met |
 | cell_write (own) | 1 | 1 | all five corners | schematic | met |
-| bitline_64_cells (slice) | at most 65 fF | 63.9 fF | ss | extracted | met |
+| bitline_64_cells (slice) | at most 65 fF | 64.93 fF | ss | extracted | met |
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
-| slice_changed_swing (slice) | at least 95% | 98.59% | ss | extracted | met |
+| slice_changed_swing (slice) | at least 95% | 99.88% | ss | extracted | met |
 
-The model bench runs the energy-recovery column, row and address path and the control on their own, each driven by copies of the waveforms that the other blocks make in the macro, so that its block runs partition the sources of the macro bench, and the same control, predecoders and latch clocks with the conventional drivers bl_driver_conv, wl_driver_conv and addr_driver_conv on the same loads. Each conventional driver is the lowest-energy static CMOS driver found that reaches 95% of VDD as early after its phase starts as the energy-recovery driver does at tt. Its figures at tt are listed below (fJ per written column, changed writes averaged over both directions).
+The model bench runs the energy-recovery column, row and address path and the control on their own, each driven by copies of the waveforms that the other blocks make in the macro, so that its block runs partition the sources of the macro bench, and the same control, predecoders and latch clocks with the conventional drivers bl_driver_conv, wl_driver_conv and addr_driver_conv on the same loads. Each conventional driver is the lowest-energy static CMOS driver found that reaches 95% of VDD no later after its phase starts than the energy-recovery driver does at tt. Its figures at tt are listed below (fJ per written column, changed writes averaged over both directions).
 
 | Figure | Energy recovery | Conventional |
 |--------|-----------------|--------------|
-| every write (F, S) | 24.9 | 21.8 |
-| more for a data change (I, B) | 64.0 | 110.1 |
-| more after a CS = 0 cycle (P) | 34.8 | none |
-| bit line to 95% after PHI1 starts | 1.663 ns | 1.655 ns |
-| word line to 95% | 1.576 ns | 1.554 ns |
+| every write (F, S) | 27.3 | 25.8 |
+| more for a data change (I, B) | 73.8 | 112.9 |
+| more after a CS = 0 cycle (P) | 48.1 | none |
+| bit line to 95% after PHI1 starts | 1.617 ns | 1.613 ns |
+| word line to 95% | 1.577 ns | 1.555 ns |
 | predecoded line to 95% | 1.542 ns | 1.509 ns |
-| write-to-read turn | 226.5 | -26.6 |
+| write-to-read turn | 478.7 | -9.7 |
 
-E_ER/E_con is 0.740 at activity 0.5 and 1.19 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.067, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 2 writes. With a phase generator of efficiency 0.8 the ratio is 0.794. The transistor write run of the macro gives 89.07 fJ for a changed write against the block runs' 88.96 fJ, and 24.7 fJ for an unchanged one. Eight fixed-seed mismatch samples give a sense-offset sigma of 10.9 mV and a bit-line differential of 1226 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending).
+E_ER/E_con is 0.781 at activity 0.5 and 1.37 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.038, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 3 writes. With a phase generator of efficiency 0.8 the ratio is 0.829. The transistor write run of the macro gives 102.45 fJ for a changed write against the block runs' 101.14 fJ, and 27.8 fJ for an unchanged one. Eight fixed-seed mismatch samples of the extracted column give a sense-offset sigma of 7.9 mV and a bit-line differential of 1046 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending). The conventional references were sized again for this slice, because its bit line is faster and the tracks' load slows PHI2B (Design Failures, section 6.11).
 
 The pattern bench prints these figures at each corner.
 
 | Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles | CPU minutes |
 |--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|-------------|
-| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.75 | 2.61 | 0 | 3.8 |
-| ss, 1.08 V, 0 C | 0 | 98.43 | 99.94 | 3.48 | 2.36 | 0 | 4.4 |
-| ff, 1.32 V, 85 C | 0 | 99.96 | 99.98 | 4.17 | 2.83 | 0 | 4.0 |
-| sf, 1.08 V, 0 C | 0 | 99.94 | 99.98 | 4.00 | 2.38 | 0 | 3.8 |
-| fs, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 3.67 | 2.82 | 0 | 3.9 |
+| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.82 | 2.60 | 0 | 2.5 |
+| ss, 1.08 V, 0 C | 0 | 99.78 | 99.94 | 3.59 | 2.36 | 0 | 3.0 |
+| ff, 1.32 V, 85 C | 0 | 99.97 | 99.97 | 4.25 | 2.83 | 0 | 2.7 |
+| sf, 1.08 V, 0 C | 0 | 100.00 | 99.98 | 4.16 | 2.38 | 0 | 2.5 |
+| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.71 | 2.81 | 0 | 2.7 |
 
-The write_energy bench at tt splits the 98.4 fJ of a changed write of 0 per column as follows: phases 16.7 fJ (2.8 fJ of it in the 5 ohm source resistance), VDD 33.6 fJ and VDDH 48.1 fJ, or by block, column 86.4 fJ, control 6.1 fJ, row 1.7 fJ, address path 1.7 fJ, latch clocks -0.3 fJ and source resistance 2.8 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 132.4 fJ per column, an unchanged one 95.4 fJ, and an idle cycle 5.2 fJ. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 4.7 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.4 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on this revision (doc/crossings.rst, schematic, 162 runs, 12.1 CPU-minutes): signoff judged every row on their figures met at every crossing. Two planted circuit faults (a word-line M3 of 25 um in place of 2.5 um, which moves the model's F and fails column_write_energy at 101.0 fJ, and a decoder that takes the wrong predecoded group, which fails decoder_selects) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+The write_energy bench at tt splits the 114.7 fJ of a changed write of 0 per column as follows: phases 16.9 fJ (3.0 fJ of it in the 5 ohm source resistance), VDD 44.0 fJ and VDDH 53.8 fJ, or by block, column 99.3 fJ, control 8.3 fJ, row 1.8 fJ, address path 1.7 fJ, latch clocks 0.6 fJ and source resistance 3.0 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 169.0 fJ per column, an unchanged one 116.9 fJ, and an idle cycle 8.6 fJ. The first drawing of the slice, 24 um wide, gave 98.4 fJ for the changed write but did not tile into 64 columns. At two column pitches the driver's nets carry more wiring (Design Failures, sections 5.22 and 5.29), so column_write_energy and write_after_idle miss and are pending. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 5.0 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on commit 03948f8 (doc/crossings.rst, 162 runs, schematic except read_margin and sa_offset, which instantiate the extracted slice): signoff judged every row on their figures met at every crossing. Three planted circuit faults (a WS buffer whose pull-up is 0.75 um in place of 7.5 um, which moves the model's P and fails control_windows, a decoder that takes the wrong predecoded group, which fails decoder_selects, and a word-line M3 of 25 um in place of 2.5 um, aimed at column_write_energy, which the slice now misses without it, so it is a listed miss) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
 The datasheet (doc/datasheet.rst) gives the macro's pins, timing and energy with every figure tagged and its run named, and the porting note (doc/porting.rst) derives M3 from the reference's equations (1) and (2) against the original.
 
-The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 3216.5 um2, its 16 cells are 2.5 um by 3.0 um, and its periphery is not yet pitch-matched to the column.
+The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 5.0 um wide, two column pitches, and 129.13 um tall, of which the 16 cells at 2.5 um by 3.0 um take 48 um. The columns alternate between the two ends of the array, and the slice beside its mirror image is signed off for DRC and LVS (cell column_pair). The sense amplifier is drawn mirror-symmetric about the column's centre line with its pairs common-centroid (layout/sense_amp.py) and resolves 2.6 mV at tt with no mismatch on the extracted slice.
 
 ![Column slice](doc/column_slice.png)
 
