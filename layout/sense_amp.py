@@ -3,12 +3,9 @@
 # ============================================================================
 #
 # Usage: python3 layout/sense_amp.py build/layout/sense_amp.gds
-# The script starts KLayout on itself, because the kit's PCells load only
-# inside KLayout with its technology path set.
+# The script starts KLayout on itself through layout/launcher.py.
 
 import os
-import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -18,34 +15,6 @@ ROOT = os.path.dirname(HERE)
 def fail(message):
     print(f"sense_amp: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-# ----------------------------------------------------------------------------
-# Launcher outside KLayout
-# ----------------------------------------------------------------------------
-
-def launch():
-    if len(sys.argv) != 2:
-        fail("usage: python3 layout/sense_amp.py OUTPUT.gds")
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        fail("klayout is not on the PATH")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        fail("PDK_ROOT is not set")
-    tech = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout")
-    if not os.path.isdir(tech):
-        fail(f"the IHP SG13G2 kit is missing: no {tech}")
-    output = os.path.abspath(sys.argv[1])
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    if os.path.exists(output):
-        os.remove(output)
-    environment = dict(os.environ, KLAYOUT_PATH=tech)
-    result = subprocess.run([klayout, "-zz", "-r", os.path.abspath(__file__), "-rd", f"output={output}"],
-                            env=environment, cwd=ROOT)
-    if result.returncode != 0 or not os.path.exists(output):
-        fail(f"KLayout stopped (exit {result.returncode}) and wrote no {output}")
-    sys.exit(0)
 
 
 # ----------------------------------------------------------------------------
@@ -573,12 +542,7 @@ def draw(output):
     print(f"sense_amp: wrote {output}, {cell.dbbox().width():.2f} um by {cell.dbbox().height():.2f} um")
 
 
-if "output" in globals():
-    try:
-        draw(output)
-    except SystemExit:
-        raise
-    except Exception as error:
-        fail(f"drawing stopped: {error!r}")
-elif __name__ == "__main__":
-    launch()
+sys.path.insert(0, HERE)
+import launcher
+
+launcher.main(globals(), draw, "sense_amp")
