@@ -398,7 +398,25 @@ is past VDD/2 1 ns after the sense edge in every sample at every corner
 amplifier costs 89.8 fJ from VDD after each read at tt (the cell alone with
 its extracted wiring, 50 mV input), against 62.1 fJ for the first drawing,
 because each finger of its common-centroid pairs has its own source and
-drain. The model's read error rate takes the
+drain.
+
+The extracted wiring of each internal net of the amplifier is listed below
+beside its twin (extracted, `signoff extract` of the slice in `make loads`,
+this revision). Each figure sums every extracted capacitor on the net.
+
+=====  ===========  =====  ===========
+Net    Wiring (fF)  Twin   Wiring (fF)
+=====  ===========  =====  ===========
+DP     6.562        DN     6.604
+OUTP   13.415       OUTN   13.493
+SET    2.977        RST    2.977
+SQ     0.796        SQB    0.795
+Q      3.078        QB     3.081
+=====  ===========  =====  ===========
+
+The largest couplings are matched the same way: OUTP to SAE 0.326 fF
+against OUTN to SAE 0.346 fF, and DP to OUTN 0.968 fF against DN to OUTP
+0.978 fF. The model's read error rate takes the
 spread of the offset and of the differential from eight fixed-seed samples
 of the same two benches at tt, and at a differential of more than 100 times
 the offset's sigma it lies far below any rate that can be counted (model
@@ -432,6 +450,21 @@ figures assume. The tracks that cross the array run through every slot at
 full width, and the benches carry their extracted load for the other 63
 slots. At this pitch the driver's nets carry more wiring than in the first,
 24 um wide drawing, so a changed write costs more (section 6).
+
+The nets of the driver on VDDH and its isolation nodes carry the extracted
+wiring below, beside the first drawing's (extracted, `signoff extract` of
+the slice in `make loads`). The schematic carries no wiring on these nets,
+and Konvel Architecture, section 6 allows the driver's drawn wiring 8 fJ of
+a changed write in all.
+
+=====================  ===================  ==========================
+Net                    This revision (fF)   First drawing, 24 um (fF)
+=====================  ===================  ==========================
+ls / lsb               2.63 / 2.55          1.67 / 1.80
+nla / nlb              0.08 / 0.08          0.15 / 0.14
+iso_bl / iso_blb       0.83 / 0.83          1.46 / 1.45
+nba1 / nbb1            3.01 / 2.26          1.66 / 1.28
+=====================  ===================  ==========================
 
 .. figure:: column_slice.png
 
