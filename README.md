@@ -28,7 +28,7 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 03948f8 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of read_margin at all five corners and of the slice benches at tt, ss and ff), and the block rows from the clean-clone sign-off of this revision. The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 03948f8 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of read_margin at all five corners and of the slice benches at tt, ss and ff), and the block rows from the clean-clone .ci/run with an empty HOME at commit 8a09a38, which gave the same figures wherever both ran (414 tests passed, column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with column_write_energy, write_after_idle and the listed miss of the word-line fault open; 5.4 minutes of wall time and 36.5 CPU-minutes on 8 cores). The commits after it start both layout scripts from one launcher, with the same geometry on every layer, and add tables to the datasheet. The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
