@@ -188,13 +188,7 @@ CHANNEL_FLOOR = {("pmos", "nmos"): 1.30, ("nmos", "pmos"): 1.30, ("pmos", "nmosH
 def draw(output):
     import pya
 
-    library = pya.Library.library_by_name("SG13_dev")
-    if library is None:
-        fail("the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH must point at the kit's klayout folder)")
-
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    library, layout = launcher.kit_layout("column_slice")
 
     layers = {name: layout.layer(number, purpose) for name, (number, purpose) in dict(
         activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), tgo=(44, 0),

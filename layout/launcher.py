@@ -54,3 +54,16 @@ def main(namespace, draw, name):
             fail(name, f"drawing stopped: {error!r}")
     elif namespace.get("__name__") == "__main__":
         launch(namespace["__file__"], name)
+
+
+def kit_layout(name):
+    """Inside KLayout: the kit's PCell library and an empty layout in its technology."""
+    import pya
+
+    library = pya.Library.library_by_name("SG13_dev")
+    if library is None:
+        fail(name, "the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH must point at the kit's klayout folder)")
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return library, layout

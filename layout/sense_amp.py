@@ -91,13 +91,7 @@ CENTRED = ("tail", "rowA", "rowB", "MR12")
 def draw(output):
     import pya
 
-    library = pya.Library.library_by_name("SG13_dev")
-    if library is None:
-        fail("the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH must point at the kit's klayout folder)")
-
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    library, layout = launcher.kit_layout("sense_amp")
     cell = layout.create_cell("sense_amp")
 
     layers = {name: layout.layer(number, purpose) for name, (number, purpose) in dict(
