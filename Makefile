@@ -17,10 +17,10 @@ SIGNOFF_JOBS ?= $(shell nproc)
 
 all: stimulus layout
 
-# Generated pattern stimulus
-stimulus: benches/pattern_stimulus.sp
+# Generated pattern stimulus, the read-back pattern's and the short sequence's
+stimulus: benches/pattern_stimulus.sp benches/mismatch_pattern_stimulus.sp
 
-benches/pattern_stimulus.sp: benches/pattern.toml konvel/pattern.py
+benches/%_stimulus.sp: benches/%.toml konvel/pattern.py
 	$(PYTHON) -m konvel.pattern $< $@
 
 # Drawn column slice, its sense amplifier and the pair, written into build/ and never committed

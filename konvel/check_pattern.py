@@ -26,7 +26,13 @@ def evaluate(definition, waves):
     iso = [name for name in waves.columns if name.startswith("iso")]
     if not iso:
         raise waveform.WaveformError(f"{waves.source}: no isolation-node column (iso...)")
-    period = definition.period_ns * NS
+    period = definition.period_ns
+
+    def at(cycle, offset_ns):
+        # Times are summed in ns and only then turned into seconds, so that
+        # the last window ends exactly where the run does
+        return figures.ns(cycle * period + offset_ns)
+
     if waves.stop < definition.run_ns * NS * (1 - 1e-6):
         raise waveform.WaveformError(f"{waves.source}: the run stops at {waves.stop / NS:g} ns, the pattern needs {definition.run_ns:g} ns")
 
@@ -37,15 +43,15 @@ def evaluate(definition, waves):
     reads = pattern.expected_reads(definition)
     errors = 0
     for operation, expected in reads:
-        time = (operation.cycle + 1) * period + pattern.Q_SAMPLE * NS
+        time = at(operation.cycle + 1, pattern.Q_SAMPLE)
         errors += int((figures.value_at(waves, "q", time) > supply(time) / 2) != bool(expected))
 
     # Swing and clamp in PHI1 of the next cycle
     bl_high, wl_high, clamp, idle_pulses = [], [], [], 0
     for operation in definition.operations:
-        start = (operation.cycle + 1) * period
-        stop = start + pattern.PHI1_END * NS
-        sample = start + pattern.PHI1_FALL_START * NS
+        start = at(operation.cycle + 1, 0.0)
+        stop = at(operation.cycle + 1, pattern.PHI1_END)
+        sample = at(operation.cycle + 1, pattern.PHI1_FALL_START)
         amplitude = supply(sample)
         selected = operation.row if operation.kind != "idle" else None
         for row in definition.rows:
@@ -61,8 +67,8 @@ def evaluate(definition, waves):
             half = amplitude / 2
             lines = [f"wl{row}" for row in definition.rows] + ["bl", "blb"]
             idle_pulses += sum(figures.rise(waves, line, start, stop) > half for line in lines)
-            phi2 = operation.cycle * period + pattern.PHI2_RISE * NS
-            phi2_stop = operation.cycle * period + pattern.PHI2_END * NS
+            phi2 = at(operation.cycle, pattern.PHI2_RISE)
+            phi2_stop = at(operation.cycle, pattern.PHI2_END)
             idle_pulses += sum(figures.rise(waves, line, phi2, phi2_stop) > half
                                for line in predecoded_columns(definition))
 

@@ -193,3 +193,20 @@ def test_every_part_from_the_run_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "walking_one" / "pattern.dat").unlink()
     assert check_pattern.main([]) == 1
     assert "walking_one/pattern.dat" in capsys.readouterr().err
+
+
+def test_short_sequence_to_its_last_window():
+    (part,) = pattern.load("benches/mismatch_pattern.toml").parts
+    waves = macro(part)
+
+    # The last time as ngspice prints it, which the sum of the part's periods
+    # and a PHI1 in seconds overshoots by one rounding step
+    waves.time[-1] = float(f"{part.run_ns * NS:.10e}")
+    assert part.cycles * part.period_ns * NS + 5 * NS > waves.stop
+    result = check_pattern.evaluate(part, waves)
+    assert (result["errors"], result["reads"], result["idle_pulses"]) == (0, 4, 0)
+    assert result["wl_high_pct"] == pytest.approx(100, abs=0.1)
+
+    # A word line that never fires
+    waves.columns["wl63"][:] = 0.0
+    assert check_pattern.evaluate(part, waves)["wl_high_pct"] == pytest.approx(0, abs=0.1)

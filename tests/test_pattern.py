@@ -112,6 +112,16 @@ def table(**changes):
     ({"step_cap_ps": 0}, "step_cap_ps"),
     ({"step_cap_ps": "100p"}, "step_cap_ps"),
     ({"step_cap_ps": 5000}, "step_cap_ps"),
+    ({"part": [{"kind": "sequence"}]}, "needs its operations"),
+    ({"part": [{"kind": "checkerboard", "operations": ["idle"]}]}, "only a sequence"),
+    ({"part": [{"kind": "sequence", "operations": []}]}, "non-empty list"),
+    ({"part": [{"kind": "sequence", "operations": "idle"}]}, "non-empty list"),
+    ({"part": [{"kind": "sequence", "operations": ["write 0"]}]}, "'write 0' is not"),
+    ({"part": [{"kind": "sequence", "operations": ["erase 0"]}]}, "'erase 0' is not"),
+    ({"part": [{"kind": "sequence", "operations": [3]}]}, "3 is not"),
+    ({"part": [{"kind": "sequence", "operations": ["read x1"]}]}, "'x1', not a whole number"),
+    ({"part": [{"kind": "sequence", "operations": ["write 5 1"]}]}, "row 5, which is not in rows"),
+    ({"part": [{"kind": "sequence", "operations": ["write 1 2"]}]}, "writes 2"),
 ])
 def test_bad_parts_are_refused(changes, words):
     with pytest.raises(pattern.PatternError, match=words):
@@ -124,6 +134,28 @@ def test_small_pattern_known_answer():
     assert [(operation.kind, operation.row, operation.data) for operation in part.operations] == [
         ("idle", 0, 0), ("write", 0, 0), ("write", 5, 0), ("read", 0, 1), ("read", 5, 0), ("idle", 5, 1)]
     assert part.run_ns == 65
+
+
+def test_sequence_known_answer():
+    small = pattern.parse(table(lead_cycles=1, flush_cycles=1, part=[
+        {"name": "steps", "kind": "sequence", "operations": ["write 1 1", "idle", "read 1", "write 0 0", "read 0"]}]))
+    (part,) = small.parts
+    assert [(operation.kind, operation.row, operation.data) for operation in part.operations] == [
+        ("idle", 0, 0), ("write", 1, 1), ("idle", 0, 0), ("read", 1, 1), ("write", 0, 0), ("read", 0, 1),
+        ("idle", 0, 0)]
+    assert [(operation.cycle, expected) for operation, expected in pattern.expected_reads(part)] == [(3, 1), (5, 0)]
+    assert part.run_ns == 75
+
+
+def test_committed_sequence_stimulus_is_current():
+    sequence = pattern.load("benches/mismatch_pattern.toml")
+    with open("benches/mismatch_pattern_stimulus.sp") as stream:
+        text = stream.read()
+    assert text == pattern.stimulus(sequence, "mismatch_pattern.toml") + "\n"
+    assert text.startswith("* " + "=" * 76 + "\n* mismatch_pattern_stimulus.sp ")
+    assert [(operation.kind, operation.row) for operation in sequence.parts[0].operations[2:10]] == [
+        ("write", 63), ("write", 0), ("read", 63), ("read", 0), ("write", 63), ("idle", 37), ("read", 63),
+        ("read", 0)]
 
 
 def test_step_cap_reaches_the_run_line():
