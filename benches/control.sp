@@ -32,7 +32,8 @@ Rwe  we_source  we  1k
 Xdut  cs we phi1 phi2  wr rd pre pcb sae phi1b phi2b  ws wqb  vdd vddh vss  control
 
 * PHI2B carries the data-gate PMOS and keeper cuts of 64 bl_driver and the
-* input-gate PMOS of 64 wl_driver, PHI1B those of 12 addr_driver. WR drives the
+* input-gate PMOS and keeper cuts of 64 wl_driver, PHI1B those of 12
+* addr_driver (each keeper cut 0.15 um of gate, 0.74 fF/um). WR drives the
 * data gates of 64 bl_driver, WS their 128 M2 gates and WQB their 128 dump
 * gates and 256 clamp-select gates, each over 160 um of wire. The 150 fF on WS
 * is an estimate above the 1.6 fF a column that the bl_driver bench draws
@@ -43,8 +44,8 @@ Crd     rd     0  5f
 Cpre    pre    0  80f
 Cpcb    pcb    0  200f
 Csae    sae    0  746f
-Cphi1b  phi1b  0  10f
-Cphi2b  phi2b  0  50f
+Cphi1b  phi1b  0  11.3f
+Cphi2b  phi2b  0  57f
 Cws     ws     0  150f
 Cwqb    wqb    0  175f
 

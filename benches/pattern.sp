@@ -6,7 +6,7 @@ Konvel read-back pattern on the critical column, one part
 * Each part of the pattern runs this deck with its own section of
 * pattern_stimulus.sp (pins, initial cells, run length), which
 * konvel/pattern_run.py appends along with the models and cells. The three
-* parts run side by side. The deck holds 1,130 MOS against the 1,000 of
+* parts run side by side. The deck holds 1,177 MOS against the 1,000 of
 * Konvel Architecture, section 8.
 
 .include circuits/bitline_wire.spice

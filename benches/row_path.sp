@@ -49,8 +49,8 @@ Cwr     wr     0  70f
 Crd     rd     0  5f
 Cpcb    pcb    0  200f
 Csae    sae    0  746f
-Cphi1b  phi1b  0  10f
-Cphi2b  phi2b  0  50f
+Cphi1b  phi1b  0  11.3f
+Cphi2b  phi2b  0  57f
 Cws     ws     0  150f
 Cwqb    wqb    0  175f
 

@@ -11,8 +11,10 @@ XMGN  IN    PHI_IN  q     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  
 XMGP  IN    PHI_INB q     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as boot_driver
 XMIN  qb    q       VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as boot_driver
 XMIP  qb    q       VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as boot_driver
-XMKN  q     qb      VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
-XMKP  q     qb      VDD   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
+XMKN  q     qb      nkn   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
+XMKC  nkn   PHI_INB VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
+XMKP  q     qb      nkp   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
+XMKD  nkp   PHI_IN  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as boot_driver
 
 * ----------------------------------------------------------------------------
 * Output pulse, OUT = not qb and not PHI_GATE

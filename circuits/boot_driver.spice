@@ -7,12 +7,17 @@
 * ----------------------------------------------------------------------------
 * Input gate and VDD latch
 * ----------------------------------------------------------------------------
+* The keepers are cut while the input phase is high, because at 1.08 V and
+* 0 C the 0.3 um input PMOS, fed by a decoder's output, cannot pull q past
+* the trip against a keeper that stays on.
 XMGN  IN    PHI_IN  q     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; min L, overrides keeper
 XMGP  IN    PHI_INB q     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; passes a late select high at ss, small PHI_INB load
 XMIN  qb    q       VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives M4 and shifter gates
 XMIP  qb    q       VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2x NMOS for rise = fall
-XMKN  q     qb      VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
-XMKP  q     qb      VDD   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+XMKN  q     qb      nkn   VSS  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+XMKC  nkn   PHI_INB VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
+XMKP  q     qb      nkp   VDD  sg13_lv_pmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+XMKD  nkp   PHI_IN  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
 
 * ----------------------------------------------------------------------------
 * Level-shifting latch into VDDH

@@ -12,16 +12,18 @@
 * the 1.5 ns ramp crosses its threshold, so it is the narrowest that still
 * closes the windows at ss, and each stage after it is tapered to its load.
 * PHI1B clocks latches whose inputs hold until the next cycle and sets the
-* read flag, which has the rest of PHI1 to settle, so its stage is left slow
-* and the PHI1 chain is sized for PRE.
+* read flag, which has the rest of PHI1 to settle, so the PHI1 chain is sized
+* for PRE. The conventional references of the model are timed from PHI1B, so
+* its stage holds the edge that they were sized against with the keeper cuts
+* of the address latches on it.
 
 * PHI1 to PHI1B and PRE
 XMq1n1  phi1_bar1   PHI1        VSS         VSS  sg13_lv_nmos  w=0.7u   l=0.13u  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u   ; narrowest that meets PRE at ss
 XMq1p1  phi1_bar1   PHI1        VDD         VDD  sg13_lv_pmos  w=1.4u   l=0.13u  as=0.476p  ad=0.476p  ps=3.48u   pd=3.48u   ; 2x NMOS puts the trip near VDD/2
 XMq1n2  phi1_true   phi1_bar1   VSS         VSS  sg13_lv_nmos  w=1.1u   l=0.13u  as=0.374p  ad=0.374p  ps=2.88u   pd=2.88u   ; drives the PHI1B and PRE stages
 XMq1p2  phi1_true   phi1_bar1   VDD         VDD  sg13_lv_pmos  w=2.2u   l=0.13u  as=0.748p  ad=0.748p  ps=5.08u   pd=5.08u   ; 2x NMOS for rise = fall
-XMq1n3  PHI1B       phi1_true   VSS         VSS  sg13_lv_nmos  w=0.4u   l=0.13u  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u   ; 10 fF of input-gate PMOS
-XMq1p3  PHI1B       phi1_true   VDD         VDD  sg13_lv_pmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; 2x NMOS for rise = fall
+XMq1n3  PHI1B       phi1_true   VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u   ; 11 fF of input gates and keeper cuts
+XMq1p3  PHI1B       phi1_true   VDD         VDD  sg13_lv_pmos  w=1.6u   l=0.13u  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u   ; 2x NMOS for rise = fall
 XMpren  PRE         phi1_true   VSS         VSS  sg13_lv_nmos  w=1.8u   l=0.13u  as=0.612p  ad=0.612p  ps=4.28u   pd=4.28u   ; 80 fF of precharge gates, PRE by 1.5 ns at ss
 XMprep  PRE         phi1_true   VDD         VDD  sg13_lv_pmos  w=3.6u   l=0.13u  as=1.224p  ad=1.224p  ps=7.88u   pd=7.88u   ; 2x NMOS for rise = fall
 
@@ -30,8 +32,8 @@ XMq2n1  phi2_bar1   PHI2        VSS         VSS  sg13_lv_nmos  w=0.8u   l=0.13u 
 XMq2p1  phi2_bar1   PHI2        VDD         VDD  sg13_lv_pmos  w=1.6u   l=0.13u  as=0.544p  ad=0.544p  ps=3.88u   pd=3.88u   ; 2x NMOS puts the trip near VDD/2
 XMq2n2  phi2_true   phi2_bar1   VSS         VSS  sg13_lv_nmos  w=1u     l=0.13u  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; a third of the PHI2B stage
 XMq2p2  phi2_true   phi2_bar1   VDD         VDD  sg13_lv_pmos  w=2u     l=0.13u  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 2x NMOS for rise = fall
-XMq2n3  PHI2B       phi2_true   VSS         VSS  sg13_lv_nmos  w=1.5u   l=0.13u  as=0.51p   ad=0.51p   ps=3.68u   pd=3.68u   ; 75 fF of input-gate PMOS and keepers
-XMq2p3  PHI2B       phi2_true   VDD         VDD  sg13_lv_pmos  w=3u     l=0.13u  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   ; 2x NMOS for rise = fall
+XMq2n3  PHI2B       phi2_true   VSS         VSS  sg13_lv_nmos  w=1.55u  l=0.13u  as=0.527p  ad=0.527p  ps=3.78u   pd=3.78u   ; 82 fF of input-gate PMOS and keeper cuts
+XMq2p3  PHI2B       phi2_true   VDD         VDD  sg13_lv_pmos  w=3.1u   l=0.13u  as=1.054p  ad=1.054p  ps=6.88u   pd=6.88u   ; 2x NMOS for rise = fall
 
 * ============================================================================
 * Op latch, open while PHI1 is high
