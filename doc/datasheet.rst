@@ -197,17 +197,28 @@ its phase pulses. The figures come from the pattern bench at each corner
 ================  ======  ============  =============  ===========  =============  ===========
 Corner            Errors  Bit line (%)  Word line (%)  Clamped (%)  Boot peak (V)  Idle pulses
 ================  ======  ============  =============  ===========  =============  ===========
-tt, 1.20 V, 27 C  0       100.00        99.99          3.82         2.60           0
-ss, 1.08 V, 0 C   0       99.78         99.94          3.59         2.36           0
-ff, 1.32 V, 85 C  0       99.97         99.97          4.25         2.83           0
-sf, 1.08 V, 0 C   0       100.00        99.98          4.16         2.38           0
-fs, 1.32 V, 85 C  0       99.98         99.98          3.71         2.81           0
+tt, 1.20 V, 27 C  0       100.00        99.99          3.83         2.61           0
+ss, 1.08 V, 0 C   0       99.79         99.97          3.70         2.36           0
+ff, 1.32 V, 85 C  0       99.97         99.97          4.24         2.83           0
+sf, 1.08 V, 0 C   0       100.00        99.98          4.13         2.38           0
+fs, 1.32 V, 85 C  0       99.98         99.98          3.79         2.82           0
 ================  ======  ============  =============  ===========  =============  ===========
 
 .. end generated: corners
 
 The limits are zero errors, at least 95% on the written line, at most 10% on
 the clamped line and at most 3.3 V on every bootstrapped node.
+
+The input latches of the word-line and address drivers are also run with
+fixed-seed mismatch at ss, each fed by its own predecoder or row decoder
+and clocked by the macro's control (bench row_path, schematic, 20 samples).
+Every predecoded and word line pulsed when selected and stayed low
+otherwise. A short sequence on the macro (bench mismatch_pattern, extracted,
+4 samples at ss) writes row 63 with 1 and row 0 with 0 after two CS = 0
+cycles, reads both, writes row 63 with 0 and reads both again after a
+CS = 0 cycle. It read back without error, with every selected word line at
+99.965% of the phase or more before PHI1 falls (clean-clone sign-off run
+of commit 5601208).
 
 6 Energy
 --------
@@ -230,10 +241,10 @@ the row is on the pending list.
 ====================================  =====  ====  =========  ================
 Quantity                              Value  Unit  Kind       Run
 ====================================  =====  ====  =========  ================
-changed write of 0, back to back      114.7  fJ    extracted  write_energy, tt
-changed write after a CS = 0 cycle    169.0  fJ    extracted  write_energy, tt
-unchanged write after a CS = 0 cycle  116.9  fJ    extracted  write_energy, tt
-idle cycle (CS = 0, phases running)   8.6    fJ    extracted  write_energy, tt
+changed write of 0, back to back      114.5  fJ    extracted  write_energy, tt
+changed write after a CS = 0 cycle    168.3  fJ    extracted  write_energy, tt
+unchanged write after a CS = 0 cycle  116.2  fJ    extracted  write_energy, tt
+idle cycle (CS = 0, phases running)   8.9    fJ    extracted  write_energy, tt
 ====================================  =====  ====  =========  ================
 
 .. end generated: energy
@@ -255,12 +266,12 @@ Quantity                                    Value  Unit  Kind       Run
 ==========================================  =====  ====  =========  ================
 phases, at the ideal sources                16.9   fJ    extracted  write_energy, tt
 of which the 5 ohm source resistance        3.0    fJ    extracted  write_energy, tt
-VDD                                         44.0   fJ    extracted  write_energy, tt
+VDD                                         43.7   fJ    extracted  write_energy, tt
 VDDH                                        53.8   fJ    extracted  write_energy, tt
 column (bl_driver, cells, wiring)           99.3   fJ    extracted  write_energy, tt
-control                                     8.3    fJ    extracted  write_energy, tt
-row (decoder, word-line driver, word line)  1.8    fJ    extracted  write_energy, tt
-address path                                1.7    fJ    extracted  write_energy, tt
+control                                     8.6    fJ    extracted  write_energy, tt
+row (decoder, word-line driver, word line)  1.5    fJ    extracted  write_energy, tt
+address path                                1.5    fJ    extracted  write_energy, tt
 latch clocks                                0.6    fJ    extracted  write_energy, tt
 ==========================================  =====  ====  =========  ================
 
@@ -282,34 +293,34 @@ read after a read (design-review case C2, pending).
 ================================================  =====  ======  =========  =========
 Quantity                                          Value  Unit    Kind       Run
 ================================================  =====  ======  =========  =========
-changed write, both directions, transistors       102.4  fJ      extracted  model, tt
-unchanged write, transistors                      27.8   fJ      extracted  model, tt
-F, every write                                    27.3   fJ      model      model, tt
+changed write, both directions, transistors       102.2  fJ      extracted  model, tt
+unchanged write, transistors                      27.6   fJ      extracted  model, tt
+F, every write                                    27.1   fJ      model      model, tt
 I, more for a data change                         73.8   fJ      model      model, tt
-P, more after a CS = 0 cycle                      48.1   fJ      model      model, tt
-S, conventional, every write                      25.8   fJ      model      model, tt
-B, conventional, more for a data change           112.9  fJ      model      model, tt
-E_ER/E_con at activity 0.5                        0.781          model      model, tt
-E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.365          model      model, tt
-crossover activity                                0.04           model      model, tt
+P, more after a CS = 0 cycle                      47.6   fJ      model      model, tt
+S, conventional, every write                      26.1   fJ      model      model, tt
+B, conventional, more for a data change           112.8  fJ      model      model, tt
+E_ER/E_con at activity 0.5                        0.776          model      model, tt
+E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.352          model      model, tt
+crossover activity                                0.03           model      model, tt
 break-even burst length at activity 0.5           3      writes  model      model, tt
-system ratio at activity 0.5, with the generator  0.829          model      model, tt
+system ratio at activity 0.5, with the generator  0.824          model      model, tt
 model against transistors, write energy           1.3    %       model      model, tt
-read after a write, energy recovery               750.6  fJ      model      model, tt
-read after a read, energy recovery                271.9  fJ      model      model, tt
-read after a write, conventional                  267.6  fJ      model      model, tt
-read after a read, conventional                   277.3  fJ      model      model, tt
-write-to-read turn, energy recovery               478.7  fJ      model      model, tt
+read after a write, energy recovery               750.2  fJ      model      model, tt
+read after a read, energy recovery                271.8  fJ      model      model, tt
+read after a write, conventional                  267.9  fJ      model      model, tt
+read after a read, conventional                   277.6  fJ      model      model, tt
+write-to-read turn, energy recovery               478.4  fJ      model      model, tt
 write-to-read turn, conventional                  -9.7   fJ      model      model, tt
 bit line to 95%, energy-recovery driver           1.62   ns      model      model, tt
 bit line to 95%, conventional driver              1.61   ns      model      model, tt
-word line to 95%, energy-recovery driver          1.58   ns      model      model, tt
-word line to 95%, conventional driver             1.56   ns      model      model, tt
+word line to 95%, energy-recovery driver          1.57   ns      model      model, tt
+word line to 95%, conventional driver             1.55   ns      model      model, tt
 predecoded line to 95%, energy-recovery driver    1.54   ns      model      model, tt
 predecoded line to 95%, conventional driver       1.51   ns      model      model, tt
 sense offset, sigma of 8 samples                  7.9    mV      model      model, tt
 bit-line differential, mean of 8 samples          1046   mV      model      model, tt
-read error rate, base-10 logarithm                -3205          model      model, tt
+read error rate, base-10 logarithm                -3666          model      model, tt
 ================================================  =====  ======  =========  =========
 
 .. figure:: datasheet_activity.png
@@ -493,8 +504,8 @@ minimum clock pulse width of 0.21 ns and no minimum period.
 ====================================  =========  =============  ==================================================================
 Figure                                Kit macro  Konvel         Konvel kind and run
 ====================================  =========  =============  ==================================================================
-64-bit write, every bit changed (pJ)  50.5       7.34           extracted, write_energy, tt
-the same after a CS = 0 cycle (pJ)    50.5       10.81          extracted, write_energy, tt
+64-bit write, every bit changed (pJ)  50.5       7.33           extracted, write_energy, tt
+the same after a CS = 0 cycle (pJ)    50.5       10.77          extracted, write_energy, tt
 64-bit read (pJ)                      39.1       see section 6  model, per column
 standby power (nW)                    49.5       160            schematic, leakage, tt
 clock edge to data out (ns)           3.07       4.94           extracted, datasheet_waves, tt, from PHI1 of the word line's cycle

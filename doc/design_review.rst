@@ -391,7 +391,7 @@ findings are listed below.
        driver's nets carry more wiring than the 24 um drawing did, and the
        circuit levers of Design Failures, section 7 were not kept. With the
        conventional references sized again for equal speed (section 6.11)
-       the ratio is 0.788 at tt (met), while column_write_energy (116.0 fJ)
+       the ratio is 0.776 at tt (met), while column_write_energy (114.5 fJ)
        and write_after_idle stay pending (sections 5.22 and 5.29).
    * - R21
      - The drawn sense amplifier with its extracted wiring has a systematic
@@ -461,3 +461,25 @@ findings are listed below.
        against the measured 0.82.
      - Bench bl_driver (data_toggle_fj), pending level_shifter_toggle.
 
+
+7 Findings on the Built Macro
+-----------------------------
+
+The finding below was made by running the built macro with mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ss with mismatch, the input latch of boot_driver cannot pass a 1
+       against its keeper, so selected word lines never fire (7 of 8 macro
+       samples).
+     - fatal
+     - Keeper cut while the gate is open.
+     - Rows latch_capture, mismatch_read_back, mismatch_word_lines.

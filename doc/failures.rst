@@ -323,6 +323,57 @@ is now in the design. Figures are from schematic runs of the named bench.
    (5.18), and bench write_energy at tt (design run, drawn column in the
    macro) gives 98.40 fJ a changed write, within the limit of 100 fJ.
 
+1.23 Input latches of the word-line and address drivers under mismatch
+   boot_driver, bench row_path at ss with fixed-seed mismatch (schematic, the
+   latches fed by their own predecoders and row decoders): in 12 of the
+   first 16 samples predecoded or word lines missed their pulse (1 to 12 of
+   16 a sample), and at fs with 1.08 V, 2.28 V and 0 C every pulse was
+   missed with no mismatch at all. Bench mismatch_pattern (the macro with
+   the extracted slice, a short write and read sequence, 8 samples at ss)
+   left a selected word line low in 7 samples and read back 2 and 3 of 4
+   reads wrong in two. Without mismatch both benches passed at ss. The
+   latch's keepers stayed on while its gate was open. At 1.08 V and 0 C the
+   0.3 um input PMOS, fed by a 0.6 um decoder output, could not pull q past
+   the inverter's trip against the 0.15/0.5 um NMOS keeper, and the NMOS
+   input device stops at VDD - Vth. In a first form of row_path, where one
+   predecoder output fed two latches, q stopped at 0.37 V with the input
+   pulled down to 0.88 V even without mismatch. The keepers are now cut
+   while the gate is open (an NMOS on PHI_INB and a PMOS on PHI_IN), as in
+   bl_driver (sections 1.6 and 4.1), and the conventional references, which
+   carry the same latch, have the same cut. The cut gates slowed PHI1B by
+   18 ps and PHI2B by 6 ps in the macro at tt, which took the conventional
+   bit line from 1.613 to 1.637 ns against the energy-recovery line's
+   1.617 ns, so the PHI1B stage of control is now 0.8/1.6 um in place of
+   0.4/0.8 um and the PHI2B stage 1.55/3.1 um in place of 1.5/3 um. Both
+   edges then lie within 3 ps of where they were. The figures below are
+   design runs at tt (write_energy and the model bench) before the change,
+   with the cut alone, and with the cut and the resized stages.
+
+   =====================================  ======  ======  ==============
+   Figure                                 Before  Cut     Cut and stages
+   =====================================  ======  ======  ==============
+   changed write, column_fj (fJ)          114.73  114.43  114.46
+   VDD (fJ)                               43.99   43.67   43.73
+   VDDH (fJ)                              53.83   53.84   53.84
+   phases (fJ)                            16.91   16.92   16.90
+   row (fJ)                               1.81    1.52    1.52
+   address (fJ)                           1.69    1.48    1.48
+   control (fJ)                           8.29    8.47    8.55
+   changed write after a CS = 0 (fJ)      168.97  168.22  168.29
+   idle cycle (fJ)                        8.63    8.82    8.89
+   ratio at activity 0.5 (model)          0.7806  0.7773  0.7756
+   model agreement (%)                    1.28    1.28    1.27
+   conventional bit line to 95% (ns)      1.613   1.637   1.609
+   conventional word line to 95% (ns)     1.555   1.581   1.552
+   =====================================  ======  ======  ==============
+
+   With the cut alone, row_path gave no capture error in 20 samples at ss,
+   in 8 samples each at tt, ff, sf and fs, and in 8 samples at fs with
+   1.08 V, 2.28 V and 0 C. With the cut and the stages, the clean-clone
+   sign-off run of commit 5601208 gave no capture error in 20 samples at ss,
+   and mismatch_pattern read back without error in 4 samples at ss with
+   every selected word line at 99.965% or more of the phase.
+
 2 Read Path
 -----------
 

@@ -24,28 +24,28 @@ Konvel is an energy-recovery write path for a 4-kbit (64 x 64) 6T SRAM macro on 
  write state WS (VDDH) and WQB for all 64 bl_driver
 ```
 
-The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 to 2.52 V, level-shifting latches and the bootstrap charging devices). Each bootstrapped driver samples its input while its input phase is above VDD/2, holds it in a VDD latch that also drives the clamp, shifts it into VDDH (in bl_driver the rising shifter output is first lifted to VDD - Vth from VDD, so that part of its charge and of the isolation node's comes from the lower supply), and charges the isolation node on the gate of the sg13_hv switch M3 through the sg13_hv device M2. When the output phase rises, the isolation node bootstraps to about twice the phase amplitude and the line follows the phase. wl_driver and addr_driver are one leaf, boot_driver, with M3's width as a parameter. The write state of bl_driver (whether the next PHI1 writes at all) is latched once in control, in PHI2, and reaches the M2 gates of every column as the VDDH line WS, so a CS = 0 cycle or a read toggles one level shifter for the macro rather than one in each column.
+The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 to 2.52 V, level-shifting latches and the bootstrap charging devices). Each bootstrapped driver samples its input while its input phase is above VDD/2, holds it in a VDD latch whose keepers are cut while the gate is open and which also drives the clamp, shifts it into VDDH (in bl_driver the rising shifter output is first lifted to VDD - Vth from VDD, so that part of its charge and of the isolation node's comes from the lower supply), and charges the isolation node on the gate of the sg13_hv switch M3 through the sg13_hv device M2. When the output phase rises, the isolation node bootstraps to about twice the phase amplitude and the line follows the phase. wl_driver and addr_driver are one leaf, boot_driver, with M3's width as a parameter. The write state of bl_driver (whether the next PHI1 writes at all) is latched once in control, in PHI2, and reaches the M2 gates of every column as the VDDH line WS, so a CS = 0 cycle or a read toggles one level shifter for the macro rather than one in each column.
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 03948f8 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and design runs of read_margin at all five corners and of the slice benches at tt, ss and ff), and the block rows from the clean-clone .ci/run with an empty HOME at commit 8a09a38, which gave the same figures wherever both ran (414 tests passed, column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with column_write_energy, write_after_idle and the listed miss of the word-line fault open; 5.4 minutes of wall time and 36.5 CPU-minutes on 8 cores). The commits after it start both layout scripts from one launcher, with the same geometry on every layer, and add tables to the datasheet. The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 5601208 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches), and the read, block, slice and mismatch rows from the clean-clone .ci/run with an empty HOME at the same commit, which gave the same figures wherever both ran (439 tests passed, column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with column_write_energy, write_after_idle and the listed miss of the word-line fault open; 70.4 minutes of wall time and 394.8 CPU-minutes on 8 cores, run beside the design runs on a machine about ten times slower than the one of the earlier revisions). The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
 | pattern_typical, read-back errors | 0 | 0 | tt | extracted | met |
 | pattern, read-back errors | 0 | 0 | all five corners | extracted | met |
-| bitline_swing | at least 95% | 99.78% | ss | extracted | met |
-| clamped_rail | at most 10% | 4.25% | ff | extracted | met |
+| bitline_swing | at least 95% | 99.79% | ss | extracted | met |
+| clamped_rail | at most 10% | 4.24% | ff | extracted | met |
 | bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
-| column_write_energy | at most 100 fJ | 114.7 fJ | tt | extracted | not met, pending |
-| energy_ratio | at most 0.8 | 0.781 | tt | model | met |
-| model_agreement | at most 10% | 1.28% | tt | model | met |
+| column_write_energy | at most 100 fJ | 114.5 fJ | tt | extracted | not met, pending |
+| energy_ratio | at most 0.8 | 0.776 | tt | model | met |
+| model_agreement | at most 10% | 1.27% | tt | model | met |
 | sense_offset, 3 sigma of 50 samples | at most 45 mV | 29.8 mV | ff | extracted | met |
-| bitline_differential, 30 samples | at least 120 mV | 687 mV | ss | extracted | met |
-| energy_ratio_stretch | at most 0.55 | 0.781 | tt | model | stretch, not met |
+| bitline_differential, 30 samples | at least 120 mV | 796 mV | ss | extracted | met |
+| energy_ratio_stretch | at most 0.55 | 0.776 | tt | model | stretch, not met |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
-| write_after_idle (own) | at most 100 fJ | 169.0 fJ | tt | extracted | not met, pending |
-| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.37 | tt | model | stretch, not met |
+| write_after_idle (own) | at most 100 fJ | 168.3 fJ | tt | extracted | not met, pending |
+| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.35 | tt | model | stretch, not met |
 | read_in_time (own), 30 samples | Q valid 1 ns after the sense edge | 1 | all five corners | extracted | met |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
 | driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
@@ -53,6 +53,9 @@ The table below gives the state of every row of the specification and of the pro
 | decoder_selects (own) | 0 errors | 0 | all five corners | schematic | met |
 | control_windows (own) | 0 errors | 0 | all five corners | schematic | met |
 | cell_write (own) | 1 | 1 | all five corners | schematic | met |
+| latch_capture (own), 20 samples | 0 errors | 0 | ss | schematic | met |
+| mismatch_read_back (own), 4 samples | 0 errors | 0 | ss | extracted | met |
+| mismatch_word_lines (own), 4 samples | at least 95% | 99.965% | ss | extracted | met |
 | bitline_64_cells (slice) | at most 65 fF | 64.93 fF | ss | extracted | met |
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
 | slice_changed_swing (slice) | at least 95% | 99.88% | ss | extracted | met |
@@ -61,27 +64,27 @@ The model bench runs the energy-recovery column, row and address path and the co
 
 | Figure | Energy recovery | Conventional |
 |--------|-----------------|--------------|
-| every write (F, S) | 27.3 | 25.8 |
-| more for a data change (I, B) | 73.8 | 112.9 |
-| more after a CS = 0 cycle (P) | 48.1 | none |
-| bit line to 95% after PHI1 starts | 1.617 ns | 1.613 ns |
-| word line to 95% | 1.577 ns | 1.555 ns |
-| predecoded line to 95% | 1.542 ns | 1.509 ns |
-| write-to-read turn | 478.7 | -9.7 |
+| every write (F, S) | 27.1 | 26.1 |
+| more for a data change (I, B) | 73.8 | 112.8 |
+| more after a CS = 0 cycle (P) | 47.6 | none |
+| bit line to 95% after PHI1 starts | 1.617 ns | 1.609 ns |
+| word line to 95% | 1.574 ns | 1.552 ns |
+| predecoded line to 95% | 1.541 ns | 1.507 ns |
+| write-to-read turn | 478.4 | -9.7 |
 
-E_ER/E_con is 0.781 at activity 0.5 and 1.37 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.038, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 3 writes. With a phase generator of efficiency 0.8 the ratio is 0.829. The transistor write run of the macro gives 102.45 fJ for a changed write against the block runs' 101.14 fJ, and 27.8 fJ for an unchanged one. Eight fixed-seed mismatch samples of the extracted column give a sense-offset sigma of 7.9 mV and a bit-line differential of 1046 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending). The conventional references were sized again for this slice, because its bit line is faster and the tracks' load slows PHI2B (Design Failures, section 6.11).
+E_ER/E_con is 0.776 at activity 0.5 and 1.35 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.026, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 3 writes. With a phase generator of efficiency 0.8 the ratio is 0.824. The transistor write run of the macro gives 102.2 fJ for a changed write against the block runs' 100.9 fJ, and 27.6 fJ for an unchanged one. Eight fixed-seed mismatch samples of the extracted column give a sense-offset sigma of 7.9 mV and a bit-line differential of 1046 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending). The conventional references were sized again for this slice, because its bit line is faster and the tracks' load slows PHI2B (Design Failures, section 6.11).
 
-The pattern bench prints these figures at each corner.
+The pattern bench prints these figures at each corner (design runs of 5601208; the CPU minutes were taken beside a CI run on the slower machine).
 
 | Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles | CPU minutes |
 |--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|-------------|
-| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.82 | 2.60 | 0 | 2.5 |
-| ss, 1.08 V, 0 C | 0 | 99.78 | 99.94 | 3.59 | 2.36 | 0 | 3.0 |
-| ff, 1.32 V, 85 C | 0 | 99.97 | 99.97 | 4.25 | 2.83 | 0 | 2.7 |
-| sf, 1.08 V, 0 C | 0 | 100.00 | 99.98 | 4.16 | 2.38 | 0 | 2.5 |
-| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.71 | 2.81 | 0 | 2.7 |
+| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.83 | 2.61 | 0 | 36.2 |
+| ss, 1.08 V, 0 C | 0 | 99.79 | 99.97 | 3.70 | 2.36 | 0 | 63.1 |
+| ff, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 4.24 | 2.83 | 0 | 36.8 |
+| sf, 1.08 V, 0 C | 0 | 100.00 | 99.98 | 4.13 | 2.39 | 0 | 37.9 |
+| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.79 | 2.82 | 0 | 36.5 |
 
-The write_energy bench at tt splits the 114.7 fJ of a changed write of 0 per column as follows: phases 16.9 fJ (3.0 fJ of it in the 5 ohm source resistance), VDD 44.0 fJ and VDDH 53.8 fJ, or by block, column 99.3 fJ, control 8.3 fJ, row 1.8 fJ, address path 1.7 fJ, latch clocks 0.6 fJ and source resistance 3.0 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 169.0 fJ per column, an unchanged one 116.9 fJ, and an idle cycle 8.6 fJ. The first drawing of the slice, 24 um wide, gave 98.4 fJ for the changed write but did not tile into 64 columns. At two column pitches the driver's nets carry more wiring (Design Failures, sections 5.22 and 5.29), so column_write_energy and write_after_idle miss and are pending. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 5.0 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on commit 03948f8 (doc/crossings.rst, 162 runs, schematic except read_margin and sa_offset, which instantiate the extracted slice): signoff judged every row on their figures met at every crossing. Three planted circuit faults (a WS buffer whose pull-up is 0.75 um in place of 7.5 um, which moves the model's P and fails control_windows, a decoder that takes the wrong predecoded group, which fails decoder_selects, and a word-line M3 of 25 um in place of 2.5 um, aimed at column_write_energy, which the slice now misses without it, so it is a listed miss) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+The write_energy bench at tt splits the 114.5 fJ of a changed write of 0 per column as follows: phases 16.9 fJ (3.0 fJ of it in the 5 ohm source resistance), VDD 43.7 fJ and VDDH 53.8 fJ, or by block, column 99.3 fJ, control 8.6 fJ, row 1.5 fJ, address path 1.5 fJ, latch clocks 0.6 fJ and source resistance 3.0 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 168.3 fJ per column, an unchanged one 116.2 fJ, and an idle cycle 8.9 fJ. The first drawing of the slice, 24 um wide, gave 98.4 fJ for the changed write but did not tile into 64 columns. At two column pitches the driver's nets carry more wiring (Design Failures, sections 5.22 and 5.29), so column_write_energy and write_after_idle miss and are pending. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 5.0 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on commit 03948f8 (doc/crossings.rst, 162 runs, schematic except read_margin and sa_offset, which instantiate the extracted slice): signoff judged every row on their figures met at every crossing. The keeper cut of boot_driver's input latch and the larger PHI1B and PHI2B stages of control came after that run, and the crossings have not been run again, so those of addr_driver, wl_driver, boot_idle, control and read_margin stand for the circuits before that change. Bench row_path was run with the change at fs with 1.08 V, 2.28 V and 0 C, a crossing where the old latch missed every pulse without mismatch, and gave no capture error in 8 mismatch samples (design run, with the keeper cut and the earlier control stages). Three planted circuit faults (a WS buffer whose pull-up is 0.75 um in place of 7.5 um, which moves the model's P and fails control_windows, a decoder that takes the wrong predecoded group, which fails decoder_selects, and a word-line M3 of 25 um in place of 2.5 um, aimed at column_write_energy, which the slice now misses without it, so it is a listed miss) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
 The datasheet (doc/datasheet.rst) gives the macro's pins, timing and energy with every figure tagged and its run named, and the porting note (doc/porting.rst) derives M3 from the reference's equations (1) and (2) against the original.
 
