@@ -17,8 +17,8 @@ SIGNOFF_JOBS ?= $(shell nproc)
 
 all: stimulus layout
 
-# Generated pattern stimulus, the read-back pattern's and the short sequence's
-stimulus: benches/pattern_stimulus.sp benches/mismatch_pattern_stimulus.sp
+# Generated pattern stimulus, the read-back pattern's and the short sequences'
+stimulus: benches/pattern_stimulus.sp benches/mismatch_pattern_stimulus.sp benches/write_sequence_stimulus.sp
 
 benches/%_stimulus.sp: benches/%.toml konvel/pattern.py
 	$(PYTHON) -m konvel.pattern $< $@

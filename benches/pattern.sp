@@ -66,6 +66,7 @@ save v(xmacro.xword43.xdriver.iso) v(xmacro.xword46.xdriver.iso) v(xmacro.xword5
 save v(xmacro.xaddress_a0.xdriver.iso) v(xmacro.xaddress_a1.xdriver.iso) v(xmacro.xaddress_a2.xdriver.iso) v(xmacro.xaddress_a3.xdriver.iso) v(xmacro.xaddress_b0.xdriver.iso) v(xmacro.xaddress_b1.xdriver.iso)
 save v(xmacro.xaddress_b2.xdriver.iso) v(xmacro.xaddress_b3.xdriver.iso) v(xmacro.xaddress_c0.xdriver.iso) v(xmacro.xaddress_c1.xdriver.iso) v(xmacro.xaddress_c2.xdriver.iso) v(xmacro.xaddress_c3.xdriver.iso)
 save v(xmacro.xcolumn.xdriver.iso_bl) v(xmacro.xcolumn.xdriver.iso_blb)
+save v(vddh) v(xmacro.xcolumn.xdriver.ls) v(xmacro.xcolumn.xdriver.lsb)
 run
 set wr_singlescale
 set wr_vecnames
@@ -131,12 +132,15 @@ let iso_c2 = v(xmacro.xaddress_c2.xdriver.iso)
 let iso_c3 = v(xmacro.xaddress_c3.xdriver.iso)
 let iso_bl = v(xmacro.xcolumn.xdriver.iso_bl)
 let iso_blb = v(xmacro.xcolumn.xdriver.iso_blb)
+let vddh = v(vddh)
+let ls = v(xmacro.xcolumn.xdriver.ls)
+let lsb = v(xmacro.xcolumn.xdriver.lsb)
 wrdata pattern.dat vdd q bl blb wl0 wl1 wl4 wl15 wl16 wl21
 + wl22 wl25 wl37 wl42 wl43 wl46 wl51 wl58 wl60 wl63
 + pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 pc0 pc1
 + pc2 pc3 iso_wl0 iso_wl1 iso_wl4 iso_wl15 iso_wl16 iso_wl21 iso_wl22 iso_wl25
 + iso_wl37 iso_wl42 iso_wl43 iso_wl46 iso_wl51 iso_wl58 iso_wl60 iso_wl63 iso_a0 iso_a1
 + iso_a2 iso_a3 iso_b0 iso_b1 iso_b2 iso_b3 iso_c0 iso_c1 iso_c2 iso_c3
-+ iso_bl iso_blb
++ iso_bl iso_blb vddh ls lsb
 .endc
 .end

@@ -17,7 +17,8 @@ def predecoded_columns(definition):
 
 
 def columns_needed(definition):
-    return ["vdd", "q", "bl", "blb", *[f"wl{row}" for row in definition.rows], *predecoded_columns(definition)]
+    return ["vdd", "vddh", "q", "bl", "blb", "ls", "lsb", *[f"wl{row}" for row in definition.rows],
+            *predecoded_columns(definition)]
 
 
 def evaluate(definition, waves):
@@ -46,8 +47,9 @@ def evaluate(definition, waves):
         time = at(operation.cycle + 1, pattern.Q_SAMPLE)
         errors += int((figures.value_at(waves, "q", time) > supply(time) / 2) != bool(expected))
 
-    # Swing and clamp in PHI1 of the next cycle
-    bl_high, wl_high, clamp, idle_pulses = [], [], [], 0
+    # Swing and clamp in PHI1 of the next cycle, and the data level shifter's
+    # output for the new rail when that PHI1 starts
+    bl_high, wl_high, clamp, shift_high, idle_pulses = [], [], [], [], 0
     for operation in definition.operations:
         start = at(operation.cycle + 1, 0.0)
         stop = at(operation.cycle + 1, pattern.PHI1_END)
@@ -63,6 +65,8 @@ def evaluate(definition, waves):
             high, low = ("bl", "blb") if operation.data else ("blb", "bl")
             bl_high.append(100 * figures.value_at(waves, high, sample) / amplitude)
             clamp.append(100 * figures.maximum(waves, low, start, stop) / amplitude)
+            rising = "ls" if operation.data else "lsb"
+            shift_high.append(100 * figures.value_at(waves, rising, start) / figures.value_at(waves, "vddh", start))
         if operation.kind == "idle":
             half = amplitude / 2
             lines = [f"wl{row}" for row in definition.rows] + ["bl", "blb"]
@@ -76,6 +80,7 @@ def evaluate(definition, waves):
         "errors": errors,
         "reads": len(reads),
         "bl_high_pct": min(bl_high),
+        "shift_high_pct": min(shift_high),
         "wl_high_pct": min(wl_high),
         "clamp_pct": max(clamp),
         "boot_max_v": max(float(waves[name].max()) for name in iso),
@@ -83,7 +88,7 @@ def evaluate(definition, waves):
     }
 
 
-FIGURES = ("errors", "reads", "bl_high_pct", "wl_high_pct", "clamp_pct", "boot_max_v", "idle_pulses")
+FIGURES = ("errors", "reads", "bl_high_pct", "shift_high_pct", "wl_high_pct", "clamp_pct", "boot_max_v", "idle_pulses")
 
 
 def combine(results):
@@ -99,6 +104,7 @@ def combine(results):
         "errors": sum(part["errors"] for part in parts),
         "reads": sum(part["reads"] for part in parts),
         "bl_high_pct": min(part["bl_high_pct"] for part in parts),
+        "shift_high_pct": min(part["shift_high_pct"] for part in parts),
         "wl_high_pct": min(part["wl_high_pct"] for part in parts),
         "clamp_pct": max(part["clamp_pct"] for part in parts),
         "boot_max_v": max(part["boot_max_v"] for part in parts),

@@ -14,6 +14,7 @@ RESOLUTION = {
     "reads":       0,
     "idle_pulses": 0,
     "bl_high_pct": 0.1,
+    "shift_high_pct": 0.1,
     "wl_high_pct": 0.1,
     "clamp_pct":   0.1,
     "boot_max_v":  0.01,

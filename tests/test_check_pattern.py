@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from konvel import check_pattern, figures, pattern, waveform
-from synthetic import NS, VDD, macro, trapezoid
+from synthetic import NS, VDD, VDDH, macro, trapezoid
 
 CASES = "tests/cases"
 
@@ -30,6 +30,7 @@ def test_ideal_macro(definition, waves):
     assert result["errors"] == 0
     assert result["reads"] == 16
     assert result["bl_high_pct"] == pytest.approx(100, abs=0.1)
+    assert result["shift_high_pct"] == pytest.approx(100, abs=0.1)
     assert result["wl_high_pct"] == pytest.approx(100, abs=0.1)
     assert result["clamp_pct"] == pytest.approx(0, abs=0.1)
     assert result["boot_max_v"] == pytest.approx(1.5)
@@ -64,6 +65,63 @@ def test_swapped_rails_fail_swing_and_clamp(definition, waves):
     result = check_pattern.evaluate(definition, waves)
     assert result["bl_high_pct"] == pytest.approx(0, abs=0.5)
     assert result["clamp_pct"] == pytest.approx(100, abs=0.5)
+
+
+def changed_writes(definition):
+    """Writes whose data differs from the write before, the first of each direction."""
+    data, found = 0, {}
+    for operation in writes(definition):
+        if operation.data != data:
+            found.setdefault(operation.data, operation)
+        data = operation.data
+    return found[1], found[0]
+
+
+def hold(waves, rail, operation, level, period):
+    """The rail at level for the 1 ns around the start of the operation's PHI1."""
+    time = waves.time / NS
+    start = (operation.cycle + 1) * period
+    waves.columns[rail][(time > start - 0.5) & (time < start + 0.5)] = level
+
+
+def test_late_shift_reads_as_its_level(definition, waves):
+    one, _ = changed_writes(definition)
+    hold(waves, "ls", one, 0.5 * VDDH, definition.period_ns)
+    assert check_pattern.evaluate(definition, waves)["shift_high_pct"] == pytest.approx(50, abs=0.1)
+
+
+def test_shift_judges_the_new_rail_of_each_direction(definition, waves):
+    one, zero = changed_writes(definition)
+    # the falling output of each write is not judged
+    hold(waves, "lsb", one, 0.7 * VDDH, definition.period_ns)
+    hold(waves, "ls", zero, 0.7 * VDDH, definition.period_ns)
+    assert check_pattern.evaluate(definition, waves)["shift_high_pct"] == pytest.approx(100, abs=0.1)
+    # the rising output of a write of 0 is lsb
+    hold(waves, "lsb", zero, 0.8 * VDDH, definition.period_ns)
+    assert check_pattern.evaluate(definition, waves)["shift_high_pct"] == pytest.approx(80, abs=0.1)
+
+
+def test_shift_worst_is_taken_in_either_order(definition):
+    one, zero = changed_writes(definition)
+    results = []
+    for low, high in ((0.6, 0.9), (0.9, 0.6)):
+        waves = macro(definition)
+        hold(waves, "ls", one, low * VDDH, definition.period_ns)
+        hold(waves, "lsb", zero, high * VDDH, definition.period_ns)
+        results.append(check_pattern.evaluate(definition, waves)["shift_high_pct"])
+    assert results == pytest.approx([60, 60], abs=0.1)
+
+
+def test_shift_is_a_share_of_vddh(definition, waves):
+    waves.columns["vddh"] = waves.columns["vddh"] * 2
+    assert check_pattern.evaluate(definition, waves)["shift_high_pct"] == pytest.approx(50, abs=0.1)
+
+
+@pytest.mark.parametrize("column", ["ls", "lsb", "vddh"])
+def test_missing_shifter_column_fails(definition, waves, column):
+    del waves.columns[column]
+    with pytest.raises(waveform.WaveformError, match=column):
+        check_pattern.evaluate(definition, waves)
 
 
 def test_clamp_worst_is_taken_in_either_order(definition):
@@ -152,8 +210,8 @@ def test_pattern_deck_writes_every_column_the_check_reads(definition):
 
 
 # Parts combined
-PART = {"errors": 0, "reads": 16, "bl_high_pct": 99.9, "wl_high_pct": 99.8, "clamp_pct": 2.5,
-        "boot_max_v": 2.6, "idle_pulses": 0}
+PART = {"errors": 0, "reads": 16, "bl_high_pct": 99.9, "shift_high_pct": 99.5, "wl_high_pct": 99.8,
+        "clamp_pct": 2.5, "boot_max_v": 2.6, "idle_pulses": 0}
 
 
 def test_counts_add_up_across_parts():
@@ -164,11 +222,11 @@ def test_counts_add_up_across_parts():
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_part_is_taken_in_either_order(order):
-    parts = {"a": dict(PART, bl_high_pct=60.0, wl_high_pct=99.0, clamp_pct=1.0, boot_max_v=3.4),
-             "b": dict(PART, bl_high_pct=99.0, wl_high_pct=50.0, clamp_pct=12.0, boot_max_v=2.5)}
+    parts = {"a": dict(PART, bl_high_pct=60.0, shift_high_pct=99.0, wl_high_pct=99.0, clamp_pct=1.0, boot_max_v=3.4),
+             "b": dict(PART, bl_high_pct=99.0, shift_high_pct=70.0, wl_high_pct=50.0, clamp_pct=12.0, boot_max_v=2.5)}
     combined = check_pattern.combine({name: parts[name] for name in order})
-    assert (combined["bl_high_pct"], combined["wl_high_pct"], combined["clamp_pct"], combined["boot_max_v"]) == (
-        60.0, 50.0, 12.0, 3.4)
+    assert (combined["bl_high_pct"], combined["shift_high_pct"], combined["wl_high_pct"], combined["clamp_pct"],
+            combined["boot_max_v"]) == (60.0, 70.0, 50.0, 12.0, 3.4)
 
 
 def test_part_without_a_figure_fails():

@@ -158,6 +158,19 @@ def test_committed_sequence_stimulus_is_current():
         ("read", 0)]
 
 
+def test_committed_changed_writes_stimulus_is_current():
+    sequence = pattern.load("benches/write_sequence.toml")
+    with open("benches/write_sequence_stimulus.sp") as stream:
+        text = stream.read()
+    assert text == pattern.stimulus(sequence, "write_sequence.toml") + "\n"
+    (part,) = sequence.parts
+    writes = [operation for operation in part.operations if operation.kind == "write"]
+    # two CS = 0 cycles lead, and every write changes the data
+    assert [operation.kind for operation in part.operations[:2]] == ["idle", "idle"]
+    assert [operation.data for operation in writes] == [0, 1, 0, 1, 0, 1]
+    assert [row for operation, _ in pattern.expected_reads(part) for row in [operation.row]] == [0, 1, 4, 15, 16, 21]
+
+
 def test_step_cap_reaches_the_run_line():
     small = pattern.parse(table(step_cap_ps=250))
     text = pattern.stimulus(small)

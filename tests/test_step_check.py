@@ -6,8 +6,8 @@ import pytest
 
 from konvel import step_check
 
-FIGURES = {"errors": 0, "reads": 48, "idle_pulses": 0, "bl_high_pct": 99.99, "wl_high_pct": 99.99,
-           "clamp_pct": 3.70, "boot_max_v": 2.608}
+FIGURES = {"errors": 0, "reads": 48, "idle_pulses": 0, "bl_high_pct": 99.99, "shift_high_pct": 99.7,
+           "wl_high_pct": 99.99, "clamp_pct": 3.70, "boot_max_v": 2.608}
 
 
 def log(tmp_path, name, **changes):
