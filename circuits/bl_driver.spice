@@ -14,10 +14,10 @@
 XMWRN wrb   WR      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, one small PMOS gate
 XMWRP wrb   WR      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2x NMOS for rise = fall
 XMDEN D     WR      dg    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series with phase gate
-XMDEP D     wrb     dg    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series with phase gate
+XMDEP D     wrb     dg    VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as wide as XMDGP, so a 1 reaches dq early at ss, 85 C
 XMDGN dg    PHI2    dq    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; phase load, overrides keeper
 XMDGP dg    PHI2B   dq    VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; passes the high level soon after the real PHI2B falls at ss
-XMDIN dqb   dq      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, dqb falls while PHI2 is still low
+XMDIN dqb   dq      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; turns XMSB on soon after a 1 arrives, through the drawn dqb
 XMDIP dqb   dq      VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the drawn dqb and XMLB gate
 XMDKN dq    dqb     dkn   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; min, cut while the gate is open, so its strength never fights it
 XMDKC dkn   PHI2B   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while the gate is open
@@ -32,11 +32,11 @@ XMDKD dkp   PHI2    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * VDDH - VDD of gate drive while that side is pulled down and the fight stays
 * small.
 
-XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=0.5u  l=0.45u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; empties lsb and the old isolation node in time at ss
-XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=0.5u  l=0.45u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; empties ls and the old isolation node in time at ss
-XMSA  nla   dq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.8u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, still lifts lsb in time at ss
+XMLA  lsb   dq      VSS   VSS  sg13_hv_nmos w=0.65u l=0.45u as=0.221p ad=0.221p ps=1.98u pd=1.98u ; empties lsb and the old isolation node, so XMPB turns fully on at ss, 85 C
+XMLB  ls    dqb     VSS   VSS  sg13_hv_nmos w=0.65u l=0.45u as=0.221p ad=0.221p ps=1.98u pd=1.98u ; empties ls and the old isolation node, so XMPA turns fully on at ss, 85 C
+XMSA  nla   dq      VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.6u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, lifts lsb and its isolation node before PHI1 at ss, 85 C
 XMPA  lsb   ls      nla   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
-XMSB  nlb   dqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.8u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, still lifts ls in time at ss
+XMSB  nlb   dqb     VDDH  VDDH sg13_hv_pmos w=0.3u  l=0.6u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L limits the fight, lifts ls and its isolation node before PHI1 at ss, 85 C
 XMPB  ls    lsb     nlb   VDDH sg13_hv_pmos w=0.3u  l=0.4u  as=0.102p ad=0.102p ps=1.28u pd=1.28u ; min, its gate loads the other side
 
 * The rising output starts from VDD - Vth, so that part of its charge comes

@@ -465,7 +465,7 @@ findings are listed below.
 7 Findings on the Built Macro
 -----------------------------
 
-The finding below was made by running the built macro with mismatch.
+The findings below were made by running the built macro with mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +483,9 @@ The finding below was made by running the built macro with mismatch.
      - fatal
      - Keeper cut while the gate is open.
      - Rows latch_capture, mismatch_read_back, mismatch_word_lines.
+   * - M2
+     - At ss, 85 C with mismatch the data shifter's rising output is at 68%
+       to 82% of VDDH when PHI1 starts.
+     - minor
+     - Stronger shifter pull-downs, shorter series PMOS.
+     - Row data_shift_in_time.

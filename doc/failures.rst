@@ -374,6 +374,98 @@ is now in the design. Figures are from schematic runs of the named bench.
    and mismatch_pattern read back without error in 4 samples at ss with
    every selected word line at 99.965% or more of the phase.
 
+1.24 Data level shifter late at ss, 85 C under mismatch
+   bl_driver, bench write_sequence (the macro with the extracted slice: two
+   CS = 0 cycles, six writes that each change the data, then their reads) at
+   ss with 85 C, VDD 1.08 V and VDDH 2.28 V, 8 fixed-seed mismatch samples:
+   a 1 reaches dq only once PHI2B has fallen, 6.85 ns into the cycle, and
+   the shifter's rising output ls then took 2.7 ns to pass VDDH/2. When
+   PHI1 started it stood at 67.9% to 82.4% of VDDH (figure shift_high_pct)
+   and the isolation node at 1.23 V, against 1.33 V in a write of 0 (sample
+   1). Node probes showed lsb held near 0.8 V for 0.5 ns while XMLA emptied
+   the old isolation node through M2 against XMSA and XMPA, which left XMPB
+   1.5 V of gate drive. The written lines still reached 97.76% to 99.31%
+   (97.23% worst in 40 samples of the same bench), and every read was right.
+   The shifter is the slowest with slow PMOS, hot and at the lowest VDD and
+   VDDH; the sizes of 1.21 and 1.22 were chosen at ss and 0 C.
+
+   The changes below were each run on a copy of the extracted slice's
+   netlist with only the device sizes edited (wiring as drawn before), in
+   the macro at that corner, and on the schematic in bench bl_driver at tt
+   for their energy. A is XMDEP at 0.6 um and XMDIN at 0.3 um, which bring
+   the 1 to dq and dqb down through their drawn wiring sooner. The first
+   table gives ls at the start of PHI1 in sample 34 of that bench; the
+   second the lowest shift_high_pct of samples 4, 7 and 8, the three
+   lowest with A and L = 0.5 um.
+
+   ==============================================  ================  ========
+   Change                                          Changed write     ls (V)
+                                                   (fJ, bl_driver)
+   ==============================================  ================  ========
+   none                                            62.39             1.59
+   A                                               62.68             1.79
+   XMSA, XMSB at L = 0.4 um                        64.40             1.93
+   A and L = 0.6 um                                62.97             1.99
+   A and L = 0.5 um                                63.48             2.06
+   A and L = 0.4 um                                64.69             2.09
+   A, XMQA and XMQB 0.6 um                         63.19             1.84
+   A, XMQA and XMQB 1 um                           64.36             1.86
+   A, L = 0.4 um, XMQA and XMQB 0.6 um             65.09             2.11
+   L = 0.4 um, XMLA and XMLB 1 um (junctions       66.38             2.22
+   of 0.5 um devices)
+   ==============================================  ================  ========
+
+   ==============================================  ================  ========
+   Change                                          Changed write     Lowest
+                                                   (fJ, bl_driver)   (%)
+   ==============================================  ================  ========
+   A and L = 0.5 um                                63.48             88.0
+   A, L = 0.5 um, XMDGN and XMDEN 0.6 um           63.61             89.1
+   A, L = 0.5 um, XMDGN and XMDEN 1 um             63.88             89.7
+   A, L = 0.4 um, XMDGN and XMDEN 1 um             65.07             90.7
+   A, XMLA and XMLB 0.75 um                        64.57             89.1
+   A, L = 0.5 um, XMLA and XMLB 0.75 um            64.95             96.3
+   A, L = 0.6 um, XMLA and XMLB 0.65 um (kept)     63.92             93.1
+   ==============================================  ================  ========
+
+   A and L = 0.4 um gave 89.1% at worst over all 8 samples. Only a stronger
+   pull-down lets lsb fall past the plateau; a shorter series PMOS alone
+   adds fight, and wider input gates move dq by tens of picoseconds. The
+   kept sizes are XMDEP 0.6 um, XMDIN 0.3 um, XMLA and XMLB 0.65 um and
+   XMSA and XMSB at L = 0.6 um. Drawn, XMSB moved 0.2 um so that it still
+   shares its column with XMPB, and the implant of XMSA, now 0.2 um shorter,
+   ended 0.28 um from its mirror's across the frame edge (pSD.b, 0.31 um),
+   so the implant of a thick-oxide PMOS that ends that near an edge is now
+   carried to it. The frame grew from 129.13 to 129.31 um; the bit line
+   stays at 64.93 fF at ss. On the drawn slice with its regenerated loads,
+   bench write_sequence gives shift_high_pct 92.65% to 95.59% and lines of
+   99.54% to 99.78% in the 8 samples, with every read right. The table
+   below gives design runs at tt (write_energy and the model bench, drawn
+   slice) before and after.
+
+   =====================================  ======  ======
+   Figure                                 Before  After
+   =====================================  ======  ======
+   changed write, column_fj (fJ)          114.46  117.06
+   VDD (fJ)                               43.73   43.44
+   VDDH (fJ)                              53.84   56.84
+   phases (fJ)                            16.90   16.77
+   column block (fJ)                      99.30   101.91
+   changed write after a CS = 0 (fJ)      168.29  171.23
+   unchanged write after a CS = 0 (fJ)    116.23  116.53
+   idle cycle (fJ)                        8.89    8.89
+   ratio at activity 0.5 (model)          0.7756  0.7910
+   F, I, P (model, fJ)                    27.10,  27.10,
+                                          73.79,  76.17,
+                                          47.60   47.25
+   model agreement (%)                    1.27    1.45
+   =====================================  ======  ======
+
+   In bench bl_driver at tt the changed write went from 62.39 to 63.92 fJ,
+   the data toggle from 12.11 to 12.59 fJ and the isolation-node charge from
+   23.61 to 24.53 fJ. The changed write of the macro rose by 2.6 fJ (2.3%),
+   and the ratio at activity 0.5 stays under 0.8 with 0.009 to spare.
+
 2 Read Path
 -----------
 

@@ -111,7 +111,7 @@ DRIVER_ROWS = [
     # data shifter on VDDH, its well taps above the supply columns so that the
     # row sits low over the pull-downs, and its cross-coupled gates joined to
     # the outputs inside the row, lsb in Metal1 over ls in Metal2
-    ("pmosHV", "above", [("XMSB", 0.12, "VDDH"), ("XMPB", 1.30, "nlb"), ("XMPA", 2.62, "lsb"),
+    ("pmosHV", "above", [("XMSB", 0.32, "VDDH"), ("XMPB", 1.30, "nlb"), ("XMPA", 2.62, "lsb"),
                          ("XMSA", 3.40, "nla"), ("ntap", 0.12, "VDDH", 0.80), ("ntap", 4.52, "VDDH", 0.80)],
      (), ("lsb", "ls:m2")),
     # charging and emptying of the isolation nodes, whose shared columns
@@ -221,12 +221,18 @@ def draw(output):
             active = pya.Box()
             for shape in cell.shapes(layout.layer(1, 0)).each():
                 active += shape.bbox()
+            implant = pya.Box()
+            for shape in cell.shapes(layout.layer(14, 0)).each():
+                implant += shape.bbox()
             if len(columns) != 2 or len(poly) != 1:
                 fail(f"the PCell {kind} w={w} l={l} drew {len(columns)} contact columns and {len(poly)} gates")
             variants[key] = dict(index=index, columns=columns,
                                  low=min(box.center().y for box in contacts) * layout.dbu,
                                  gate=(poly[0].left * layout.dbu, poly[0].right * layout.dbu),
-                                 width=active.width() * layout.dbu, height=active.height() * layout.dbu)
+                                 width=active.width() * layout.dbu, height=active.height() * layout.dbu,
+                                 implant=None if implant.empty() else tuple(
+                                     value * layout.dbu for value in (implant.left, implant.bottom,
+                                                                      implant.right, implant.top)))
         return variants[key]
 
     # ------------------------------------------------------------------------
@@ -530,6 +536,20 @@ def draw(output):
                     box(cell, "psd", left, low - 0.45, right, high + 0.45)
             if kind == "pmosHV":
                 box(cell, "nwell", -0.62, low - 0.62, WIDTH + 0.62, high + 0.62)
+                # a device's own implant that ends near a frame edge is carried to
+                # it, where it meets the mirrored neighbour's
+                for entry in row[2]:
+                    if entry[0] in ("ptap", "ntap"):
+                        continue
+                    shape = variant(devices[entry[0]]["kind"], devices[entry[0]]["w"], devices[entry[0]]["l"])
+                    if shape["implant"] is None:
+                        continue
+                    y0 = bases[index] - shape["low"]
+                    left, bottom, right, top = shape["implant"]
+                    if WIDTH - 0.31 < entry[1] + right < WIDTH:
+                        box(cell, "psd", entry[1] + right - 0.01, y0 + bottom, WIDTH, y0 + top)
+                    if 0.0 < entry[1] + left < 0.31:
+                        box(cell, "psd", 0.0, y0 + bottom, entry[1] + left + 0.01, y0 + top)
             if kind in ("nmosHV", "pmosHV"):
                 if thick and thick[-1][1] == index - 1:
                     thick[-1] = (thick[-1][0], index, thick[-1][2], high + 0.62)
