@@ -164,9 +164,9 @@ Quantity                                          Value  Unit  Kind       Run
 ================================================  =====  ====  =========  ===================
 written bit line before PHI1 falls, share of VDD  100.0  %     extracted  datasheet_waves, tt
 isolation node before PHI1 rises (V_init)         1.49   V     extracted  datasheet_waves, tt
-isolation node at the top of PHI1 (V_boot)        2.46   V     extracted  datasheet_waves, tt
+isolation node at the top of PHI1 (V_boot)        2.47   V     extracted  datasheet_waves, tt
 bootstrap gain alpha                              0.81         extracted  datasheet_waves, tt
-written bit line before PHI1 falls, share of VDD  99.8   %     extracted  datasheet_waves, ss
+written bit line before PHI1 falls, share of VDD  99.9   %     extracted  datasheet_waves, ss
 bootstrap gain alpha                              0.80         extracted  datasheet_waves, ss
 Q valid after the start of the word line's cycle  4.94   ns    extracted  datasheet_waves, tt
 Q valid after the start of the word line's cycle  5.60   ns    extracted  datasheet_waves, ss
@@ -197,10 +197,10 @@ its phase pulses. The figures come from the pattern bench at each corner
 ================  ======  ============  =============  ===========  =============  ===========
 Corner            Errors  Bit line (%)  Word line (%)  Clamped (%)  Boot peak (V)  Idle pulses
 ================  ======  ============  =============  ===========  =============  ===========
-tt, 1.20 V, 27 C  0       100.00        99.99          3.83         2.61           0
-ss, 1.08 V, 0 C   0       99.79         99.97          3.70         2.36           0
-ff, 1.32 V, 85 C  0       99.97         99.97          4.24         2.83           0
-sf, 1.08 V, 0 C   0       100.00        99.98          4.13         2.38           0
+tt, 1.20 V, 27 C  0       100.00        99.99          3.77         2.61           0
+ss, 1.08 V, 0 C   0       99.92         99.97          3.70         2.36           0
+ff, 1.32 V, 85 C  0       99.97         99.97          4.19         2.83           0
+sf, 1.08 V, 0 C   0       100.00        99.98          4.14         2.38           0
 fs, 1.32 V, 85 C  0       99.98         99.98          3.79         2.82           0
 ================  ======  ============  =============  ===========  =============  ===========
 
@@ -219,6 +219,15 @@ cycles, reads both, writes row 63 with 0 and reads both again after a
 CS = 0 cycle. It read back without error, with every selected word line at
 99.965% of the phase or more before PHI1 falls (clean-clone sign-off run
 of commit 5601208).
+
+The data level shifter of bl_driver is slowest with slow PMOS, hot and at
+the lowest supplies. Bench write_sequence runs the macro (extracted slice)
+through two CS = 0 cycles, six writes that each change the data and their
+reads, at ss with 85 C, VDD 1.08 V and VDDH 2.28 V, in 8 fixed-seed
+mismatch samples. The shifter's rising output stood at 92.65% of VDDH or
+more when the PHI1 of its write started, against 90%, the written lines
+reached 99.54% to 99.78%, and every read was right (design run of this
+revision).
 
 6 Energy
 --------
@@ -241,9 +250,9 @@ the row is on the pending list.
 ====================================  =====  ====  =========  ================
 Quantity                              Value  Unit  Kind       Run
 ====================================  =====  ====  =========  ================
-changed write of 0, back to back      114.5  fJ    extracted  write_energy, tt
-changed write after a CS = 0 cycle    168.3  fJ    extracted  write_energy, tt
-unchanged write after a CS = 0 cycle  116.2  fJ    extracted  write_energy, tt
+changed write of 0, back to back      117.1  fJ    extracted  write_energy, tt
+changed write after a CS = 0 cycle    171.2  fJ    extracted  write_energy, tt
+unchanged write after a CS = 0 cycle  116.5  fJ    extracted  write_energy, tt
 idle cycle (CS = 0, phases running)   8.9    fJ    extracted  write_energy, tt
 ====================================  =====  ====  =========  ================
 
@@ -264,12 +273,12 @@ below. The blocks and the source resistance add up to the total.
 ==========================================  =====  ====  =========  ================
 Quantity                                    Value  Unit  Kind       Run
 ==========================================  =====  ====  =========  ================
-phases, at the ideal sources                16.9   fJ    extracted  write_energy, tt
-of which the 5 ohm source resistance        3.0    fJ    extracted  write_energy, tt
-VDD                                         43.7   fJ    extracted  write_energy, tt
-VDDH                                        53.8   fJ    extracted  write_energy, tt
-column (bl_driver, cells, wiring)           99.3   fJ    extracted  write_energy, tt
-control                                     8.6    fJ    extracted  write_energy, tt
+phases, at the ideal sources                16.8   fJ    extracted  write_energy, tt
+of which the 5 ohm source resistance        3.1    fJ    extracted  write_energy, tt
+VDD                                         43.4   fJ    extracted  write_energy, tt
+VDDH                                        56.8   fJ    extracted  write_energy, tt
+column (bl_driver, cells, wiring)           101.9  fJ    extracted  write_energy, tt
+control                                     8.5    fJ    extracted  write_energy, tt
 row (decoder, word-line driver, word line)  1.5    fJ    extracted  write_energy, tt
 address path                                1.5    fJ    extracted  write_energy, tt
 latch clocks                                0.6    fJ    extracted  write_energy, tt
@@ -293,34 +302,34 @@ read after a read (design-review case C2, pending).
 ================================================  =====  ======  =========  =========
 Quantity                                          Value  Unit    Kind       Run
 ================================================  =====  ======  =========  =========
-changed write, both directions, transistors       102.2  fJ      extracted  model, tt
+changed write, both directions, transistors       104.8  fJ      extracted  model, tt
 unchanged write, transistors                      27.6   fJ      extracted  model, tt
 F, every write                                    27.1   fJ      model      model, tt
-I, more for a data change                         73.8   fJ      model      model, tt
-P, more after a CS = 0 cycle                      47.6   fJ      model      model, tt
-S, conventional, every write                      26.1   fJ      model      model, tt
+I, more for a data change                         76.2   fJ      model      model, tt
+P, more after a CS = 0 cycle                      47.3   fJ      model      model, tt
+S, conventional, every write                      26.0   fJ      model      model, tt
 B, conventional, more for a data change           112.8  fJ      model      model, tt
-E_ER/E_con at activity 0.5                        0.776          model      model, tt
-E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.352          model      model, tt
+E_ER/E_con at activity 0.5                        0.791          model      model, tt
+E_ER/E_con at activity 0.5 after a CS = 0 cycle   1.364          model      model, tt
 crossover activity                                0.03           model      model, tt
 break-even burst length at activity 0.5           3      writes  model      model, tt
-system ratio at activity 0.5, with the generator  0.824          model      model, tt
-model against transistors, write energy           1.3    %       model      model, tt
-read after a write, energy recovery               750.2  fJ      model      model, tt
+system ratio at activity 0.5, with the generator  0.839          model      model, tt
+model against transistors, write energy           1.5    %       model      model, tt
+read after a write, energy recovery               751.2  fJ      model      model, tt
 read after a read, energy recovery                271.8  fJ      model      model, tt
-read after a write, conventional                  267.9  fJ      model      model, tt
+read after a write, conventional                  268.0  fJ      model      model, tt
 read after a read, conventional                   277.6  fJ      model      model, tt
-write-to-read turn, energy recovery               478.4  fJ      model      model, tt
-write-to-read turn, conventional                  -9.7   fJ      model      model, tt
+write-to-read turn, energy recovery               479.4  fJ      model      model, tt
+write-to-read turn, conventional                  -9.6   fJ      model      model, tt
 bit line to 95%, energy-recovery driver           1.62   ns      model      model, tt
 bit line to 95%, conventional driver              1.61   ns      model      model, tt
 word line to 95%, energy-recovery driver          1.57   ns      model      model, tt
 word line to 95%, conventional driver             1.55   ns      model      model, tt
 predecoded line to 95%, energy-recovery driver    1.54   ns      model      model, tt
 predecoded line to 95%, conventional driver       1.51   ns      model      model, tt
-sense offset, sigma of 8 samples                  7.9    mV      model      model, tt
-bit-line differential, mean of 8 samples          1046   mV      model      model, tt
-read error rate, base-10 logarithm                -3666          model      model, tt
+sense offset, sigma of 8 samples                  8.2    mV      model      model, tt
+bit-line differential, mean of 8 samples          1047   mV      model      model, tt
+read error rate, base-10 logarithm                -3467          model      model, tt
 ================================================  =====  ======  =========  =========
 
 .. figure:: datasheet_activity.png
@@ -344,8 +353,8 @@ a CS = 0 cycle and, for comparison, with the drivers left armed by a write.
 ==========================================  =====  ====  =========  ===========
 Quantity                                    Value  Unit  Kind       Run
 ==========================================  =====  ====  =========  ===========
-phases stopped after a CS = 0 cycle, VDD    9.43   uA    schematic  leakage, ff
-phases stopped after a CS = 0 cycle, VDDH   5.0    nA    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, VDD    9.44   uA    schematic  leakage, ff
+phases stopped after a CS = 0 cycle, VDDH   5.2    nA    schematic  leakage, ff
 phases stopped after a CS = 0 cycle, power  12.5   uW    schematic  leakage, ff
 drivers armed, VDD                          9.39   uA    schematic  leakage, ff
 drivers armed, VDDH                         21.8   uA    schematic  leakage, ff
@@ -390,8 +399,8 @@ the mean plus and minus 3 sigma.
 ===============================  =====  ====  =========  =========================
 Quantity                         Value  Unit  Kind       Run
 ===============================  =====  ====  =========  =========================
-3-sigma input offset, untrimmed  22.3   mV    extracted  sa_offset, ss, 50 samples
-3-sigma input offset, untrimmed  29.8   mV    extracted  sa_offset, ff, 50 samples
+3-sigma input offset, untrimmed  21.0   mV    extracted  sa_offset, ss, 50 samples
+3-sigma input offset, untrimmed  28.3   mV    extracted  sa_offset, ff, 50 samples
 ===============================  =====  ====  =========  =========================
 
 .. end generated: read
@@ -400,8 +409,8 @@ The limit is 45 mV at ss and ff. The bench instantiates the extracted
 slice, so the drawn amplifier is measured with its wiring, its precharge
 and its bit lines. The amplifier is drawn mirror-symmetric about the
 column's centre line, with its input and cross-coupled pairs
-common-centroid, and without mismatch it resolves 2.6 mV at tt, 2.5 mV at
-ss and 3.3 mV at ff (sa_offset, extracted, design runs of this revision).
+common-centroid, and without mismatch it resolves 1.0 mV at tt, 1.1 mV at
+ss and 1.3 mV at ff (sa_offset, extracted, design runs of this revision).
 The bit-line differential at the sense edge is at least 687 mV over 30 cell
 mismatch samples at the worst corner, ss, against a limit of 120 mV, and Q
 is past VDD/2 1 ns after the sense edge in every sample at every corner
@@ -471,7 +480,7 @@ a changed write in all.
 =====================  ===================  ==========================
 Net                    This revision (fF)   First drawing, 24 um (fF)
 =====================  ===================  ==========================
-ls / lsb               2.63 / 2.55          1.67 / 1.80
+ls / lsb               2.78 / 2.76          1.67 / 1.80
 nla / nlb              0.08 / 0.08          0.15 / 0.14
 iso_bl / iso_blb       0.83 / 0.83          1.46 / 1.45
 nba1 / nbb1            3.01 / 2.26          1.66 / 1.28
@@ -504,10 +513,10 @@ minimum clock pulse width of 0.21 ns and no minimum period.
 ====================================  =========  =============  ==================================================================
 Figure                                Kit macro  Konvel         Konvel kind and run
 ====================================  =========  =============  ==================================================================
-64-bit write, every bit changed (pJ)  50.5       7.33           extracted, write_energy, tt
-the same after a CS = 0 cycle (pJ)    50.5       10.77          extracted, write_energy, tt
+64-bit write, every bit changed (pJ)  50.5       7.49           extracted, write_energy, tt
+the same after a CS = 0 cycle (pJ)    50.5       10.96          extracted, write_energy, tt
 64-bit read (pJ)                      39.1       see section 6  model, per column
-standby power (nW)                    49.5       160            schematic, leakage, tt
+standby power (nW)                    49.5       161            schematic, leakage, tt
 clock edge to data out (ns)           3.07       4.94           extracted, datasheet_waves, tt, from PHI1 of the word line's cycle
 cycle (ns)                            not given  10.0           phases at 100 MHz
 area (um2)                            50489      30720          cells alone at 2.5 um by 3.0 um

@@ -344,9 +344,9 @@ reviewer with no part in the design.
        input and cross-coupled pairs common-centroid and dummies at both
        ends (Design Failures, sections 5.24 to 5.28). Its twin nets matched
        within 0.09 fF in the extraction of the cell alone with its first,
-       0.40 um tail, and on the extracted slice it resolves 2.6 mV at
-       tt, 2.5 mV at ss and 3.3 mV at ff with no mismatch (sa_offset,
-       design runs).
+       0.40 um tail, and on the extracted slice it resolves 1.0 mV at
+       tt, 1.1 mV at ss and 1.3 mV at ff with no mismatch (sa_offset,
+       design runs of the current drawing).
      - Rows sense_offset and bitline_differential and the project row
        read_in_time, whose benches sa_offset and read_margin instantiate the
        extracted slice.

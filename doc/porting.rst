@@ -227,10 +227,11 @@ The changes from the original are listed below with their reasons.
        (Design Review, finding R1).
 
 The isolation-node charge is the port's own cost. In the bit-line driver
-bench at tt (schematic, recorded in Konvel Architecture, section 6) it is
-23.6 fJ for each data change, against C_BL VDD^2 = 90.8 fJ for the extracted
-bit line of 63.1 fF, so it adds 26% of the bit line's energy to every changed
-write. The bleeders' cost shows in the standby figures of the datasheet
-(section 6): with the phases stopped after a CS = 0 cycle VDDH draws 4.7 nA
+bench at tt (schematic, this revision; 23.6 fJ as recorded in Konvel
+Architecture, section 6) it is 24.5 fJ for each data change, against C_BL
+VDD^2 = 90.8 fJ for the extracted bit line of 63.1 fF, so it adds 27% of the
+bit line's energy to every changed write. The bleeders' cost shows in the
+standby figures of the datasheet (section 6): with the phases stopped after
+a CS = 0 cycle VDDH draws 5.2 nA
 at ff and 85 C, and with the drivers left armed 21.8 uA (leakage, ff,
 schematic, this revision).

@@ -34,18 +34,18 @@ The table below gives the state of every row of the specification and of the pro
 |-----|-------|-------|-------|------|-------|
 | pattern_typical, read-back errors | 0 | 0 | tt | extracted | met |
 | pattern, read-back errors | 0 | 0 | all five corners | extracted | met |
-| bitline_swing | at least 95% | 99.79% | ss | extracted | met |
-| clamped_rail | at most 10% | 4.24% | ff | extracted | met |
+| bitline_swing | at least 95% | 99.92% | ss | extracted | met |
+| clamped_rail | at most 10% | 4.19% | ff | extracted | met |
 | bootstrap_peak | at most 3.3 V | 2.83 V | ff | extracted | met |
-| column_write_energy | at most 100 fJ | 114.5 fJ | tt | extracted | not met, pending |
-| energy_ratio | at most 0.8 | 0.776 | tt | model | met |
-| model_agreement | at most 10% | 1.27% | tt | model | met |
-| sense_offset, 3 sigma of 50 samples | at most 45 mV | 29.8 mV | ff | extracted | met |
+| column_write_energy | at most 100 fJ | 117.1 fJ | tt | extracted | not met, pending |
+| energy_ratio | at most 0.8 | 0.791 | tt | model | met |
+| model_agreement | at most 10% | 1.45% | tt | model | met |
+| sense_offset, 3 sigma of 50 samples | at most 45 mV | 28.3 mV | ff | extracted | met |
 | bitline_differential, 30 samples | at least 120 mV | 796 mV | ss | extracted | met |
-| energy_ratio_stretch | at most 0.55 | 0.776 | tt | model | stretch, not met |
+| energy_ratio_stretch | at most 0.55 | 0.791 | tt | model | stretch, not met |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
-| write_after_idle (own) | at most 100 fJ | 168.3 fJ | tt | extracted | not met, pending |
-| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.35 | tt | model | stretch, not met |
+| write_after_idle (own) | at most 100 fJ | 171.2 fJ | tt | extracted | not met, pending |
+| energy_ratio_after_idle (own, stretch) | at most 0.8 | 1.36 | tt | model | stretch, not met |
 | read_in_time (own), 30 samples | Q valid 1 ns after the sense edge | 1 | all five corners | extracted | met |
 | idle_cycles_quiet (own) | 0 lines | 0 | all five corners | extracted | met |
 | driver_previous_operation (own) | 0 pulses | 0 | all five corners | schematic | met |
@@ -56,39 +56,42 @@ The table below gives the state of every row of the specification and of the pro
 | latch_capture (own), 20 samples | 0 errors | 0 | ss | schematic | met |
 | mismatch_read_back (own), 4 samples | 0 errors | 0 | ss | extracted | met |
 | mismatch_word_lines (own), 4 samples | at least 95% | 99.965% | ss | extracted | met |
+| changed_writes_read_back (own), 8 samples | 0 errors | 0 | ss, 85 C | extracted | met |
+| changed_writes_swing (own), 8 samples | at least 95% | 99.54% | ss, 85 C | extracted | met |
+| data_shift_in_time (own), 8 samples | at least 90% of VDDH | 92.65% | ss, 85 C | extracted | met |
 | bitline_64_cells (slice) | at most 65 fF | 64.93 fF | ss | extracted | met |
 | slice_write_read (slice) | 0 errors | 0 | tt, ss, ff | extracted | met |
-| slice_changed_swing (slice) | at least 95% | 99.88% | ss | extracted | met |
+| slice_changed_swing (slice) | at least 95% | 99.95% | ss | extracted | met |
 
 The model bench runs the energy-recovery column, row and address path and the control on their own, each driven by copies of the waveforms that the other blocks make in the macro, so that its block runs partition the sources of the macro bench, and the same control, predecoders and latch clocks with the conventional drivers bl_driver_conv, wl_driver_conv and addr_driver_conv on the same loads. Each conventional driver is the lowest-energy static CMOS driver found that reaches 95% of VDD no later after its phase starts than the energy-recovery driver does at tt. Its figures at tt are listed below (fJ per written column, changed writes averaged over both directions).
 
 | Figure | Energy recovery | Conventional |
 |--------|-----------------|--------------|
-| every write (F, S) | 27.1 | 26.1 |
-| more for a data change (I, B) | 73.8 | 112.8 |
-| more after a CS = 0 cycle (P) | 47.6 | none |
-| bit line to 95% after PHI1 starts | 1.617 ns | 1.609 ns |
-| word line to 95% | 1.574 ns | 1.552 ns |
-| predecoded line to 95% | 1.541 ns | 1.507 ns |
-| write-to-read turn | 478.4 | -9.7 |
+| every write (F, S) | 27.1 | 26.0 |
+| more for a data change (I, B) | 76.2 | 112.8 |
+| more after a CS = 0 cycle (P) | 47.3 | none |
+| bit line to 95% after PHI1 starts | 1.615 ns | 1.608 ns |
+| word line to 95% | 1.575 ns | 1.553 ns |
+| predecoded line to 95% | 1.541 ns | 1.506 ns |
+| write-to-read turn | 479.4 | -9.6 |
 
-E_ER/E_con is 0.776 at activity 0.5 and 1.35 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.026, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 3 writes. With a phase generator of efficiency 0.8 the ratio is 0.824. The transistor write run of the macro gives 102.2 fJ for a changed write against the block runs' 100.9 fJ, and 27.6 fJ for an unchanged one. Eight fixed-seed mismatch samples of the extracted column give a sense-offset sigma of 7.9 mV and a bit-line differential of 1046 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending). The conventional references were sized again for this slice, because its bit line is faster and the tracks' load slows PHI2B (Design Failures, section 6.11).
+E_ER/E_con is 0.791 at activity 0.5 and 1.36 for writes that follow a CS = 0 cycle, the two paths cost the same at an activity of 0.030, and after a CS = 0 cycle the energy-recovery path breaks even in a burst of 3 writes. With a phase generator of efficiency 0.8 the ratio is 0.839. The transistor write run of the macro gives 104.8 fJ for a changed write against the block runs' 103.3 fJ, and 27.6 fJ for an unchanged one. Eight fixed-seed mismatch samples of the extracted column give a sense-offset sigma of 8.2 mV and a bit-line differential of 1047 mV at tt, a read error rate far below 1e-300. The write-to-read turn is high because the precharge fights the clamps in a read after a write (design-review case C2, pending). The conventional references were sized again for this slice, because its bit line is faster and the tracks' load slows PHI2B (Design Failures, section 6.11).
 
-The pattern bench prints these figures at each corner (design runs of 5601208; the CPU minutes were taken beside a CI run on the slower machine).
+The pattern bench prints these figures at each corner (design runs of 39b42b1, made beside other design runs on 8 cores).
 
 | Corner | Errors | Bit line (%) | Word line (%) | Clamped rail (%) | Bootstrap peak (V) | Lines pulsing in CS = 0 cycles | CPU minutes |
 |--------|--------|--------------|---------------|------------------|--------------------|--------------------------------|-------------|
-| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.83 | 2.61 | 0 | 36.2 |
-| ss, 1.08 V, 0 C | 0 | 99.79 | 99.97 | 3.70 | 2.36 | 0 | 63.1 |
-| ff, 1.32 V, 85 C | 0 | 99.97 | 99.98 | 4.24 | 2.83 | 0 | 36.8 |
-| sf, 1.08 V, 0 C | 0 | 100.00 | 99.98 | 4.13 | 2.39 | 0 | 37.9 |
-| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.79 | 2.82 | 0 | 36.5 |
+| tt, 1.20 V, 27 C | 0 | 100.00 | 99.99 | 3.77 | 2.61 | 0 | 12.8 |
+| ss, 1.08 V, 0 C | 0 | 99.92 | 99.97 | 3.70 | 2.36 | 0 | 29.6 |
+| ff, 1.32 V, 85 C | 0 | 99.97 | 99.97 | 4.19 | 2.83 | 0 | 13.2 |
+| sf, 1.08 V, 0 C | 0 | 100.00 | 99.98 | 4.14 | 2.38 | 0 | 13.2 |
+| fs, 1.32 V, 85 C | 0 | 99.98 | 99.98 | 3.79 | 2.82 | 0 | 12.7 |
 
-The write_energy bench at tt splits the 114.5 fJ of a changed write of 0 per column as follows: phases 16.9 fJ (3.0 fJ of it in the 5 ohm source resistance), VDD 43.7 fJ and VDDH 53.8 fJ, or by block, column 99.3 fJ, control 8.6 fJ, row 1.5 fJ, address path 1.5 fJ, latch clocks 0.6 fJ and source resistance 3.0 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 168.3 fJ per column, an unchanged one 116.2 fJ, and an idle cycle 8.9 fJ. The first drawing of the slice, 24 um wide, gave 98.4 fJ for the changed write but did not tile into 64 columns. At two column pitches the driver's nets carry more wiring (Design Failures, sections 5.22 and 5.29), so column_write_energy and write_after_idle miss and are pending. The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 5.0 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on commit 03948f8 (doc/crossings.rst, 162 runs, schematic except read_margin and sa_offset, which instantiate the extracted slice): signoff judged every row on their figures met at every crossing. The keeper cut of boot_driver's input latch and the larger PHI1B and PHI2B stages of control came after that run, and the crossings have not been run again, so those of addr_driver, wl_driver, boot_idle, control and read_margin stand for the circuits before that change. Bench row_path was run with the change at fs with 1.08 V, 2.28 V and 0 C, a crossing where the old latch missed every pulse without mismatch, and gave no capture error in 8 mismatch samples (design run, with the keeper cut and the earlier control stages). Three planted circuit faults (a WS buffer whose pull-up is 0.75 um in place of 7.5 um, which moves the model's P and fails control_windows, a decoder that takes the wrong predecoded group, which fails decoder_selects, and a word-line M3 of 25 um in place of 2.5 um, aimed at column_write_energy, which the slice now misses without it, so it is a listed miss) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
+The write_energy bench at tt splits the 117.1 fJ of a changed write of 0 per column as follows: phases 16.8 fJ (3.1 fJ of it in the 5 ohm source resistance), VDD 43.4 fJ and VDDH 56.8 fJ, or by block, column 101.9 fJ, control 8.5 fJ, row 1.5 fJ, address path 1.5 fJ, latch clocks 0.6 fJ and source resistance 3.1 fJ, with nothing unassigned. A changed write between two CS = 0 cycles costs 171.2 fJ per column, an unchanged one 116.5 fJ, and an idle cycle 8.9 fJ. The first drawing of the slice, 24 um wide, gave 98.4 fJ for the changed write but did not tile into 64 columns. At two column pitches the driver's nets carry more wiring (Design Failures, sections 5.22 and 5.29), so column_write_energy and write_after_idle miss and are pending; the data level shifter, made stronger so that it settles before PHI1 at ss and 85 C, adds 2.6 fJ (Design Failures, section 1.24). The leakage bench at ff and 85 C gives a macro standby of 9.4 uA from VDD and 5.2 nA from VDDH with the phases stopped after a CS = 0 cycle (12.5 uW), and 21.8 uA from VDDH with the drivers left armed (67.3 uW). The nine block benches were run once at each of the 18 crossed corners of the specification's ranges by `make crossings` on commit 03948f8 (doc/crossings.rst, 162 runs, schematic except read_margin and sa_offset, which instantiate the extracted slice): signoff judged every row on their figures met at every crossing. The keeper cut of boot_driver's input latch and the larger PHI1B and PHI2B stages of control came after that run, and the crossings have not been run again, so those of addr_driver, wl_driver, boot_idle, control and read_margin stand for the circuits before that change. The sizes of bl_driver's data level shifter and input latch came later still, so the crossings of bl_driver, read_margin and sa_offset stand for the driver before that change; bench write_sequence covers ss with 85 C, VDD 1.08 V and VDDH 2.28 V for it (rows changed_writes_read_back, changed_writes_swing and data_shift_in_time). Bench row_path was run with the change at fs with 1.08 V, 2.28 V and 0 C, a crossing where the old latch missed every pulse without mismatch, and gave no capture error in 8 mismatch samples (design run, with the keeper cut and the earlier control stages). Three planted circuit faults (a WS buffer whose pull-up is 0.75 um in place of 7.5 um, which moves the model's P and fails control_windows, a decoder that takes the wrong predecoded group, which fails decoder_selects, and a word-line M3 of 25 um in place of 2.5 um, aimed at column_write_energy, which the slice now misses without it, so it is a listed miss) and the planted layout fault are [[fault]] entries of the sign-off. The open rows, the parts not built yet and the open items of the benches are listed in signoff/pending, which CI prints.
 
 The datasheet (doc/datasheet.rst) gives the macro's pins, timing and energy with every figure tagged and its run named, and the porting note (doc/porting.rst) derives M3 from the reference's equations (1) and (2) against the original.
 
-The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 5.0 um wide, two column pitches, and 129.13 um tall, of which the 16 cells at 2.5 um by 3.0 um take 48 um. The columns alternate between the two ends of the array, and the slice beside its mirror image is signed off for DRC and LVS (cell column_pair). The sense amplifier is drawn mirror-symmetric about the column's centre line with its pairs common-centroid (layout/sense_amp.py) and resolves 2.6 mV at tt with no mismatch on the extracted slice.
+The drawn column slice is shown below (doc/column_slice.png, written by layout/column_slice_png.py from the GDS of `make layout`). It is 5.0 um wide, two column pitches, and 129.31 um tall, of which the 16 cells at 2.5 um by 3.0 um take 48 um. The columns alternate between the two ends of the array, and the slice beside its mirror image is signed off for DRC and LVS (cell column_pair). The sense amplifier is drawn mirror-symmetric about the column's centre line with its pairs common-centroid (layout/sense_amp.py) and resolves 1.0 mV at tt with no mismatch on the extracted slice (design run of 39b42b1).
 
 ![Column slice](doc/column_slice.png)
 
