@@ -217,8 +217,8 @@ otherwise. A short sequence on the macro (bench mismatch_pattern, extracted,
 4 samples at ss) writes row 63 with 1 and row 0 with 0 after two CS = 0
 cycles, reads both, writes row 63 with 0 and reads both again after a
 CS = 0 cycle. It read back without error, with every selected word line at
-99.965% of the phase or more before PHI1 falls (clean-clone sign-off run
-of commit 5601208).
+99.966% of the phase or more before PHI1 falls (clean-clone sign-off run
+of commit 83ba8f3).
 
 The data level shifter of bl_driver is slowest with slow PMOS, hot and at
 the lowest supplies. Bench write_sequence runs the macro (extracted slice)
@@ -227,7 +227,8 @@ reads, at ss with 85 C, VDD 1.08 V and VDDH 2.28 V, in 8 fixed-seed
 mismatch samples. The shifter's rising output stood at 92.65% of VDDH or
 more when the PHI1 of its write started, against 90%, the written lines
 reached 99.54% to 99.78%, and every read was right (design run of this
-revision).
+revision, and the same figures in the clean-clone sign-off run of commit
+83ba8f3).
 
 6 Energy
 --------
@@ -411,10 +412,10 @@ and its bit lines. The amplifier is drawn mirror-symmetric about the
 column's centre line, with its input and cross-coupled pairs
 common-centroid, and without mismatch it resolves 1.0 mV at tt, 1.1 mV at
 ss and 1.3 mV at ff (sa_offset, extracted, design runs of this revision).
-The bit-line differential at the sense edge is at least 687 mV over 30 cell
+The bit-line differential at the sense edge is at least 746 mV over 30 cell
 mismatch samples at the worst corner, ss, against a limit of 120 mV, and Q
 is past VDD/2 1 ns after the sense edge in every sample at every corner
-(read_margin, extracted, design run of this revision). Resetting the drawn
+(read_margin, extracted, clean-clone sign-off run of commit 83ba8f3). Resetting the drawn
 amplifier costs 89.8 fJ from VDD after each read at tt (the cell alone with
 its extracted wiring, 50 mV input), against 62.1 fJ for the first drawing,
 because each finger of its common-centroid pairs has its own source and

@@ -28,7 +28,7 @@ The two DC supplies are VDD (1.08 to 1.32 V, core, array, logic) and VDDH (2.28 
 
 ## 2 Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 5601208 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches), and the read, block, slice and mismatch rows from the clean-clone .ci/run with an empty HOME at the same commit, which gave the same figures wherever both ran (439 tests passed, column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with column_write_energy, write_after_idle and the listed miss of the word-line fault open; 70.4 minutes of wall time and 394.8 CPU-minutes on 8 cores, run beside the design runs on a machine about ten times slower than the one of the earlier revisions). The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
+The table below gives the state of every row of the specification and of the project's own rows. The figures come from design runs of commit 39b42b1 (`make datasheet-runs`, which runs `signoff sim` on the pattern at all five corners and on the energy, model, leakage, waveform and offset benches, and bench write_sequence at ss with 85 C), and the read, block, slice and mismatch rows from the clean-clone .ci/run with an empty HOME at commit 83ba8f3, which holds the same circuits and gave the same figures wherever both ran (447 tests passed, column_slice SIGNOFF PASS, konvel SIGNOFF OPEN with column_write_energy, write_after_idle and the listed miss of the word-line fault open; 25.8 minutes of wall time and 181.2 CPU-minutes on 8 cores). The column slice is drawn at two column pitches. In the macro benches the critical column is the extracted slice (capacitance only), and the copy that stands for the other 63 columns holds the schematic devices of bl_driver and sense_amp with the wiring that the slice extracts on their internal nets, and the cross-array tracks of their 63 slots, so "extracted" below means the drawn column in a schematic macro. The read rows are judged on the extracted slice. The model's figures come from its own block runs of the same netlists at tt.
 
 | Row | Limit | Worst | Where | Kind | State |
 |-----|-------|-------|-------|------|-------|
@@ -41,7 +41,7 @@ The table below gives the state of every row of the specification and of the pro
 | energy_ratio | at most 0.8 | 0.791 | tt | model | met |
 | model_agreement | at most 10% | 1.45% | tt | model | met |
 | sense_offset, 3 sigma of 50 samples | at most 45 mV | 28.3 mV | ff | extracted | met |
-| bitline_differential, 30 samples | at least 120 mV | 796 mV | ss | extracted | met |
+| bitline_differential, 30 samples | at least 120 mV | 746 mV | ss | extracted | met |
 | energy_ratio_stretch | at most 0.55 | 0.791 | tt | model | stretch, not met |
 | array_leakage (stretch) | at most 500 pA | 1549 pA | ff | schematic | stretch, not met |
 | write_after_idle (own) | at most 100 fJ | 171.2 fJ | tt | extracted | not met, pending |
@@ -55,7 +55,7 @@ The table below gives the state of every row of the specification and of the pro
 | cell_write (own) | 1 | 1 | all five corners | schematic | met |
 | latch_capture (own), 20 samples | 0 errors | 0 | ss | schematic | met |
 | mismatch_read_back (own), 4 samples | 0 errors | 0 | ss | extracted | met |
-| mismatch_word_lines (own), 4 samples | at least 95% | 99.965% | ss | extracted | met |
+| mismatch_word_lines (own), 4 samples | at least 95% | 99.966% | ss | extracted | met |
 | changed_writes_read_back (own), 8 samples | 0 errors | 0 | ss, 85 C | extracted | met |
 | changed_writes_swing (own), 8 samples | at least 95% | 99.54% | ss, 85 C | extracted | met |
 | data_shift_in_time (own), 8 samples | at least 90% of VDDH | 92.65% | ss, 85 C | extracted | met |
