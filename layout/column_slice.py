@@ -93,6 +93,7 @@ def read_block(name):
 
 WIDTH = 5.0
 PITCH = 0.42                # Metal3 track pitch
+IMPLANT_MARGIN = 0.155      # half of pSD.b: an implant nearer a frame edge is carried to it
 
 DRIVER_ROWS = [
     # VDD latch, NMOS then PMOS
@@ -531,8 +532,8 @@ def draw(output):
                 last = max(entry[1] + shape["width"] for entry, shape in zip(placed, shapes))
                 # an implant that comes near a frame edge meets the mirrored neighbour's there
                 if not any(first < x < last for x in taps):
-                    left = first - 0.18 if first - 0.18 >= 0.155 else 0.0
-                    right = last + 0.18 if last + 0.18 <= WIDTH - 0.155 else WIDTH
+                    left = first - 0.18 if first - 0.18 >= IMPLANT_MARGIN else 0.0
+                    right = last + 0.18 if last + 0.18 <= WIDTH - IMPLANT_MARGIN else WIDTH
                     box(cell, "psd", left, low - 0.45, right, high + 0.45)
             if kind == "pmosHV":
                 box(cell, "nwell", -0.62, low - 0.62, WIDTH + 0.62, high + 0.62)
@@ -546,9 +547,9 @@ def draw(output):
                         continue
                     y0 = bases[index] - shape["low"]
                     left, bottom, right, top = shape["implant"]
-                    if WIDTH - 0.31 < entry[1] + right < WIDTH:
+                    if WIDTH - IMPLANT_MARGIN < entry[1] + right < WIDTH:
                         box(cell, "psd", entry[1] + right - 0.01, y0 + bottom, WIDTH, y0 + top)
-                    if 0.0 < entry[1] + left < 0.31:
+                    if 0.0 < entry[1] + left < IMPLANT_MARGIN:
                         box(cell, "psd", 0.0, y0 + bottom, entry[1] + left + 0.01, y0 + top)
             if kind in ("nmosHV", "pmosHV"):
                 if thick and thick[-1][1] == index - 1:

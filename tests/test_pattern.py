@@ -168,7 +168,7 @@ def test_committed_changed_writes_stimulus_is_current():
     # two CS = 0 cycles lead, and every write changes the data
     assert [operation.kind for operation in part.operations[:2]] == ["idle", "idle"]
     assert [operation.data for operation in writes] == [0, 1, 0, 1, 0, 1]
-    assert [row for operation, _ in pattern.expected_reads(part) for row in [operation.row]] == [0, 1, 4, 15, 16, 21]
+    assert [operation.row for operation, _ in pattern.expected_reads(part)] == [0, 1, 4, 15, 16, 21]
 
 
 def test_step_cap_reaches_the_run_line():
