@@ -115,11 +115,11 @@ fs (1.32 V, 2.52 V, 85 C).
 
 VDD must rise first, then VDDH, then the phases. Every level shifter into
 VDDH takes its input from a VDD latch, and with VDD down both of its inputs
-are low. The first phase cycle must be a CS = 0 cycle. It sets the write
-state in control and empties every isolation node through WQB, so no line is
-pulsed from a node charged while the supplies rose. No bench ramps the
-supplies, so this order follows from the circuits and has not been
-simulated.
+are low. The first phase cycle must be a CS = 0 cycle. Latches can come up
+set, so in its PHI1 the bit lines of every column, and the word lines of rows
+whose latch came up set, can pulse and write cells of any row. Its PHI2 sets
+the write state and empties every isolation node through WQB. The array holds
+no defined data until it is written.
 
 The phases may be stopped, low, after any CS = 0 cycle and restarted with
 PHI1. The CS = 0 cycle before the stop leaves every isolation node empty, so
