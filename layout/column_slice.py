@@ -521,14 +521,14 @@ def draw(output):
         for index, row in enumerate(rows):
             kind = row[0]
             low, high = bases[index] + extents[index][0], bases[index] + extents[index][1]
+            placed = [entry for entry in row[2] if entry[0] not in ("ptap", "ntap")]
+            shapes = [variant(devices[entry[0]]["kind"], devices[entry[0]]["w"], devices[entry[0]]["l"])
+                      for entry in placed]
             if kind == "pmos":
                 box(cell, "nwell", -0.31, low - 0.31, WIDTH + 0.31, high + 0.31)
                 # one implant over the devices of a row with no tap between them
-                placed = [entry for entry in row[2] if entry[0] not in ("ptap", "ntap")]
                 taps = [entry[1] for entry in row[2] if entry[0] == "ntap"]
                 first = min(entry[1] for entry in placed)
-                shapes = [variant(devices[entry[0]]["kind"], devices[entry[0]]["w"], devices[entry[0]]["l"])
-                          for entry in placed]
                 last = max(entry[1] + shape["width"] for entry, shape in zip(placed, shapes))
                 # an implant that comes near a frame edge meets the mirrored neighbour's there
                 if not any(first < x < last for x in taps):
@@ -539,10 +539,7 @@ def draw(output):
                 box(cell, "nwell", -0.62, low - 0.62, WIDTH + 0.62, high + 0.62)
                 # a device's own implant that ends near a frame edge is carried to
                 # it, where it meets the mirrored neighbour's
-                for entry in row[2]:
-                    if entry[0] in ("ptap", "ntap"):
-                        continue
-                    shape = variant(devices[entry[0]]["kind"], devices[entry[0]]["w"], devices[entry[0]]["l"])
+                for entry, shape in zip(placed, shapes):
                     if shape["implant"] is None:
                         continue
                     y0 = bases[index] - shape["low"]
